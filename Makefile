@@ -1,0 +1,46 @@
+# Cultrim
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/cultrim.toml
+PYTHON ?= python3
+
+.PHONY: all setup tt test check signoff pending clean
+
+all: tt
+
+# Install what the benches and tests use
+setup:
+	@for tool in ngspice signoff; do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	@echo "setup: ngspice, signoff, tclsh and pytest are present"
+
+# Run the whole circuit at tt and print the results table
+tt: setup
+	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) top --corner tt
+	@cat build/signoff/cultrim.sim.top/spec/table.md 2>/dev/null || true
+
+# Unit tests of the trim procedure and the envelope measurement
+test: setup
+	$(PYTHON) -m pytest -q tests/test_trim.py
+	tclsh tests/test_envelope.tcl
+
+# Every configuration, whole, then the open items
+signoff: setup
+	@for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

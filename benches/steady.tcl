@@ -1,0 +1,273 @@
+# Cultrim steady-amplitude runs
+
+namespace eval steady {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period [expr {1.0 / 2.4e9}]
+    variable cycles 300
+    # motional preset current per volt of differential amplitude, from the tt core bench
+    variable preset_per_volt 11.5e-3
+    # The package modes ring, and the bias nodes settle, for the first 20 ns
+    # after the preset, so the record starts there.
+    variable skip 20e-9
+    # always-on tail units, and the typical amplitude per unit, for first presets
+    variable base_units 7
+    variable volts_per_unit 0.031
+    variable count 0
+}
+source [file join $steady::root meas envelope.tcl]
+
+# First preset of a code, from the typical amplitude per tail unit
+proc steady::guess {code} {
+    variable base_units
+    variable volts_per_unit
+    return [expr {$volts_per_unit * ($base_units + $code)}]
+}
+
+# Copy the corner's header, with this run's supply and temperature
+proc steady::header {vdd temp} {
+    set f [open $::env(SIGNOFF_HEADER)]
+    set lines {}
+    foreach line [split [read $f] \n] {
+        if {[regexp -nocase {^\s*\.temp\M} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    close $f
+    lappend lines ".temp $temp" ".param vdd=$vdd"
+    return [join $lines \n]
+}
+
+# Write one deck of the whole circuit on the packaged resonator
+proc steady::deck {name code vdd temp body {resonator full} {preset 0}} {
+    variable root
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend bits [expr {($code >> $bit) & 1 ? $vdd : 0}]
+    }
+    set path [file join $::env(SIGNOFF_DIR) $name.sp]
+    set f [open $path w]
+    puts $f "Cultrim steady run, code $code, $vdd V, $temp C"
+    puts $f [header $vdd $temp]
+    puts $f ".include $::env(SIGNOFF_NETLIST)"
+    foreach part {cells/cultrim_core.spice cells/cultrim.spice bench/resonator.spice bench/divider.spice} {
+        puts $f ".include [file join $root $part]"
+    }
+    puts $f "VDD vdd 0 $vdd"
+    puts $f "VDDB vddb 0 $vdd"
+    puts $f "Iref vddb iref 10u"
+    puts $f "Rref vddb iref 1meg"
+    puts $f "Cref vddb iref 50f"
+    foreach bit {0 1 2 3} level $bits {
+        puts $f "Vcode$bit drv$bit 0 $level"
+        puts $f "Rcode$bit drv$bit code$bit 1k"
+    }
+    puts $f "Vtest drvt 0 $vdd"
+    puts $f "Rtest drvt test 1k"
+    puts $f "Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn cultrim"
+    foreach pin {atd atr} {
+        puts $f "Rt$pin $pin 0 10meg"
+        puts $f "Ct$pin $pin 0 5p"
+    }
+    puts $f "Xdiv outp outn vddb 0 div_input"
+    puts $f "Xpkg bp bn xp xn 0 cultrim_package"
+    if {$resonator eq "full"} {
+        puts $f "Xbaw bp bn cultrim_bvd ipre=[expr {$preset * $steady::preset_per_volt}]"
+    } else {
+        puts $f "Xc0 bp bn cultrim_bvd_static"
+        puts $f "Iac bn bp dc 0 ac 1"
+    }
+    puts $f ".control"
+    puts $f "set num_threads=1"
+    puts $f $body
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    return $path
+}
+
+# Run ngspice on a deck and fail on any error it reports
+proc steady::simulate {path} {
+    set log [file rootname $path].log
+    set dir [file dirname $path]
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "ngspice failed on [file tail $path]: $message"
+    }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|interrupted|aborted} $line]} {
+            error "ngspice reported in [file tail $log]: $line"
+        }
+    }
+    return $text
+}
+
+# Take one printed value from a log, failing when it is missing
+proc steady::value {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> number] || ![string is double -strict $number]} {
+        error "no value for $name in the simulation log"
+    }
+    return $number
+}
+
+# Reading with no oscillation, from the operating point
+proc steady::quiet {code vdd temp} {
+    variable count
+    set name quiet[incr count]
+    set body "op\necho \"atd = \$&v(atd)\"\necho \"atr = \$&v(atr)\""
+    set text [simulate [deck $name $code $vdd $temp $body full 0]]
+    return [dict create atd [value $text atd] atr [value $text atr]]
+}
+
+# Small-signal Rneg seen by the motional branch, over Rm
+proc steady::rneg_ratio {code vdd temp} {
+    variable count
+    set name ac[incr count]
+    set body [join {
+        "op"
+        "ac lin 3 2.39g 2.41g"
+        "let zr = real(v(bp) - v(bn))"
+        "meas ac rneg find zr at=2.4g"
+        "echo \"rneg = $&rneg\""
+    } \n]
+    set text [simulate [deck $name $code $vdd $temp $body static]]
+    return [expr {-[value $text rneg] / 1.40}]
+}
+
+# One 300-cycle transient, preset at the given amplitude
+proc steady::transient {code vdd temp preset} {
+    variable count
+    variable period
+    variable cycles
+    set name tran[incr count]
+    set stop [expr {$cycles * $period}]
+    set from [expr {$stop - 20 * $period}]
+    set dir $::env(SIGNOFF_DIR)
+    set body [join [list \
+        "save xp xn atd atr vdd#branch" \
+        "tran 2p $stop $steady::skip 8p" \
+        "wrdata [file join $dir $name.amp] v(xp)-v(xn)" \
+        "wrdata [file join $dir $name.reading] 2*(v(atr)-v(atd))" \
+        "meas tran atr avg v(atr) from=$from to=$stop" \
+        "meas tran ivdd avg i(vdd) from=$from to=$stop" \
+        "echo \"atr = \$&atr\"" \
+        "echo \"ivdd = \$&ivdd\""] \n]
+    set text [simulate [deck $name $code $vdd $temp $body full $preset]]
+    set result [dict create atr [value $text atr] power_mw [expr {-[value $text ivdd] * $vdd * 1e3}]]
+    set path [datafile $dir $name.amp]
+    if {[catch {envelope::amplitude $path} amplitude]} {
+        dict set result undecided amplitude $amplitude
+        if {[catch {last_cycles $path} last]} {
+            set last 0.0
+        }
+        dict set result last $last
+    } else {
+        dict set result amplitude $amplitude
+    }
+    if {[catch {envelope::level [datafile $dir $name.reading] [expr {4 * $period}]} reading]} {
+        dict set result undecided reading $reading
+    } else {
+        dict set result reading $reading
+    }
+    return $result
+}
+
+# Find a file that wrdata wrote
+proc steady::datafile {dir name} {
+    foreach path [list [file join $dir $name] [file join $dir $name.data]] {
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    error "ngspice wrote no $name"
+}
+
+# Mean amplitude of the last 20 cycles, for a record whose fit is undecided
+proc steady::last_cycles {path} {
+    lassign [envelope::load $path] times values
+    lassign [envelope::cycles $times $values] cycle_times amplitudes
+    set tail [lrange $amplitudes end-19 end]
+    return [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
+}
+
+# Steady amplitude and reading, repeated once when a fit is undecided or its
+# asymptote lies more than 2% from the last 20 cycles. The repeat is preset at
+# the asymptote, or at the last 20 cycles where there is none. A fit that is
+# still undecided leaves its figure out of the result.
+proc steady::run {code vdd temp preset} {
+    set result [transient $code $vdd $temp $preset]
+    set runs 1
+    set due [dict exists $result undecided]
+    foreach key {amplitude reading} {
+        if {[dict exists $result $key] && [dict get $result $key repeat]} {
+            set due 1
+        }
+    }
+    if {$due} {
+        if {[dict exists $result amplitude]} {
+            set preset [dict get $result amplitude asymptote]
+        } else {
+            set preset [dict get $result last]
+        }
+        set result [transient $code $vdd $temp $preset]
+        set runs 2
+    }
+    set summary [dict create atr [dict get $result atr] power_mw [dict get $result power_mw] runs $runs]
+    set words [format "code %2d at %.2f V and %g C:" $code $vdd $temp]
+    if {[dict exists $result amplitude]} {
+        set amplitude [dict get $result amplitude asymptote]
+        dict set summary amplitude $amplitude
+        append words [format " amplitude %.1f mV," [expr {$amplitude * 1e3}]]
+    }
+    if {[dict exists $result reading]} {
+        set reading [dict get $result reading asymptote]
+        dict set summary atd [expr {[dict get $result atr] - $reading / 2.0}]
+        append words [format " reading %.1f mV," [expr {$reading * 1e3}]]
+    }
+    if {[dict exists $result undecided]} {
+        dict for {key message} [dict get $result undecided] {
+            append words " $key undecided ($message),"
+        }
+    }
+    puts "$words $runs run(s)"
+    return $summary
+}
+
+# Amplitude of a steady run, failing where its fit was undecided
+proc steady::amplitude {result code} {
+    if {![dict exists $result amplitude]} {
+        error "code $code has no decided amplitude"
+    }
+    return [dict get $result amplitude]
+}
+
+# Command line for the trim bench: run, quiet or rneg, then code, supply, temperature
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        lassign $argv command code vdd temp preset
+        switch -- $command {
+            run {
+                dict for {key value} [steady::run $code $vdd $temp $preset] {
+                    puts "result $key $value"
+                }
+            }
+            quiet {
+                set result [steady::quiet $code $vdd $temp]
+                foreach key {atd atr} {
+                    puts "result $key [dict get $result $key]"
+                }
+            }
+            rneg {
+                puts "result rneg_ratio [steady::rneg_ratio $code $vdd $temp]"
+            }
+            default {
+                error "usage: steady.tcl run|quiet|rneg CODE VDD TEMP ?PRESET?"
+            }
+        }
+    } message]} {
+        puts stderr "steady: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# Cultrim trim bench
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "trim"))
+import cultrim_trim  # noqa: E402
+
+STEADY = os.path.join(os.path.dirname(os.path.abspath(__file__)), "steady.tcl")
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+TARGET = 0.400
+POINTS = [(1.14, -20), (1.14, 85), (1.26, -20), (1.26, 85)]
+BASE_UNITS = 7
+
+
+def steady(command, code, vdd, temp, preset=0.0):
+    """Run one steady-amplitude simulation and return its results."""
+    done = subprocess.run(["tclsh", STEADY, command, str(code), str(vdd), str(temp), str(preset)],
+                          capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if not line.startswith("result "):
+            print(line, flush=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"steady {command} at code {code}, {vdd} V, {temp} C failed: {done.stderr.strip()}")
+    results = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "result":
+            results[fields[1]] = float(fields[2])
+    return results
+
+
+def main():
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    print(f"trim at {os.environ['SIGNOFF_CORNER']}: search at {TRIM_VDD} V and {TRIM_TEMP} C", flush=True)
+
+    # Search the code with ngspice as the reader
+    runs = {}
+    volts_per_unit = [0.031]
+
+    def read(code):
+        result = steady("run", code, TRIM_VDD, TRIM_TEMP, volts_per_unit[0] * (BASE_UNITS + code))
+        runs[code] = result
+        if result.get("amplitude", 0.0) > 0.05:
+            volts_per_unit[0] = result["amplitude"] / (BASE_UNITS + code)
+        return result.get("atd"), result.get("atr")
+
+    quiet_pins = steady("quiet", 0, TRIM_VDD, TRIM_TEMP)
+    try:
+        code, reads = cultrim_trim.trim(read, (quiet_pins["atd"], quiet_pins["atr"]), TARGET)
+    except cultrim_trim.TrimError as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    print("search read " + ", ".join(f"code {c} {r * 1e3:.1f} mV" for c, r in reads), flush=True)
+
+    # Judge the trim point
+    trimmed = runs[code]
+    amplitude = trimmed["amplitude"]
+    reading = 2 * (trimmed["atr"] - trimmed["atd"])
+    print(f"code = {code}")
+    print(f"amp_trim_err_pct = {abs(amplitude - TARGET) / TARGET * 100:.2f}")
+    print(f"power_mw = {trimmed['power_mw']:.3f}")
+    detector_errors = [abs(reading - amplitude) / amplitude * 100]
+
+    # Hold the code over supply and temperature
+    for vdd, temp in POINTS:
+        result = steady("run", code, vdd, temp, amplitude)
+        error = abs(result["amplitude"] - TARGET) / TARGET * 100
+        print(f"at {vdd} V and {temp} C: {result['amplitude'] * 1e3:.1f} mV")
+        print(f"amp_err_pct = {error:.2f}")
+        point_reading = 2 * (result["atr"] - result["atd"])
+        detector_errors.append(abs(point_reading - result["amplitude"]) / result["amplitude"] * 100)
+
+    # Compare the detector with the amplitude in the same runs
+    print(f"det_err_pct = {max(detector_errors):.2f}")
+
+    # Small-signal margin at the run's own conditions
+    ratio = steady("rneg", code, corner_vdd, corner_temp)["rneg_ratio"]
+    print(f"rneg_ratio = {ratio:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

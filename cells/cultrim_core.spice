@@ -1,0 +1,31 @@
+* Cultrim core
+
+.subckt cultrim_core XP XN TAIL VBA VDD VSS
+* Colpitts followers, gates held at VDD
+* 110 kohm, under 3% of the tank loss
+XRgp XP VDD VSS rhigh w=0.5e-6 l=40e-6 m=1 b=0
+XRgn XN VDD VSS rhigh w=0.5e-6 l=40e-6 m=1 b=0
+* 2 um fingers, moderate inversion at half the trimmed tail
+XM1p VDD XP SP VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XM1n VDD XN SN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+* C1 = 0.73 pF and C2 = 0.29 pF. A large C1/C2 takes more tail current for
+* the same amplitude, and the small-signal Rneg at the trim point rises with it.
+XC1p XP SP cap_cmim w=22e-6 l=22e-6 m=1
+XC1n XN SN cap_cmim w=22e-6 l=22e-6 m=1
+XC2p SP VSS cap_cmim w=14e-6 l=14e-6 m=1
+XC2n SN VSS cap_cmim w=14e-6 l=14e-6 m=1
+
+* boost cells, each driven from the opposite node
+Xbp XN SP TAIL VBA VBB VDD VSS cultrim_boost
+Xbn XP SN TAIL VBA VBB VDD VSS cultrim_boost
+
+* Boost gate bias. VBA takes 100 uA from the DAC. The replica runs near Mb's
+* density at the typical trim, so TAIL sits near one resistor drop above VSS.
+* The preset start pumps charge through Ca and Cb into VBA and VBB, so both
+* are low-impedance nodes that settle in about 10 ns.
+* 2 kohm sets Ma's gate 0.2 V above Mb's
+XRba VBA VBB VSS rppd w=1e-6 l=7.5e-6 m=1 b=0
+XMr VBB VBB rt VSS sg13_lv_nmos w=15u l=0.13u ng=2
+* 2.6 kohm
+XRt rt VSS VSS rppd w=1e-6 l=10e-6 m=1 b=0
+.ends cultrim_core

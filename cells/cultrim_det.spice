@@ -1,0 +1,81 @@
+* Amplitude detector
+
+.subckt cultrim_det VDD VSS XP XN TEST ATD ATR VBN VBP
+
+* Gate bias
+* The bias is VDD less two PMOS diodes, so it rests near VSS at the slow cold
+* corner and rises at the fast hot corner. The rise keeps the hold node near
+* 0.2 V there, which the followers need to stay in saturation, and the low
+* bias at the slow corner leaves headroom for the replica buffer's source.
+* 1 um diodes at 10 uA, two in series, for about 0.06 V at typical
+XMBIASTOP BIASMID BIASMID VDD BIASMID sg13_lv_pmos w=1u l=1u ng=1
+XMBIASBOT BIAS BIAS BIASMID BIAS sg13_lv_pmos w=1u l=1u ng=1
+* one 10 uA sink finger
+XMBIASSINK BIAS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+* 150 fF against the rhigh coupling of the three gates
+XCBIAS BIAS VSS cap_cmim w=10e-6 l=10e-6 m=1
+
+* Coupling to the tank
+* 384 fF against about 5.5 fF of follower gate, a 1.4% division
+XCP GATEP XP cap_cmim w=16e-6 l=16e-6 m=1
+XCN GATEN XN cap_cmim w=16e-6 l=16e-6 m=1
+* about 23 kohm, which with the coupling cap gives the gates 9 ns to recover
+* from charge pumped by the second harmonic
+XRP GATEP BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
+XRN GATEN BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
+
+* Followers and hold
+* The followers sit in an n-well tied to the hold node, so there is no body
+* effect. L is 0.14 um against the replica's 0.13 um on purpose, because the
+* threshold roll-off between the two lengths moves the replica offset with
+* process and temperature the way the follower shortfall moves.
+* 4.3 um keeps the gate near 5.5 fF, the tank load budget
+XMFP VSS GATEP HOLD HOLD sg13_lv_pmos w=4.3u l=0.14u ng=1
+XMFN VSS GATEN HOLD HOLD sg13_lv_pmos w=4.3u l=0.14u ng=1
+* five 10 uA fingers in series for about 2 uA, which keeps the followers near
+* weak inversion, with the buffer gate as the hold capacitance
+XMHOLD1 HOLDUP1 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMHOLD2 HOLDUP2 VBP HOLDUP1 VDD sg13_lv_pmos w=8u l=1u ng=1
+XMHOLD3 HOLDUP3 VBP HOLDUP2 VDD sg13_lv_pmos w=8u l=1u ng=1
+XMHOLD4 HOLDUP4 VBP HOLDUP3 VDD sg13_lv_pmos w=8u l=1u ng=1
+XMHOLD5 HOLD VBP HOLDUP4 VDD sg13_lv_pmos w=8u l=1u ng=1
+
+* Replica
+* same rhigh as the followers, no signal
+XRR GATER BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
+* 10 uA on 7.2 um, about 6 times the followers' mean current density
+XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=7.2u l=0.13u ng=1
+* one 10 uA finger
+XMREPLICA REPLICA VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+
+* Buffers to the test pins
+* The tester's 5 pF cannot hang on the hold node, because the followers run
+* at 1 uA each. Matched PMOS followers with their own wells carry both
+* nodes to the pins and cancel their level shift.
+* 120 um in 12 fingers, near weak inversion at 30 uA to save headroom, and
+* 0.2 um to hold the drain-induced offset between the buffers near 1%
+XMBUFD VSS HOLD HOLDOUT HOLDOUT sg13_lv_pmos w=120u l=0.2u ng=12
+XMBUFR VSS REPLICA REPOUT REPOUT sg13_lv_pmos w=120u l=0.2u ng=12
+* Cascode the hold buffer's current source from the replica node, so both
+* sources see the same drain voltage and match at the slow cold corner.
+* sized as the replica buffer
+XMBUFC HOLDOUT REPLICA HOLDTOP HOLDTOP sg13_lv_pmos w=120u l=0.2u ng=12
+* three 10 uA fingers each, for about 8 ns into the tester's 5 pF
+XMBUFD1 HOLDTOP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBUFD2 HOLDTOP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBUFD3 HOLDTOP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBUFR1 REPOUT VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBUFR2 REPOUT VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBUFR3 REPOUT VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+
+* Test switches
+* minimum inverter, TEST is static
+XMTESTN TESTN TEST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTESTP TESTN TEST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* 16 um pairs, a few hundred ohms against the tester's 5 pF
+XMPASSDN HOLDOUT TEST ATD VSS sg13_lv_nmos w=16u l=0.13u ng=2
+XMPASSDP HOLDOUT TESTN ATD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XMPASSRN REPOUT TEST ATR VSS sg13_lv_nmos w=16u l=0.13u ng=2
+XMPASSRP REPOUT TESTN ATR VDD sg13_lv_pmos w=16u l=0.13u ng=2
+
+.ends cultrim_det

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The Cultrim plan was reviewed before design work by readers who had no part in
+it and saw only the specification and the plan. They worked concrete cases by
+hand and reported faults they could show. A second reading of the plan added
+three more cases (R1 to R3). This table keeps each case, how severe it is, the
+fix or the reason for none, and the test or run that covers it now. A case
+marked open is also a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Rneg of 3 Rm cannot be reached when each Colpitts device sits on its own
+       sink: at the trimmed code the core has compressed to the loss, and a
+       device on its own sink gives gm/Gm(A) of only 1.6 to 2.3 at 400 mV.
+     - serious
+     - Every core current comes from one TAIL, and the amplitude is limited by
+       the pair of boost output devices. The row is still open (see R2).
+     - ``df`` bench prints gm/Gm(A) at 280, 400 and 520 mV at every corner;
+       ``trim`` bench prints ``rneg_ratio`` at every corner.
+   * - 2
+     - A boost output device with its own bias expands, so CODE no longer sets
+       the amplitude.
+     - serious
+     - Both boost cells sit on the DAC's TAIL.
+     - ``df`` bench prints the log slope of Gm(A) at 400 mV; ``top`` bench
+       prints the rise of the macro's supply current while oscillating.
+   * - 3
+     - Code 0 is dead or near its start threshold, so the first step is the
+       whole amplitude.
+     - serious
+     - The DAC has a base of 4 units that is always on, and the range is 4 to
+       19 units.
+     - ``steps`` bench prints the AC Rneg ratio of every code and the largest
+       step, at every corner.
+   * - 4
+     - A 300-cycle run measures its own preset, since the envelope relaxes
+       with about 170 ns.
+     - serious
+     - Amplitude and reading are the asymptotes of an exponential fitted to the
+       envelope. A run whose asymptote is more than 2% from its last 20 cycles,
+       or whose fit is undecided, is repeated once, preset there.
+     - ``tests/test_envelope.tcl`` (presets 30% low and high agree within 2%).
+       The 3000-cycle comparison is ``make long``.
+   * - 5
+     - Two followers into one hold read the single-ended peak, half the
+       amplitude.
+     - serious
+     - The reading is 2 (ATR - ATD) in the trim procedure and every bench.
+       The followers are PMOS, so the hold node falls below the replica.
+     - ``tests/test_trim.py`` (pins at half the amplitude); ``det`` bench.
+   * - 6
+     - Followers with their bulk on VSS read 12 to 27% low, which no replica
+       cures.
+     - serious
+     - PMOS followers, each in its own n-well tied to its source, with a
+       replica at a higher current density.
+     - ``det`` bench at every corner at 280, 400 and 520 mV, and under
+       mismatch.
+   * - 7
+     - The trim passes a dead resonator, because the search climbs to code 15
+       and exits 0.
+     - serious
+     - The procedure fails on a target not bracketed within half a step and on
+       a code-15 reading within 20 mV of the quiet reading.
+     - ``tests/test_trim.py`` (flat and too-low curves must fail);
+       ``make dead-trim`` runs the trim bench with Rm raised twentyfold and
+       requires it to fail.
+   * - 8
+     - CI time has no margin.
+     - moderate
+     - One search in each trim run, with the supply and temperature points in
+       the same run; the long benches load the buffer with the divider's
+       input stage only.
+     - The README lists each bench's time and the whole run's time.
+   * - 9
+     - The headroom budget leaves out SP's DC drop while oscillating.
+     - moderate
+     - The drop is in the budget.
+     - ``top`` bench prints the pair's least drain-source voltage at every
+       corner.
+   * - R1
+     - The bond wires and the core's capacitance form a mode near 8 GHz that
+       could start before the resonator, hidden by preset runs.
+     - serious
+     - No fix needed so far: the core's Rneg falls above the carrier.
+     - ``kick`` bench: the macro at code 15 starts from a 10 fC kick with no
+       preset. The slowest mode at 20 to 40 ns must be the resonator's
+       (own row ``kick_mode``, 2.3 to 2.5 GHz, every corner).
+   * - R2
+     - The Darlington driver cannot give the 0.85 coupling from XP - XN to the
+       pair that the Rneg margin rests on.
+     - serious
+     - Confirmed. The AC transfer is 0.30 at tt in the first cut, because Ma
+       drives Cb and Mb's gate through its 1/gm. Stronger drivers raised the
+       coupling to 0.53 but lowered the Rneg ratio (design notes). Open.
+     - ``trim`` bench ``rneg_ratio`` at every corner (pending).
+   * - R3
+     - The detector bench omits the common-mode second harmonic that the core
+       puts on XP and XN.
+     - moderate
+     - The ``det`` bench adds a 16 mV common-mode second harmonic, and the
+       trim bench compares each fitted reading with the fitted amplitude of
+       the same run.
+     - ``det`` bench ``err_h2_pct``; own row ``det_in_circuit``
+       (``trim.det_err_pct`` at most 10, every corner).
