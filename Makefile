@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/cultrim.toml
 PYTHON ?= python3
 
-.PHONY: all setup tt test check signoff pending clean
+.PHONY: all setup tt test dead-trim long check signoff pending clean
 
 all: tt
 
@@ -28,6 +28,16 @@ test: setup
 	$(PYTHON) -m pytest -q tests/test_trim.py
 	tclsh tests/test_envelope.tcl
 
+# The trim bench on a resonator with twenty times its motional resistance
+dead-trim: setup
+	tclsh tests/dead_trim.tcl
+
+# One 3000-cycle record at code 8 against the 300-cycle asymptote, every corner
+long: setup
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim tests/long/long.toml long --corner $$corner || exit 1; \
+	done
+
 # Every configuration, whole, then the open items
 signoff: setup
 	@for config in $(CONFIGS); do \
@@ -40,7 +50,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test dead-trim signoff pending
 
 clean:
 	rm -rf build

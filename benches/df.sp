@@ -71,7 +71,7 @@ echo "gm_ratio_280 = $&ratio280"
 echo "gm_ratio_400 = $&ratio400"
 echo "gm_ratio_520 = $&ratio520"
 echo "log_slope_400 = $&slope"
-let sign400 = sgn(gms[3])
-echo "sign_400 = $&sign400"
+let g400_ms = gms[3] / 2 * 1e3
+echo "g400_ms = $&g400_ms"
 .endc
 .end

@@ -8,7 +8,7 @@ set code 8
 puts "long record at $env(SIGNOFF_CORNER), code $code"
 
 # Fit the usual 300-cycle record, then run ten times longer from the same preset
-set short [steady::amplitude [steady::run $code $vdd $temp [steady::guess $code]] $code]
+set short [steady::amplitude [steady::run $code $vdd $temp [steady::guess $code] amplitude] $code]
 set steady::cycles 3000
 set record [steady::transient $code $vdd $temp [steady::guess $code]]
 if {[dict exists $record undecided]} {

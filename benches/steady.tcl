@@ -11,7 +11,7 @@ namespace eval steady {
     variable skip 20e-9
     # always-on tail units, and the typical amplitude per unit, for first presets
     variable base_units 7
-    variable volts_per_unit 0.031
+    variable volts_per_unit 0.026
     variable count 0
 }
 source [file join $steady::root meas envelope.tcl]
@@ -166,10 +166,17 @@ proc steady::transient {code vdd temp preset} {
     } else {
         dict set result amplitude $amplitude
     }
-    if {[catch {envelope::level [datafile $dir $name.reading] [expr {4 * $period}]} reading]} {
-        dict set result undecided reading $reading
-    } else {
+    # The reading follows the envelope through a 13 ns hold, so a reading that
+    # drifts too little to fix its own tau is fitted with the envelope's.
+    set path [datafile $dir $name.reading]
+    set window [expr {4 * $period}]
+    if {![catch {envelope::level $path $window} reading]} {
         dict set result reading $reading
+    } elseif {[dict exists $result amplitude] && ![dict get $result amplitude settled]
+              && ![catch {envelope::follow $path $window [dict get $result amplitude tau]} followed]} {
+        dict set result reading $followed
+    } else {
+        dict set result undecided reading $reading
     }
     return $result
 }
@@ -192,16 +199,16 @@ proc steady::last_cycles {path} {
     return [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
 }
 
-# Steady amplitude and reading, repeated once when a fit is undecided or its
-# asymptote lies more than 2% from the last 20 cycles. The repeat is preset at
+# Steady amplitude and reading, repeated once when a needed fit is undecided
+# or its asymptote lies more than 2% from the last 20 cycles. The repeat is preset at
 # the asymptote, or at the last 20 cycles where there is none. A fit that is
 # still undecided leaves its figure out of the result.
-proc steady::run {code vdd temp preset} {
+proc steady::run {code vdd temp preset {needs {amplitude reading}}} {
     set result [transient $code $vdd $temp $preset]
     set runs 1
-    set due [dict exists $result undecided]
-    foreach key {amplitude reading} {
-        if {[dict exists $result $key] && [dict get $result $key repeat]} {
+    set due 0
+    foreach key $needs {
+        if {![dict exists $result $key] || [dict get $result $key repeat]} {
             set due 1
         }
     }

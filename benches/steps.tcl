@@ -12,7 +12,7 @@ set preset [steady::guess 0]
 for {set code 0} {$code < 16} {incr code} {
     set ratio [steady::rneg_ratio $code $vdd $temp]
     puts [format "rneg_ratio_code%d = %.3f" $code $ratio]
-    set result [steady::run $code $vdd $temp $preset]
+    set result [steady::run $code $vdd $temp $preset amplitude]
     if {[dict exists $result amplitude]} {
         set amplitude [dict get $result amplitude]
     } elseif {$ratio < 1.0} {

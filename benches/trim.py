@@ -33,6 +33,13 @@ def steady(command, code, vdd, temp, preset=0.0):
     return results
 
 
+def amplitude_of(result, where):
+    """Steady amplitude of a run, failing where its fit was undecided."""
+    if "amplitude" not in result:
+        raise RuntimeError(f"no decided amplitude {where}")
+    return result["amplitude"]
+
+
 def main():
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
@@ -40,7 +47,7 @@ def main():
 
     # Search the code with ngspice as the reader
     runs = {}
-    volts_per_unit = [0.031]
+    volts_per_unit = [0.026]
 
     def read(code):
         result = steady("run", code, TRIM_VDD, TRIM_TEMP, volts_per_unit[0] * (BASE_UNITS + code))
@@ -59,7 +66,7 @@ def main():
 
     # Judge the trim point
     trimmed = runs[code]
-    amplitude = trimmed["amplitude"]
+    amplitude = amplitude_of(trimmed, f"at the trimmed code {code}")
     reading = 2 * (trimmed["atr"] - trimmed["atd"])
     print(f"code = {code}")
     print(f"amp_trim_err_pct = {abs(amplitude - TARGET) / TARGET * 100:.2f}")
@@ -69,11 +76,13 @@ def main():
     # Hold the code over supply and temperature
     for vdd, temp in POINTS:
         result = steady("run", code, vdd, temp, amplitude)
-        error = abs(result["amplitude"] - TARGET) / TARGET * 100
-        print(f"at {vdd} V and {temp} C: {result['amplitude'] * 1e3:.1f} mV")
-        print(f"amp_err_pct = {error:.2f}")
+        point = amplitude_of(result, f"at code {code}, {vdd} V and {temp} C")
+        print(f"at {vdd} V and {temp} C: {point * 1e3:.1f} mV")
+        print(f"amp_err_pct = {abs(point - TARGET) / TARGET * 100:.2f}")
+        if "atd" not in result:
+            raise RuntimeError(f"no decided reading at code {code}, {vdd} V and {temp} C")
         point_reading = 2 * (result["atr"] - result["atd"])
-        detector_errors.append(abs(point_reading - result["amplitude"]) / result["amplitude"] * 100)
+        detector_errors.append(abs(point_reading - point) / point * 100)
 
     # Compare the detector with the amplitude in the same runs
     print(f"det_err_pct = {max(detector_errors):.2f}")

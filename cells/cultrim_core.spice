@@ -5,15 +5,16 @@
 * 110 kohm, under 3% of the tank loss
 XRgp XP VDD VSS rhigh w=0.5e-6 l=40e-6 m=1 b=0
 XRgn XN VDD VSS rhigh w=0.5e-6 l=40e-6 m=1 b=0
-* 2 um fingers, moderate inversion at half the trimmed tail
-XM1p VDD XP SP VSS sg13_lv_nmos w=20u l=0.13u ng=10
-XM1n VDD XN SN VSS sg13_lv_nmos w=20u l=0.13u ng=10
-* C1 = 0.73 pF and C2 = 0.29 pF. A large C1/C2 takes more tail current for
+* 2 um fingers. Wide enough that SP sits high and the amplitude depends
+* little on VDD, which takes headroom from the pair.
+XM1p VDD XP SP VSS sg13_lv_nmos w=40u l=0.13u ng=20
+XM1n VDD XN SN VSS sg13_lv_nmos w=40u l=0.13u ng=20
+* C1 = 0.79 pF and C2 = 0.25 pF. A large C1/C2 takes more tail current for
 * the same amplitude, and the small-signal Rneg at the trim point rises with it.
-XC1p XP SP cap_cmim w=22e-6 l=22e-6 m=1
-XC1n XN SN cap_cmim w=22e-6 l=22e-6 m=1
-XC2p SP VSS cap_cmim w=14e-6 l=14e-6 m=1
-XC2n SN VSS cap_cmim w=14e-6 l=14e-6 m=1
+XC1p XP SP cap_cmim w=23e-6 l=23e-6 m=1
+XC1n XN SN cap_cmim w=23e-6 l=23e-6 m=1
+XC2p SP VSS cap_cmim w=13e-6 l=13e-6 m=1
+XC2n SN VSS cap_cmim w=13e-6 l=13e-6 m=1
 
 * boost cells, each driven from the opposite node
 Xbp XN SP TAIL VBA VBB VDD VSS cultrim_boost

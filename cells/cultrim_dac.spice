@@ -80,42 +80,42 @@ XTC3P CAS3 CODE3B CASB VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XCPD3 CAS3 CODE3B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Sink the base group, always on
-* each unit is ten sink fingers in one device (100 uA), its own mismatch draw
-XBASEU1 MIDB GATE VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XBASEU2 MIDB GATE VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XBASEU3 MIDB GATE VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XBASEU4 MIDB GATE VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XBASEU5 MIDB GATE VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XBASEU6 MIDB GATE VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XBASEU7 MIDB GATE VSS VSS sg13_lv_nmos w=320u l=2u ng=10
+* each unit is nine sink fingers in one device (90 uA), its own mismatch draw
+XBASEU1 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU2 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU3 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU4 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU5 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU6 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU7 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
 * cascode of each group at the reference density
-XBASETOP TAIL CASB MIDB VSS sg13_lv_nmos w=2240u l=0.3u ng=140
+XBASETOP TAIL CASB MIDB VSS sg13_lv_nmos w=2016u l=0.3u ng=126
 
 * Sink group 1
-XG1U1 MID1 GATE0 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG1TOP TAIL CAS0 MID1 VSS sg13_lv_nmos w=320u l=0.3u ng=20
+XG1U1 MID1 GATE0 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG1TOP TAIL CAS0 MID1 VSS sg13_lv_nmos w=288u l=0.3u ng=18
 
 * Sink group 2
-XG2U1 MID2 GATE1 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG2U2 MID2 GATE1 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG2TOP TAIL CAS1 MID2 VSS sg13_lv_nmos w=640u l=0.3u ng=40
+XG2U1 MID2 GATE1 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG2U2 MID2 GATE1 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG2TOP TAIL CAS1 MID2 VSS sg13_lv_nmos w=576u l=0.3u ng=36
 
 * Sink group 4
-XG4U1 MID4 GATE2 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG4U2 MID4 GATE2 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG4U3 MID4 GATE2 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG4U4 MID4 GATE2 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG4TOP TAIL CAS2 MID4 VSS sg13_lv_nmos w=1280u l=0.3u ng=80
+XG4U1 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4U2 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4U3 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4U4 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4TOP TAIL CAS2 MID4 VSS sg13_lv_nmos w=1152u l=0.3u ng=72
 
 * Sink group 8
-XG8U1 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8U2 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8U3 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8U4 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8U5 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8U6 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8U7 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8U8 MID8 GATE3 VSS VSS sg13_lv_nmos w=320u l=2u ng=10
-XG8TOP TAIL CAS3 MID8 VSS sg13_lv_nmos w=2560u l=0.3u ng=160
+XG8U1 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U2 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U3 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U4 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U5 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U6 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U7 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U8 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8TOP TAIL CAS3 MID8 VSS sg13_lv_nmos w=2304u l=0.3u ng=144
 
 .ends cultrim_dac

@@ -40,3 +40,30 @@ Slow boost gate bias
    constant after an amplitude change, longer than a 300-cycle run, which would
    add a second slow term to the envelope fit. Ra and Rb are now 44 and 22 kohm
    (10 and 30 ns), still far above the coupling capacitors' reactance.
+
+Tail DAC
+--------
+
+Simple mirror misses the saturation limit
+   No simple sg13_lv_nmos mirror came within 5% of its 0.6 V current below
+   about 300 mV, at any length, because its current keeps rising with drain
+   voltage. Each unit is now a bottom device in deep weak inversion under a
+   cascode whose gate sits a fixed IR drop above the sink gate. The knee is
+   about 4.7 Vt, 146 mV at ff_hot against the limit of 150 mV.
+
+Off units leak at ff and 85 C
+   Grounding only the sink gates of the off groups left 8% of each off unit's
+   current flowing at ff_hot. The switches now also ground the cascode gates.
+
+Code steps that the reference cannot follow
+   Switching the large sink gates shares charge with the reference, which
+   recovers only on its 10 uA. A code step at the start of a run took about
+   750 ns to settle, so every bench holds CODE at its DC level from the start.
+
+Divider (bench part)
+--------------------
+
+Divider would not divide
+   With its clock near 0.6 V and 1.2 kohm loads, the divide-by-2 settled in a
+   balanced state. Loads of 2 kohm and 8 um pairs give enough hold-loop gain,
+   and the clock is AC-coupled through 200 fF.

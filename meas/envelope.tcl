@@ -8,6 +8,9 @@ namespace eval envelope {
     variable tau_bounds {1e-9 1e-4}
     variable repeat_limit 0.02
     variable settled_limit 0.002
+    # A record that drifts less than this share of its level, too slowly to
+    # fix a time constant, stands at its last 20 points.
+    variable drift_limit 0.01
     variable noise_limit 0.01
     variable residual_limit 0.25
     variable reach_limit 5.0
@@ -247,6 +250,7 @@ proc envelope::fit {times values} {
     variable noise_limit
     variable residual_limit
     variable reach_limit
+    variable drift_limit
     set count [llength $values]
     if {$count < $minimum_points} {
         error "$count envelope points, at least $minimum_points needed"
@@ -315,6 +319,14 @@ proc envelope::fit {times values} {
         }
         set settled 1
         set asymptote $final
+    } elseif {$x_high - $x < 0.05 && $change <= $drift_limit * $scale} {
+        # A slow drift pins tau at its upper bound. Below the drift limit the
+        # record ends within about a drift of any plausible asymptote.
+        if {$rms > $noise_limit * $scale} {
+            error "drifting envelope too noisy ($described)"
+        }
+        set settled 2
+        set asymptote $last
     } else {
         set settled 0
         set reach [expr {abs($asymptote - $final)}]
@@ -351,6 +363,40 @@ proc envelope::amplitude {path {column 0}} {
 proc envelope::level {path window {column 0}} {
     lassign [load $path $column] times values
     return [fit {*}[windows $times $values $window]]
+}
+
+# Level fitted with a time constant taken from another record, for a reading
+# that follows the amplitude but drifts too little to fix a tau of its own
+proc envelope::follow {path window tau {column 0}} {
+    variable minimum_points
+    variable last_count
+    variable repeat_limit
+    variable residual_limit
+    if {[catch {number $tau tau} tau] || $tau <= 0} {
+        error "tau '$tau' is not a positive time"
+    }
+    lassign [load $path $column] times values
+    lassign [windows $times $values $window] centres averages
+    set count [llength $averages]
+    if {$count < $minimum_points} {
+        error "$count windows, at least $minimum_points needed"
+    }
+    lassign [solve $centres $averages $tau] error_sum asymptote change_weight
+    set span [expr {[lindex $centres end] - [lindex $centres 0]}]
+    set change [expr {abs($change_weight * (1.0 - exp(-$span / $tau)))}]
+    set rms [expr {sqrt($error_sum / $count)}]
+    set last [expr {[tcl::mathop::+ {*}[lrange $averages end-[expr {$last_count - 1}] end]] / $last_count}]
+    foreach name {asymptote rms last} {
+        if {![finite [set $name]]} {
+            error "fit gave a non-finite $name"
+        }
+    }
+    if {$rms > $residual_limit * max($change, 1e-3 * abs($last))} {
+        error [format "record does not follow tau %.3g s (rms %.3g, change %.3g)" $tau $rms $change]
+    }
+    set repeat [expr {abs($asymptote - $last) > $repeat_limit * abs($last)}]
+    return [dict create asymptote $asymptote initial [expr {$asymptote + $change_weight}] tau $tau \
+        last $last rms $rms repeat $repeat settled 0 points $count]
 }
 
 proc envelope::command {arguments} {

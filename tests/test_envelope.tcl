@@ -101,6 +101,27 @@ test level-1 {reading with carrier ripple rises to 0.4 within 0.5%} -body {
         [near [dict get $result last] [expr {0.4 - 0.1 * exp(-116.7e-9 / $relaxation)}] 0.01]
 } -result {1 1 1}
 
+test follow-1 {slow reading with a given tau reaches its asymptote} -body {
+    set shape "expr {0.7 - 0.02 * exp(-\$t / 400e-9) + 0.01 * cos(2 * acos(-1) * $carrier * \$t)}"
+    set result [envelope::follow [wave follow.txt $run $step $shape 0.4] [expr {2 / 2.4e9}] 400e-9]
+    list [near [dict get $result asymptote] 0.7 0.001] [near [dict get $result initial] 0.68 0.001]
+} -result {1 1}
+
+test follow-2 {a tau ten times too short misses the asymptote} -body {
+    set shape "expr {0.7 - 0.02 * exp(-\$t / 400e-9)}"
+    set result [envelope::follow [wave follow.txt $run $step $shape] [expr {2 / 2.4e9}] 40e-9]
+    near [dict get $result asymptote] 0.7 0.001
+} -result 0
+
+test follow-3 {record that does not follow the tau fails} -body {
+    set shape "expr {0.7 + 0.05 * sin(2 * acos(-1) * 30e6 * \$t)}"
+    envelope::follow [wave follow.txt $run $step $shape] [expr {2 / 2.4e9}] 170e-9
+} -returnCodes error -match glob -result {record does not follow*}
+
+test follow-4 {tau must be a positive time} -body {
+    envelope::follow [wave follow.txt $run $step "expr {0.4}"] 1e-9 -5
+} -returnCodes error -match glob -result {tau*}
+
 test level-2 {window must be a positive time} -body {
     envelope::level [wave level.txt $run $step "expr {0.4}"] -1e-9
 } -returnCodes error -match glob -result {window*}
@@ -155,6 +176,18 @@ test fit-2 {linear decay pins tau and fails} -body {
     set shape "expr {(0.5 - 0.4 * \$t / 1e-6) * sin(2 * acos(-1) * $carrier * \$t)}"
     envelope::amplitude [wave ramp.txt $run $step $shape]
 } -returnCodes error -match glob -result {*tau pinned*}
+
+test fit-4 {slow drift of 0.5% stands at its last cycles} -body {
+    set shape "expr {(0.45 + 0.00225 * \$t / $run) * sin(2 * acos(-1) * $carrier * \$t)}"
+    set result [envelope::amplitude [wave drift.txt $run $step $shape]]
+    list [dict get $result settled] [near [dict get $result asymptote] [dict get $result last] 1e-9] \
+        [near [dict get $result asymptote] 0.452 0.001]
+} -result {2 1 1}
+
+test fit-5 {slow drift of 3% is not decided} -body {
+    set shape "expr {(0.45 + 0.0135 * \$t / $run) * sin(2 * acos(-1) * $carrier * \$t)}"
+    envelope::amplitude [wave drift.txt $run $step $shape]
+} -returnCodes error -match glob -result {*}
 
 test fit-3 {scatter larger than the change fails} -body {
     set shape "expr {(0.4 + 0.01 * exp(-\$t / $relaxation)) * (1 + 0.04 * sin(1e3 * floor($carrier * \$t))) * sin(2 * acos(-1) * $carrier * \$t)}"
