@@ -10,7 +10,7 @@ namespace eval steady {
     # after the preset, so the record starts there.
     variable skip 20e-9
     # always-on tail units, and the typical amplitude per unit, for first presets
-    variable base_units 7
+    variable base_units 9
     variable volts_per_unit 0.026
     variable count 0
 }

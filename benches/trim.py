@@ -13,7 +13,7 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27
 TARGET = 0.400
 POINTS = [(1.14, -20), (1.14, 85), (1.26, -20), (1.26, 85)]
-BASE_UNITS = 7
+BASE_UNITS = 9
 
 
 def steady(command, code, vdd, temp, preset=0.0):

@@ -88,8 +88,10 @@ XBASEU4 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
 XBASEU5 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
 XBASEU6 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
 XBASEU7 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU8 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU9 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
 * cascode of each group at the reference density
-XBASETOP TAIL CASB MIDB VSS sg13_lv_nmos w=2016u l=0.3u ng=126
+XBASETOP TAIL CASB MIDB VSS sg13_lv_nmos w=2592u l=0.3u ng=162
 
 * Sink group 1
 XG1U1 MID1 GATE0 VSS VSS sg13_lv_nmos w=288u l=2u ng=9

@@ -41,6 +41,28 @@ Slow boost gate bias
    add a second slow term to the envelope fit. Ra and Rb are now 44 and 22 kohm
    (10 and 30 ns), still far above the coupling capacitors' reactance.
 
+Amplitude follows the supply
+   With 20 um Colpitts followers, the trimmed amplitude at tt rose from 345 mV
+   at 1.14 V to 511 mV at 1.26 V and 85 C (28% against the limit of 30%),
+   because the followers' gate-source drop left the pair too little headroom
+   and the swing was limited by voltage, not by the tail. Doubling the
+   followers to 40 um raised SP by their smaller drop. An ideal-tail core run
+   at 1.5 mA then moved from 0.39 V to 0.44 V over the same supply range, and
+   C1/C2 went to 0.79/0.25 pF to keep the trim point near 1.5 mA.
+
+Steps of 60 mV at ff_hot
+   The ff process gives about 0.5 V of amplitude per mA of tail at 85 C,
+   against about 0.3 V/mA at tt, so 110 uA units made steps of up to 60.4 mV
+   at ff_hot. The unit is now 90 uA (nine fingers) with the same base of
+   seven units, which still brackets the ss trim point near 1.9 mA.
+
+Reading that drifts too little for a fit
+   Near the trim point the reading often changed by only a few millivolts
+   over the record, so its own fit could not fix a time constant. The reading
+   follows the envelope through the 13 ns hold, so such a record is fitted
+   with the envelope's time constant. A record that drifts by under 1% of its
+   level, too slowly to fix any time constant, stands at its last 20 points.
+
 Tail DAC
 --------
 
@@ -67,3 +89,36 @@ Divider would not divide
    With its clock near 0.6 V and 1.2 kohm loads, the divide-by-2 settled in a
    balanced state. Loads of 2 kohm and 8 um pairs give enough hold-loop gain,
    and the clock is AC-coupled through 200 fF.
+
+Detector
+--------
+
+Followers loaded by the tester
+   With the tester's 5 pF on the hold node, the followers needed about 10 uA
+   each to settle within 15 ns, and the reading slope fell to 0.68 (26% error).
+   The followers now run at about 1 uA each into the hold, and matched PMOS
+   buffers drive the transmission gates and the test pins.
+
+Followers out of saturation at ff_hot
+   At ff_hot and 520 mV the hold node sat at 0.09 V. The follower gates are now
+   biased from a chain that tracks the PMOS threshold (VDD less two diodes).
+
+Replica buffer near its knee at ss_cold
+   The replica buffer's current source sat near its knee (0.13 V) and the
+   reading was 3% low. The hold-side source is cascoded from the replica node.
+
+Error spread over corners
+   The replica offset grew faster than absolute temperature and the error
+   spread reached 9.5% over the corners. The followers are 0.14 um long and the
+   replica 0.13 um, which centres the error at all three corners. This rests
+   on the kit model's short-channel threshold. With every length at 0.13 um
+   the worst error was 8.5 to 10%.
+
+Replica mismatch
+   A 1.6 um replica gave a reading sigma of 10 mV. A 7.2 um replica at 10 uA
+   gives about 6 mV.
+
+Second harmonic pumps the gates
+   A 70 kohm gate resistor took 27 ns to settle the charge that the common-mode
+   second harmonic pumps into the follower gates. The gate resistors are 23
+   kohm (9 ns), which loads each tank node with about 27 kohm at tt.

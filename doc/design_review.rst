@@ -23,7 +23,8 @@ marked open is also a row of ``signoff/pending``.
        device on its own sink gives gm/Gm(A) of only 1.6 to 2.3 at 400 mV.
      - serious
      - Every core current comes from one TAIL, and the amplitude is limited by
-       the pair of boost output devices. The row is still open (see R2).
+       the pair of boost output devices. A large C1/C2 puts the trim point at
+       about 1.5 mA of tail, where the small-signal Rneg is 3.9 Rm at tt.
      - ``df`` bench prints gm/Gm(A) at 280, 400 and 520 mV at every corner;
        ``trim`` bench prints ``rneg_ratio`` at every corner.
    * - 2
@@ -99,10 +100,12 @@ marked open is also a row of ``signoff/pending``.
      - The Darlington driver cannot give the 0.85 coupling from XP - XN to the
        pair that the Rneg margin rests on.
      - serious
-     - Confirmed. The AC transfer is 0.30 at tt in the first cut, because Ma
-       drives Cb and Mb's gate through its 1/gm. Stronger drivers raised the
-       coupling to 0.53 but lowered the Rneg ratio (design notes). Open.
-     - ``trim`` bench ``rneg_ratio`` at every corner (pending).
+     - Confirmed. The AC transfer is 0.29 at tt, because Ma drives Cb and
+       Mb's gate through its 1/gm. Stronger drivers raised it to 0.53 but
+       lowered the Rneg ratio at the trim point (design notes). The margin is
+       taken from the tail current at the trim point instead (case 1). The
+       0.85 coupling itself is not reached.
+     - ``trim`` bench ``rneg_ratio`` at every corner.
    * - R3
      - The detector bench omits the common-mode second harmonic that the core
        puts on XP and XN.

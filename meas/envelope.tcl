@@ -319,9 +319,11 @@ proc envelope::fit {times values} {
         }
         set settled 1
         set asymptote $final
-    } elseif {$x_high - $x < 0.05 && $change <= $drift_limit * $scale} {
-        # A slow drift pins tau at its upper bound. Below the drift limit the
-        # record ends within about a drift of any plausible asymptote.
+    } elseif {$change <= $drift_limit * $scale
+              && ($x_high - $x < 0.05 || abs($asymptote - $final) > $reach_limit * $change)} {
+        # A slow drift pins tau high or puts the asymptote far beyond the
+        # record. Below the drift limit the record ends within about a drift
+        # of any plausible asymptote.
         if {$rms > $noise_limit * $scale} {
             error "drifting envelope too noisy ($described)"
         }
