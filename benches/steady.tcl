@@ -166,14 +166,22 @@ proc steady::transient {code vdd temp preset} {
     } else {
         dict set result amplitude $amplitude
     }
-    # The reading follows the envelope through a 13 ns hold, so a reading that
-    # drifts too little to fix its own tau is fitted with the envelope's.
+    # The reading follows the envelope through a 13 ns hold. A reading that
+    # drifts too little to fix its own tau is fitted with the envelope's, and
+    # one whose envelope stands still stands at its last 20 windows.
     set path [datafile $dir $name.reading]
     set window [expr {4 * $period}]
     if {![catch {envelope::level $path $window} reading]} {
         dict set result reading $reading
-    } elseif {[dict exists $result amplitude] && ![dict get $result amplitude settled]
-              && ![catch {envelope::follow $path $window [dict get $result amplitude tau]} followed]} {
+    } elseif {![dict exists $result amplitude]} {
+        dict set result undecided reading $reading
+    } elseif {[dict get $result amplitude settled]} {
+        lassign [envelope::load $path] times values
+        set averages [lindex [envelope::windows $times $values $window] 1]
+        set tail [lrange $averages end-19 end]
+        set level [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
+        dict set result reading [dict create asymptote $level repeat 0 settled 2]
+    } elseif {![catch {envelope::follow $path $window [dict get $result amplitude tau]} followed]} {
         dict set result reading $followed
     } else {
         dict set result undecided reading $reading

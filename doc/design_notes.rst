@@ -61,7 +61,10 @@ Reading that drifts too little for a fit
    over the record, so its own fit could not fix a time constant. The reading
    follows the envelope through the 13 ns hold, so such a record is fitted
    with the envelope's time constant. A record that drifts by under 1% of its
-   level, too slowly to fix any time constant, stands at its last 20 points.
+   level, too slowly to fix any time constant, stands at its last 20 points,
+   and so does a reading whose envelope stands still. Without the last rule
+   the trim bench failed at ff_hot, 1.26 V and -20 C, where the reading drifted
+   by 1.1% and the envelope by 0.9%.
 
 Tail DAC
 --------

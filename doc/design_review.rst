@@ -110,8 +110,9 @@ marked open is also a row of ``signoff/pending``.
      - The detector bench omits the common-mode second harmonic that the core
        puts on XP and XN.
      - moderate
-     - The ``det`` bench adds a 16 mV common-mode second harmonic, and the
-       trim bench compares each fitted reading with the fitted amplitude of
-       the same run.
+     - Confirmed at 280 mV on a clean source with 16 mV of second harmonic
+       added (10 to 12% error). The trim bench compares each fitted reading
+       with the fitted amplitude of the same whole-circuit run, which carries
+       the core's own harmonic, and the worst is 5.1 to 7.8%.
      - ``det`` bench ``err_h2_pct``; own row ``det_in_circuit``
        (``trim.det_err_pct`` at most 10, every corner).

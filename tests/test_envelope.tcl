@@ -127,32 +127,29 @@ test level-2 {window must be a positive time} -body {
 } -returnCodes error -match glob -result {window*}
 
 # Inputs that must fail
+proc spoiled {name line} {
+    global run step
+    set path [wave $name $run $step [settling 0.4 0.52]]
+    set handle [open $path a]
+    puts $handle $line
+    close $handle
+    return $path
+}
+
 test input-1 {missing file fails} -body {
     envelope::amplitude [file join $scratch absent.txt]
 } -returnCodes error -match glob -result {couldn't open*}
 
 test input-2 {garbled value fails} -body {
-    set path [wave garbled.txt $run $step [settling 0.4 0.52]]
-    set handle [open $path a]
-    puts $handle " 1.25100000e-07  4.0O000000e-01 "
-    close $handle
-    envelope::amplitude $path
+    envelope::amplitude [spoiled garbled.txt " 1.25100000e-07  4.0O000000e-01 "]
 } -returnCodes error -match glob -result {*is not a number}
 
 test input-3 {missing column fails} -body {
-    set path [wave short-line.txt $run $step [settling 0.4 0.52]]
-    set handle [open $path a]
-    puts $handle " 1.25100000e-07 "
-    close $handle
-    envelope::amplitude $path
+    envelope::amplitude [spoiled short-line.txt " 1.25100000e-07 "]
 } -returnCodes error -match glob -result {*1 columns, expected 2}
 
 test input-4 {NaN fails} -body {
-    set path [wave nan.txt $run $step [settling 0.4 0.52]]
-    set handle [open $path a]
-    puts $handle " 1.25100000e-07  nan "
-    close $handle
-    envelope::amplitude $path
+    envelope::amplitude [spoiled nan.txt " 1.25100000e-07  nan "]
 } -returnCodes error -match glob -result {*is not a number}
 
 test input-5 {record of 24 cycles is too short} -body {

@@ -23,7 +23,57 @@ and a CML buffer drives the radio's divide-by-2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (ngspice 45, IHP SG13G2 models,
+estimated wire loads, no layout extracted), in one run of `signoff run
+signoff/cultrim.toml` on 2026-12-22. The trim bench failed at ff_hot in that
+run on an undecided detector reading (design notes), so its ff_hot figures come
+from `signoff sim signoff/cultrim.toml trim --corner ff_hot` after the fix.
+The rows marked own are the project's, added by the design review. A dash is a
+row that this corner does not judge.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| rneg | trim.rneg_ratio (x Rm) | at least 3 | 4.01 | 4.27 | 3.63 |
+| amp_step | steps.step_max_mv | at most 60 | 35.7 | 27.6 | 52.1 |
+| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | 28.5 (worst) | - | - |
+| detector | det.err_pct | at most 10 | 6.46 | 5.84 | 6.87 |
+| detector_mismatch | det.err_pct, 10 samples | at most 10 | 8.90 (worst) | - | - |
+| amplitude | trim.amp_err_pct (worst of four) | at most 30 | 21.7 | 20.4 | 28.7 |
+| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | 6.20 | - | - |
+| power | trim.power_mw | at most 4.5 | 3.04 | - | - |
+| dac_vsat | dac.vsat_mv | at most 150 | 124.9 | 110.5 | 145.7 |
+| clock | top.div_ratio | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
+| startup | model.startup_us | at most 2 | not built | not built | not built |
+| model_agree | model.amp_err_pct | at most 10 | not built | not built | not built |
+| phase_noise (stretch) | pn.l_1mhz_dbc | at most -140 | not built | not built | not built |
+| kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | 2.44 | 2.44 | 2.44 |
+| det_in_circuit (own) | trim.det_err_pct | at most 10 | 5.72 | 5.11 | 7.82 |
+| boost_compression (own) | df.log_slope_400 | at most -0.7 | -1.33 | -2.63 | -0.90 |
+
+The trim search chose code 8 at tt, 12 at ss_cold and 4 at ff_hot (at
+27 C and 1.2 V for each process). Other figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm/Gm(A) of the core at 280, 400, 520 mV, code 8 (df) | 1.97, 2.98, 4.44 | 2.86, 5.64, 18.5 | 1.50, 1.98, 2.56 |
+| Least drain-source voltage of the pair, code 8 (top), mV | 185 | 128 | 232 |
+| Detector error with a 16 mV second harmonic (det err_h2_pct), % | 10.1, 1.4, 2.8 | 11.7, 3.2, 1.0 | 11.3, 1.3, 3.4 |
+| Detector hold time constant (det hold_ns), ns | 13.5 | 12.9 | 13.9 |
+
+The whole run took 13 minutes on 8 cores (89 CPU-minutes). One 300-cycle
+whole-circuit transient takes 27 to 33 s on one core. Each bench at one
+corner, in minutes on a loaded machine:
+
+| Bench | Kind | Minutes |
+|---|---|---|
+| steps | Tcl command, 16 codes with AC | 9 to 13 |
+| trim | Python command, search, four points and AC | 5.6 to 6.7 |
+| df | deck, six drive levels | 2.2 |
+| carry | Tcl command, codes 7 and 8, one sample | 1.4 to 1.7 |
+| det | deck, six transients | 1.3 |
+| top | deck, with the whole divider | 0.5 |
+| kick | deck | 0.4 |
+| dac | deck, DC | under 0.1 |
 
 ## Ports
 
@@ -69,6 +119,11 @@ runs. Longer records that CI does not run:
 
     make long       # one 3000-cycle run against the 300-cycle asymptote
     make dead-trim  # the trim bench with a dead resonator must fail
+
+`make check` runs `make dead-trim` too. `make long` has not been run yet.
+
+Open items, with their reasons, are listed in `signoff/pending`, which
+`make check` prints.
 
 ## Layout of the project
 
