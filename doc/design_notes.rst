@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each entry is a design failure met while building Cultrim, with its cause and
-the fix. Figures come from schematic runs of ngspice 45 on the IHP SG13G2 kit
-models unless stated otherwise.
+the fix. Every figure here comes from a schematic run of ngspice 45 on the
+IHP SG13G2 kit models at tt, unless the entry names another corner. Figures
+called ideal-tail come from development decks of the core alone, with an ideal
+tail current source and the bench resonator, which are not kept in the project.
+The others come from the project's benches, run by ``signoff sim``.
 
 Core
 ----

@@ -24,7 +24,8 @@ marked open is also a row of ``signoff/pending``.
      - serious
      - Every core current comes from one TAIL, and the amplitude is limited by
        the pair of boost output devices. A large C1/C2 puts the trim point at
-       about 1.5 mA of tail, where the small-signal Rneg is 3.9 Rm at tt.
+       about 1.5 mA of tail, where the small-signal Rneg is 4.0 Rm at tt,
+       4.3 at ss_cold and 3.6 at ff_hot (schematic, README results).
      - ``df`` bench prints gm/Gm(A) at 280, 400 and 520 mV at every corner;
        ``trim`` bench prints ``rneg_ratio`` at every corner.
    * - 2
@@ -32,14 +33,16 @@ marked open is also a row of ``signoff/pending``.
        the amplitude.
      - serious
      - Both boost cells sit on the DAC's TAIL.
-     - ``df`` bench prints the log slope of Gm(A) at 400 mV; ``top`` bench
-       prints the rise of the macro's supply current while oscillating.
+     - ``df`` bench prints the log slope of Gm(A) at 400 mV, held to -0.7 or
+       steeper at every corner by the own row ``boost_compression``.
    * - 3
      - Code 0 is dead or near its start threshold, so the first step is the
        whole amplitude.
      - serious
-     - The DAC has a base of 4 units that is always on, and the range is 4 to
-       19 units.
+     - The DAC has a base of 9 units that is always on, and the range is 9 to
+       24 units of 90 uA. Code 0 has an Rneg ratio of 1.68 at ss_cold (116 mV)
+       and 1.85 at tt (170 mV), and the largest step is 52.1 mV at ff_hot
+       (schematic, README results).
      - ``steps`` bench prints the AC Rneg ratio of every code and the largest
        step, at every corner.
    * - 4
@@ -50,7 +53,9 @@ marked open is also a row of ``signoff/pending``.
        envelope. A run whose asymptote is more than 2% from its last 20 cycles,
        or whose fit is undecided, is repeated once, preset there.
      - ``tests/test_envelope.tcl`` (presets 30% low and high agree within 2%).
-       The 3000-cycle comparison is ``make long``.
+       ``make long`` at tt: the 300-cycle asymptote at code 8 lies 0.11% from
+       the last 20 of 3000 cycles (schematic, README). Not run at the other
+       corners.
    * - 5
      - Two followers into one hold read the single-ended peak, half the
        amplitude.
@@ -100,8 +105,9 @@ marked open is also a row of ``signoff/pending``.
      - The Darlington driver cannot give the 0.85 coupling from XP - XN to the
        pair that the Rneg margin rests on.
      - serious
-     - Confirmed. The AC transfer is 0.29 at tt, because Ma drives Cb and
-       Mb's gate through its 1/gm. Stronger drivers raised it to 0.53 but
+     - Confirmed. The AC transfer is 0.29 at tt (ideal-tail development run of
+       the schematic, design notes), because Ma drives Cb and Mb's gate through
+       its 1/gm. Stronger drivers raised it to 0.53 but
        lowered the Rneg ratio at the trim point (design notes). The margin is
        taken from the tail current at the trim point instead (case 1). The
        0.85 coupling itself is not reached.
@@ -113,6 +119,7 @@ marked open is also a row of ``signoff/pending``.
      - Confirmed at 280 mV on a clean source with 16 mV of second harmonic
        added (10 to 12% error). The trim bench compares each fitted reading
        with the fitted amplitude of the same whole-circuit run, which carries
-       the core's own harmonic, and the worst is 5.1 to 7.8%.
+       the core's own harmonic, and the worst is 5.1 to 7.8% (schematic,
+       README results).
      - ``det`` bench ``err_h2_pct``; own row ``det_in_circuit``
        (``trim.det_err_pct`` at most 10, every corner).

@@ -24,10 +24,10 @@ and a CML buffer drives the radio's divide-by-2.
 ## Results
 
 Every figure below comes from the schematic (ngspice 45, IHP SG13G2 models,
-estimated wire loads, no layout extracted), in one run of `signoff run
-signoff/cultrim.toml` on 2026-12-22. The trim bench failed at ff_hot in that
-run on an undecided detector reading (design notes), so its ff_hot figures come
-from `signoff sim signoff/cultrim.toml trim --corner ff_hot` after the fix.
+estimated wire loads, no layout extracted), in the `signoff run
+signoff/cultrim.toml` of one `.ci/run` on a clean clone on 2026-12-22. Its
+verdict was SIGNOFF OPEN: every row passed but startup and model_agree, whose
+model is not built yet.
 The rows marked own are the project's, added by the design review. A dash is a
 row that this corner does not judge.
 
@@ -60,19 +60,19 @@ The trim search chose code 8 at tt, 12 at ss_cold and 4 at ff_hot (at
 | Detector error with a 16 mV second harmonic (det err_h2_pct), % | 10.1, 1.4, 2.8 | 11.7, 3.2, 1.0 | 11.3, 1.3, 3.4 |
 | Detector hold time constant (det hold_ns), ns | 13.5 | 12.9 | 13.9 |
 
-The whole run took 13 minutes on 8 cores (89 CPU-minutes). One 300-cycle
-whole-circuit transient takes 27 to 33 s on one core. Each bench at one
-corner, in minutes on a loaded machine:
+The whole signoff run took 14 minutes on 8 cores, and all of `.ci/run` 15
+minutes (97 CPU-minutes). One 300-cycle whole-circuit transient takes 27 to
+33 s on one core. Each bench at one corner took, in the same run:
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| steps | Tcl command, 16 codes with AC | 9 to 13 |
-| trim | Python command, search, four points and AC | 5.6 to 6.7 |
-| df | deck, six drive levels | 2.2 |
-| carry | Tcl command, codes 7 and 8, one sample | 1.4 to 1.7 |
-| det | deck, six transients | 1.3 |
-| top | deck, with the whole divider | 0.5 |
-| kick | deck | 0.4 |
+| steps | Tcl command, 16 codes with AC | 10 to 14 |
+| trim | Python command, search, four points and AC | 6.1 to 7.9 |
+| df | deck, six drive levels | 2.1 |
+| carry | Tcl command, codes 7 and 8, one sample | 1.6 to 1.8 |
+| det | deck, six transients | 1.4 to 1.5 |
+| top | deck, with the whole divider | 0.6 |
+| kick | deck | 0.5 |
 | dac | deck, DC | under 0.1 |
 
 ## Ports
@@ -120,7 +120,10 @@ runs. Longer records that CI does not run:
     make long       # one 3000-cycle run against the 300-cycle asymptote
     make dead-trim  # the trim bench with a dead resonator must fail
 
-`make check` runs `make dead-trim` too. `make long` has not been run yet.
+`make check` runs `make dead-trim` too. `make long` was run at tt only
+(`signoff sim tests/long/long.toml long --corner tt`, schematic, 5.8 minutes).
+At code 8 the 300-cycle asymptote was 423.2 mV and the last 20 of 3000 cycles
+423.7 mV, 0.11% apart. It has not been run at ss_cold or ff_hot.
 
 Open items, with their reasons, are listed in `signoff/pending`, which
 `make check` prints.
