@@ -67,7 +67,10 @@ Reading that drifts too little for a fit
    level, too slowly to fix any time constant, stands at its last 20 points,
    and so does a reading whose envelope stands still. Without the last rule
    the trim bench failed at ff_hot, 1.26 V and -20 C, where the reading drifted
-   by 1.1% and the envelope by 0.9%.
+   by 1.1% and the envelope by 0.9%. The rule assumes an envelope time
+   constant not much longer than the record. Just above the start threshold
+   the time constant exceeds a microsecond, and there a record that drifts by
+   under 1% can still end short of its asymptote.
 
 Tail DAC
 --------
