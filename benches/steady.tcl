@@ -159,7 +159,7 @@ proc steady::transient {code vdd temp preset} {
     set path [datafile $dir $name.amp]
     if {[catch {envelope::amplitude $path} amplitude]} {
         dict set result undecided amplitude $amplitude
-        if {[catch {last_cycles $path} last]} {
+        if {[catch {envelope::standing $path} last]} {
             set last 0.0
         }
         dict set result last $last
@@ -176,10 +176,7 @@ proc steady::transient {code vdd temp preset} {
     } elseif {![dict exists $result amplitude]} {
         dict set result undecided reading $reading
     } elseif {[dict get $result amplitude settled]} {
-        lassign [envelope::load $path] times values
-        set averages [lindex [envelope::windows $times $values $window] 1]
-        set tail [lrange $averages end-19 end]
-        set level [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
+        set level [envelope::standing $path $window]
         dict set result reading [dict create asymptote $level repeat 0 settled 2]
     } elseif {![catch {envelope::follow $path $window [dict get $result amplitude tau]} followed]} {
         dict set result reading $followed
@@ -197,14 +194,6 @@ proc steady::datafile {dir name} {
         }
     }
     error "ngspice wrote no $name"
-}
-
-# Mean amplitude of the last 20 cycles, for a record whose fit is undecided
-proc steady::last_cycles {path} {
-    lassign [envelope::load $path] times values
-    lassign [envelope::cycles $times $values] cycle_times amplitudes
-    set tail [lrange $amplitudes end-19 end]
-    return [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
 }
 
 # Steady amplitude and reading, repeated once when a needed fit is undecided

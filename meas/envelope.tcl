@@ -367,6 +367,23 @@ proc envelope::level {path window {column 0}} {
     return [fit {*}[windows $times $values $window]]
 }
 
+# Mean of the last 20 cycles (amplitude) or windows (level), with no fit, for
+# a record that stands still while another record of the same run is fitted
+proc envelope::standing {path {window {}} {column 0}} {
+    variable last_count
+    lassign [load $path $column] times values
+    if {$window eq {}} {
+        set points [lindex [cycles $times $values] 1]
+    } else {
+        set points [lindex [windows $times $values $window] 1]
+    }
+    if {[llength $points] < $last_count} {
+        error "[llength $points] points, at least $last_count needed"
+    }
+    set tail [lrange $points end-[expr {$last_count - 1}] end]
+    return [expr {[tcl::mathop::+ {*}$tail] / $last_count}]
+}
+
 # Level fitted with a time constant taken from another record, for a reading
 # that follows the amplitude but drifts too little to fix a tau of its own
 proc envelope::follow {path window tau {column 0}} {

@@ -122,6 +122,22 @@ test follow-4 {tau must be a positive time} -body {
     envelope::follow [wave follow.txt $run $step "expr {0.4}"] 1e-9 -5
 } -returnCodes error -match glob -result {tau*}
 
+test standing-1 {standing amplitude is the mean of the last 20 cycles} -body {
+    set shape "expr {(0.4 + 0.1 * \$t / $run) * sin(2 * acos(-1) * $carrier * \$t)}"
+    near [envelope::standing [wave standing.txt $run $step $shape]] [expr {0.4 + 0.1 * (1 - 10.0 / 303.75)}] 0.002
+} -result 1
+
+test standing-2 {standing level is the mean of the last 20 windows} -body {
+    set shape "expr {0.3 + 0.1 * \$t / $run + 0.02 * cos(2 * acos(-1) * $carrier * \$t)}"
+    set window [expr {4 / $carrier}]
+    set centre [expr {(int($run / $window) - 10) * $window}]
+    near [envelope::standing [wave standing.txt $run $step $shape] $window] [expr {0.3 + 0.1 * $centre / $run}] 0.001
+} -result 1
+
+test standing-3 {a record shorter than 20 windows fails} -body {
+    envelope::standing [wave standing.txt 5e-9 $step "expr {0.4}"] [expr {1 / $carrier}]
+} -returnCodes error -match glob -result {*points, at least 20 needed}
+
 test level-2 {window must be a positive time} -body {
     envelope::level [wave level.txt $run $step "expr {0.4}"] -1e-9
 } -returnCodes error -match glob -result {window*}
