@@ -241,9 +241,15 @@ proc envelope::solve {times values tau} {
     return [list $error_sum $a $b]
 }
 
+# Mean of the last 20 points of a list
+proc envelope::last_mean {values} {
+    variable last_count
+    set tail [lrange $values end-[expr {$last_count - 1}] end]
+    return [expr {[tcl::mathop::+ {*}$tail] / double([llength $tail])}]
+}
+
 proc envelope::fit {times values} {
     variable minimum_points
-    variable last_count
     variable tau_bounds
     variable repeat_limit
     variable settled_limit
@@ -302,7 +308,7 @@ proc envelope::fit {times values} {
     set change [expr {abs($final - $initial)}]
     set scale [expr {max(abs($initial), abs($final))}]
     set rms [expr {sqrt($error_sum / $count)}]
-    set last [expr {[tcl::mathop::+ {*}[lrange $values end-[expr {$last_count - 1}] end]] / $last_count}]
+    set last [last_mean $values]
     foreach name {asymptote initial tau rms last} {
         if {![finite [set $name]]} {
             error "fit gave a non-finite $name"
@@ -380,15 +386,13 @@ proc envelope::standing {path {window {}} {column 0}} {
     if {[llength $points] < $last_count} {
         error "[llength $points] points, at least $last_count needed"
     }
-    set tail [lrange $points end-[expr {$last_count - 1}] end]
-    return [expr {[tcl::mathop::+ {*}$tail] / $last_count}]
+    return [last_mean $points]
 }
 
 # Level fitted with a time constant taken from another record, for a reading
 # that follows the amplitude but drifts too little to fix a tau of its own
 proc envelope::follow {path window tau {column 0}} {
     variable minimum_points
-    variable last_count
     variable repeat_limit
     variable residual_limit
     if {[catch {number $tau tau} tau] || $tau <= 0} {
@@ -404,7 +408,7 @@ proc envelope::follow {path window tau {column 0}} {
     set span [expr {[lindex $centres end] - [lindex $centres 0]}]
     set change [expr {abs($change_weight * (1.0 - exp(-$span / $tau)))}]
     set rms [expr {sqrt($error_sum / $count)}]
-    set last [expr {[tcl::mathop::+ {*}[lrange $averages end-[expr {$last_count - 1}] end]] / $last_count}]
+    set last [last_mean $averages]
     foreach name {asymptote rms last} {
         if {![finite [set $name]]} {
             error "fit gave a non-finite $name"
