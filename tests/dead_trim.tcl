@@ -19,6 +19,7 @@ catch {exec signoff sim signoff/cultrim.toml trim --corner tt 2>@1} output
 puts $output
 set log [file join $copy build signoff cultrim.sim.trim spec trim tt command.log]
 if {![file exists $log]} {
+    file delete -force $copy
     puts "dead-trim: FAILED, the bench left no log"
     exit 1
 }
