@@ -3,8 +3,11 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/cultrim.toml
 PYTHON ?= python3
+VENV := build/venv
+# The distribution's Python refuses pip, so pytest comes from apt or a venv
+TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || echo $(VENV)/bin/python)
 
-.PHONY: all setup tt test dead-trim long check signoff pending clean
+.PHONY: all setup tt test dead-trim weak-clock long check signoff pending clean
 
 all: tt
 
@@ -14,7 +17,8 @@ setup:
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(VENV)/bin/python -c "import pytest" 2>/dev/null || \
+		{ echo "setup: installing pytest into $(VENV)"; $(PYTHON) -m venv $(VENV) && $(VENV)/bin/python -m pip install -q pytest; }
 	@echo "setup: ngspice, signoff, tclsh and pytest are present"
 
 # Run the whole circuit at tt and print the results table
@@ -25,12 +29,18 @@ tt: setup
 
 # Unit tests of the trim procedure and the envelope measurement
 test: setup
-	$(PYTHON) -m pytest -q tests/test_trim.py
+	$(TEST_PYTHON) -m pytest -q tests/test_trim.py
 	tclsh tests/test_envelope.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
 dead-trim: setup
-	tclsh tests/dead_trim.tcl
+	tclsh tests/planted.tcl tests/faults/dead_resonator.patch trim \
+		'trim failed: code 15 reads .* of code 0' '^code = '
+
+# The clock row on a resonator with four times its motional resistance
+weak-clock: setup
+	tclsh tests/planted.tcl tests/faults/weak_resonator.patch top \
+		'row clock, not measured.*carrier not sustained' '^div_ratio = '
 
 # One 3000-cycle record at code 8 against the 300-cycle asymptote, every corner
 long: setup
@@ -50,7 +60,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test dead-trim signoff pending
+check: test dead-trim weak-clock signoff pending
 
 clean:
 	rm -rf build

@@ -34,17 +34,20 @@ Ctatr atr 0 5p
 .control
 set num_threads=1
 save xp xn qp qn xtop.xcore.sp xtop.xcore.sn xtop.tail
-tran 2p 125n 0 8p
+tran 2p 125n 20n 8p
+
+* Write the carrier for the envelope fit of the post script
+let carrier = v(xp) - v(xn)
+wrdata carrier.txt carrier
 
 * periods over the last 40 ns
-let carrier = v(xp) - v(xn)
 let divided = v(qp) - v(qn)
 meas tran carrier1 when carrier=0 rise=1 td=80n
 meas tran carrier2 when carrier=0 rise=101 td=80n
 meas tran divided1 when divided=0 rise=1 td=80n
 meas tran divided2 when divided=0 rise=41 td=80n
 let ratio = ((divided2 - divided1) / 40) / ((carrier2 - carrier1) / 100)
-echo "div_ratio = $&ratio"
+echo "divided over carrier period: $&ratio"
 
 * least drain-source voltage of the pair
 let vdsp = v(xtop.xcore.sp) - v(xtop.tail)

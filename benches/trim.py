@@ -56,9 +56,8 @@ def main():
             volts_per_unit[0] = result["amplitude"] / (BASE_UNITS + code)
         return result.get("atd"), result.get("atr")
 
-    quiet_pins = steady("quiet", 0, TRIM_VDD, TRIM_TEMP)
     try:
-        code, reads = cultrim_trim.trim(read, (quiet_pins["atd"], quiet_pins["atr"]), TARGET)
+        code, reads = cultrim_trim.trim(read, TARGET)
     except cultrim_trim.TrimError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1

@@ -208,6 +208,46 @@ test fit-3 {scatter larger than the change fails} -body {
 } -returnCodes error -match glob -result {residual too large*}
 
 # Command line
+# Sustained carrier of the top bench
+source [file join $root benches sustain.tcl]
+
+proc top_run {name shape {log "divided over carrier period: 2.00001"}} {
+    global scratch run step
+    set dir [file join $scratch top-$name]
+    file mkdir $dir
+    file rename -force [wave top-$name.txt $run $step $shape] [file join $dir carrier.txt]
+    if {$log ne ""} {
+        set handle [open [file join $dir run.log] w]
+        puts $handle $log
+        close $handle
+    }
+    return $dir
+}
+
+test sustain-1 {sustained carrier passes its ratio and amplitude} -body {
+    set result [sustain::check [top_run held [settling 0.4 0.34]] 0.2]
+    list [near [dict get $result carrier_mv] 400 0.005] [dict get $result div_ratio]
+} -result {1 2.00001}
+
+test sustain-2 {carrier dying under the floor fails} -body {
+    sustain::check [top_run dying [settling 0.1 0.34 60e-9]] 0.2
+} -returnCodes error -match glob -result {carrier not sustained: asymptote 10*}
+
+test sustain-3 {asymptote half and twice the floor fall on either side} -body {
+    list [catch {sustain::check [top_run low [settling 0.1 0.12]] 0.2}] \
+        [catch {sustain::check [top_run high [settling 0.4 0.42]] 0.2}]
+} -result {1 0}
+
+test sustain-4 {missing or garbled ratio and missing carrier fail} -body {
+    set missing [top_run nolog [settling 0.4 0.34] ""]
+    set garbled [top_run garbled [settling 0.4 0.34] "divided over carrier period: 2.0x"]
+    set nocarrier [file join $scratch top-nocarrier]
+    file mkdir $nocarrier
+    file copy [file join $garbled run.log] $nocarrier
+    list [catch {sustain::check $missing 0.2}] [catch {sustain::check $garbled 0.2}] \
+        [catch {sustain::check $nocarrier 0.2}]
+} -result {1 1 1}
+
 proc run {args} {
     global root
     set status [catch {exec tclsh [file join $root meas envelope.tcl] {*}$args 2>@1} output]

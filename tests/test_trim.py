@@ -14,8 +14,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 
 import cultrim_trim as ct  # noqa: E402
 
-QUIET = (0.600, 0.620)
-QUIET_READING = 0.040
+OFFSET_READING = 0.040
 
 
 def detector(amplitude, offset=0.6):
@@ -39,23 +38,23 @@ def linear(code):
 # Known curve
 def test_known_curve_picks_code_6():
     read, codes = counted(detector(linear))
-    code, reads = ct.trim(read, QUIET)
+    code, reads = ct.trim(read)
     assert code == 6
-    assert codes[0] == 15
-    assert len(codes) == len(set(codes)) <= 5
+    assert codes[:2] == [15, 0]
+    assert len(codes) == len(set(codes)) <= 6
     assert dict(reads)[6] == pytest.approx(0.400)
 
 
 def test_reading_is_twice_the_pin_difference():
     # The pin difference alone would settle on code 14 of this curve
-    code, _ = ct.trim(detector(lambda c: 0.10 + 0.05 * c), QUIET)
+    code, _ = ct.trim(detector(lambda c: 0.10 + 0.05 * c))
     assert code == 6
 
 
 def test_swapped_pins_fail():
     swapped = lambda code: tuple(reversed(detector(linear)(code)))
     with pytest.raises(ct.TrimError):
-        ct.trim(swapped, QUIET)
+        ct.trim(swapped)
 
 
 # Approach from above and below
@@ -70,76 +69,85 @@ def bent(code):
     (0.370, 3),    # lower nearer, last read above
 ])
 def test_nearer_bracketing_code(target, expected):
-    code, _ = ct.trim(detector(bent), QUIET, target=target)
+    code, _ = ct.trim(detector(bent), target=target)
     assert code == expected
 
 
 def test_target_within_half_step_above_top_code():
-    code, reads = ct.trim(detector(linear), QUIET, target=0.625 + 0.012)
+    code, reads = ct.trim(detector(linear), target=0.625 + 0.012)
     assert code == 15
-    assert [c for c, _ in reads] == [15, 14]
+    assert [c for c, _ in reads] == [15, 0, 14]
     with pytest.raises(ct.BracketError):
-        ct.trim(detector(linear), QUIET, target=0.625 + 0.013)
+        ct.trim(detector(linear), target=0.625 + 0.013)
 
 
 def test_target_within_half_step_below_code_0():
-    code, _ = ct.trim(detector(linear), QUIET, target=0.25 - 0.012)
+    code, _ = ct.trim(detector(linear), target=0.25 - 0.012)
     assert code == 0
     with pytest.raises(ct.BracketError):
-        ct.trim(detector(linear), QUIET, target=0.25 - 0.013)
+        ct.trim(detector(linear), target=0.25 - 0.013)
 
 
 def test_reads_never_repeat():
     for target in [0.25 + 0.025 * k / 4 for k in range(61)]:
         read, codes = counted(detector(linear))
-        ct.trim(read, QUIET, target=target)
-        assert codes[0] == 15
-        assert len(codes) == len(set(codes)) <= 5
+        ct.trim(read, target=target)
+        assert codes[:2] == [15, 0]
+        assert len(codes) == len(set(codes)) <= 6
 
 
 # Missing and garbled readings
 @pytest.mark.parametrize("bad", [None, (0.6, None), (0.6,), "0.6 0.8"])
 def test_missing_reading_fails(bad):
-    read = lambda code: bad if code == 7 else detector(linear)(code)
+    read = lambda code: bad if code == 8 else detector(linear)(code)
     with pytest.raises(ct.ReadingError):
-        ct.trim(read, QUIET)
+        ct.trim(read)
 
 
 @pytest.mark.parametrize("bad", ["0.8x", "", math.nan, math.inf, -math.inf, True])
 def test_garbled_reading_fails(bad):
-    read = lambda code: (0.6, bad) if code == 7 else detector(linear)(code)
+    read = lambda code: (0.6, bad) if code == 8 else detector(linear)(code)
     with pytest.raises(ct.ReadingError):
-        ct.trim(read, QUIET)
-
-
-def test_garbled_quiet_fails():
-    with pytest.raises(ct.ReadingError):
-        ct.trim(detector(linear), (0.6, "n/a"))
+        ct.trim(read)
 
 
 # Dead resonator and unreachable target
-def test_flat_at_quiet_offset_fails():
-    flat = detector(lambda code: QUIET_READING + 0.001 * (code % 3))
+def test_flat_at_offset_fails():
+    flat = detector(lambda code: OFFSET_READING + 0.001 * (code % 3))
     with pytest.raises(ct.DeadResonatorError):
-        ct.trim(flat, QUIET)
+        ct.trim(flat)
     with pytest.raises(ct.DeadResonatorError):
-        ct.trim(detector(lambda code: QUIET_READING + 0.019), QUIET)
+        ct.trim(detector(lambda code: OFFSET_READING + 0.019 * (code == 15)))
 
 
-def test_top_code_just_clear_of_quiet_is_not_dead():
-    weak = detector(lambda code: QUIET_READING + 0.0015 * code + 0.0015)
+@pytest.mark.parametrize("bottom, top", [(0.040, 0.059), (0.059, 0.040)])
+def test_dead_in_either_order(bottom, top):
+    ends = detector(lambda code: top if code == 15 else bottom)
+    with pytest.raises(ct.DeadResonatorError):
+        ct.trim(ends)
+
+
+def test_dead_check_reads_only_the_ends():
+    read, codes = counted(detector(lambda code: OFFSET_READING))
+    with pytest.raises(ct.DeadResonatorError):
+        ct.trim(read)
+    assert codes == [15, 0]
+
+
+def test_top_code_just_clear_of_code_0_is_not_dead():
+    weak = detector(lambda code: OFFSET_READING + 0.0014 * code)
     with pytest.raises(ct.BracketError):
-        ct.trim(weak, QUIET)
+        ct.trim(weak)
 
 
 def test_maximum_below_target_fails():
     with pytest.raises(ct.BracketError):
-        ct.trim(detector(lambda code: 0.10 + 0.015 * code), QUIET)
+        ct.trim(detector(lambda code: 0.10 + 0.015 * code))
 
 
 def test_minimum_above_target_fails():
     with pytest.raises(ct.BracketError):
-        ct.trim(detector(lambda code: 0.45 + 0.015 * code), QUIET)
+        ct.trim(detector(lambda code: 0.45 + 0.015 * code))
 
 
 # Command line

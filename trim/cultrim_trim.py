@@ -52,13 +52,12 @@ def reading(pins, what):
     return 2.0 * (_volts(atr, f"{what} ATR") - _volts(atd, f"{what} ATD"))
 
 
-def trim(read, quiet, target=TARGET):
+def trim(read, target=TARGET):
     """Search CODE for the reading nearest target.
 
     Returns (code, reads), where reads lists (code, reading) in read order.
     """
     target = _volts(target, "target")
-    quiet_reading = reading(quiet, "quiet reading")
     cache = {}
     reads = []
 
@@ -69,11 +68,14 @@ def trim(read, quiet, target=TARGET):
         return cache[code]
 
     # Check for a dead resonator
+    # Code 0 still runs the base tail, so a live part reads far apart at the
+    # two ends, while a stopped one reads its offset at both.
     top = at(TOP_CODE)
-    if abs(top - quiet_reading) <= DEAD_MARGIN:
+    bottom = at(CODES[0])
+    if abs(top - bottom) <= DEAD_MARGIN:
         raise DeadResonatorError(
             f"code {TOP_CODE} reads {top:.4f} V, within {DEAD_MARGIN * 1e3:.0f} mV"
-            f" of the quiet reading {quiet_reading:.4f} V")
+            f" of code {CODES[0]} ({bottom:.4f} V)")
 
     # Accept a target just above the top code
     if top < target:
@@ -84,8 +86,17 @@ def trim(read, quiet, target=TARGET):
                 f" by more than half the last step ({step * 1e3:.1f} mV)")
         return TOP_CODE, reads
 
+    # Accept a target just below code 0
+    if bottom >= target:
+        step = at(1) - bottom
+        if bottom - target > step / 2:
+            raise BracketError(
+                f"target {target:.4f} V lies below code 0 ({bottom:.4f} V)"
+                f" by more than half the first step ({step * 1e3:.1f} mV)")
+        return CODES[0], reads
+
     # Find the lowest code that reaches the target
-    low, high = CODES[0], TOP_CODE
+    low, high = CODES[0] + 1, TOP_CODE
     while low < high:
         middle = (low + high) // 2
         if at(middle) >= target:
@@ -94,15 +105,6 @@ def trim(read, quiet, target=TARGET):
             low = middle + 1
     code = low
 
-    # Accept a target just below code 0
-    if code == CODES[0]:
-        step = at(1) - at(0)
-        if at(0) - target > step / 2:
-            raise BracketError(
-                f"target {target:.4f} V lies below code 0 ({at(0):.4f} V)"
-                f" by more than half the first step ({step * 1e3:.1f} mV)")
-        return code, reads
-
     # Keep the nearer bracketing code
     if target - at(code - 1) < at(code) - target:
         code -= 1
@@ -110,8 +112,7 @@ def trim(read, quiet, target=TARGET):
 
 
 def load_readings(path):
-    """Parse a tester file of 'quiet ATD ATR' and 'CODE ATD ATR' lines."""
-    quiet = None
+    """Parse a tester file of 'CODE ATD ATR' lines."""
     pins = {}
     with open(path, encoding="ascii") as handle:
         for number, line in enumerate(handle, 1):
@@ -122,33 +123,27 @@ def load_readings(path):
             if len(fields) != 3:
                 raise ReadingError(f"{where}: expected 'CODE ATD ATR', got {line.strip()!r}")
             key = fields[0]
-            pair = (_volts(fields[1], f"{where} ATD"), _volts(fields[2], f"{where} ATR"))
-            if key == "quiet":
-                if quiet is not None:
-                    raise ReadingError(f"{where}: second quiet line")
-                quiet = pair
-                continue
             if not key.isdigit() or int(key) not in CODES:
                 raise ReadingError(f"{where}: code {key!r} is not 0 to {TOP_CODE}")
             if int(key) in pins:
                 raise ReadingError(f"{where}: second line for code {int(key)}")
-            pins[int(key)] = pair
-    if quiet is None:
-        raise ReadingError(f"{path}: no quiet line")
-    return quiet, pins
+            pins[int(key)] = (_volts(fields[1], f"{where} ATD"), _volts(fields[2], f"{where} ATR"))
+    if not pins:
+        raise ReadingError(f"{path}: no readings")
+    return pins
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim CODE on the detector reading.")
     parser.add_argument("--readings", required=True, metavar="FILE",
-                        help="lines 'quiet ATD ATR' and 'CODE ATD ATR', volts")
+                        help="lines 'CODE ATD ATR', volts")
     parser.add_argument("--target", type=float, default=TARGET, metavar="VOLTS",
                         help="target reading 2 (ATR - ATD), default %(default)s V")
     arguments = parser.parse_args(argv)
 
     try:
-        quiet, pins = load_readings(arguments.readings)
-        code, reads = trim(pins.get, quiet, arguments.target)
+        pins = load_readings(arguments.readings)
+        code, reads = trim(pins.get, arguments.target)
     except (TrimError, OSError, UnicodeDecodeError) as error:
         print(f"cultrim_trim: {error}", file=sys.stderr)
         return 1
