@@ -7,7 +7,7 @@ VENV := build/venv
 # The distribution's Python refuses pip, so pytest comes from apt or a venv
 TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || echo $(VENV)/bin/python)
 
-.PHONY: all setup tt test dead-trim weak-clock long check signoff pending clean
+.PHONY: all setup tt test dead-trim weak-clock long crossings check signoff pending clean
 
 all: tt
 
@@ -47,6 +47,12 @@ long: setup
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim tests/long/long.toml long --corner $$corner || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
+crossings: setup
+	signoff sim tests/crossings/crossings.toml dac det df buf kick top codestep \
+		--corner $(CROSSINGS) --out build/crossings
 
 # Every configuration, whole, then the open items
 signoff: setup

@@ -112,15 +112,6 @@ proc steady::value {text name} {
     return $number
 }
 
-# Reading with no oscillation, from the operating point
-proc steady::quiet {code vdd temp} {
-    variable count
-    set name quiet[incr count]
-    set body "op\necho \"atd = \$&v(atd)\"\necho \"atr = \$&v(atr)\""
-    set text [simulate [deck $name $code $vdd $temp $body full 0]]
-    return [dict create atd [value $text atd] atr [value $text atr]]
-}
-
 # Small-signal Rneg seen by the motional branch, over Rm
 proc steady::rneg_ratio {code vdd temp} {
     variable count
@@ -146,16 +137,24 @@ proc steady::transient {code vdd temp preset} {
     set from [expr {$stop - 20 * $period}]
     set dir $::env(SIGNOFF_DIR)
     set body [join [list \
-        "save xp xn atd atr vdd#branch" \
+        "save xp xn atd atr vdd#branch xtop.xcore.sp xtop.xcore.sn xtop.tail" \
         "tran 2p $stop $steady::skip 8p" \
         "wrdata [file join $dir $name.amp] v(xp)-v(xn)" \
         "wrdata [file join $dir $name.reading] 2*(v(atr)-v(atd))" \
         "meas tran atr avg v(atr) from=$from to=$stop" \
         "meas tran ivdd avg i(vdd) from=$from to=$stop" \
+        "meas tran vdsp min v(xtop.xcore.sp)-v(xtop.tail) from=$from to=$stop" \
+        "meas tran vdsn min v(xtop.xcore.sn)-v(xtop.tail) from=$from to=$stop" \
         "echo \"atr = \$&atr\"" \
-        "echo \"ivdd = \$&ivdd\""] \n]
+        "echo \"ivdd = \$&ivdd\"" \
+        "echo \"vds = \$&vdsp \$&vdsn\""] \n]
     set text [simulate [deck $name $code $vdd $temp $body full $preset]]
-    set result [dict create atr [value $text atr] power_mw [expr {-[value $text ivdd] * $vdd * 1e3}]]
+    if {![regexp -line {^vds = (\S+) (\S+)\s*$} $text -> vdsp vdsn]
+        || ![string is double -strict $vdsp] || ![string is double -strict $vdsn]} {
+        error "no pair drain-source voltage in the simulation log"
+    }
+    set result [dict create atr [value $text atr] power_mw [expr {-[value $text ivdd] * $vdd * 1e3}] \
+        pair_vds_min_mv [expr {min($vdsp, $vdsn) * 1e3}]]
     set path [datafile $dir $name.amp]
     if {[catch {envelope::amplitude $path} amplitude]} {
         dict set result undecided amplitude $amplitude
@@ -218,7 +217,8 @@ proc steady::run {code vdd temp preset {needs {amplitude reading}}} {
         set result [transient $code $vdd $temp $preset]
         set runs 2
     }
-    set summary [dict create atr [dict get $result atr] power_mw [dict get $result power_mw] runs $runs]
+    set summary [dict create atr [dict get $result atr] power_mw [dict get $result power_mw] \
+        pair_vds_min_mv [dict get $result pair_vds_min_mv] runs $runs]
     set words [format "code %2d at %.2f V and %g C:" $code $vdd $temp]
     if {[dict exists $result amplitude]} {
         set amplitude [dict get $result amplitude asymptote]
@@ -247,7 +247,44 @@ proc steady::amplitude {result code} {
     return [dict get $result amplitude]
 }
 
-# Command line for the trim bench: run, quiet or rneg, then code, supply, temperature
+# Describing-function deck at one code, with the supply and temperature given
+# The deck is benches/df.sp itself, so its code line is changed and its
+# relative includes are made absolute.
+proc steady::describe {code vdd temp} {
+    variable root
+    variable count
+    set handle [open [file join $root benches df.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body {}
+    set found 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.param\s+code\s*=\s*\S+\s*$} $line]} {
+            set line ".param code=$code"
+            incr found
+        }
+        regsub {^\.include\s+\.\./} $line ".include $root/" line
+        lappend body $line
+    }
+    if {$found != 1} {
+        error "benches/df.sp has $found code lines, expected one"
+    }
+    set path [file join $::env(SIGNOFF_DIR) df[incr count].sp]
+    set handle [open $path w]
+    puts $handle "Cultrim describing function, code $code, $vdd V, $temp C"
+    puts $handle [header $vdd $temp]
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle [join $body \n]
+    close $handle
+    set text [simulate $path]
+    set result [dict create]
+    foreach name {log_slope_400 gm_ratio_280 gm_ratio_400 gm_ratio_520 coupling boost_factor} {
+        dict set result $name [value $text $name]
+    }
+    return $result
+}
+
+# Command line for the trim bench: run, rneg or df, then code, supply, temperature
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         lassign $argv command code vdd temp preset
@@ -257,17 +294,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     puts "result $key $value"
                 }
             }
-            quiet {
-                set result [steady::quiet $code $vdd $temp]
-                foreach key {atd atr} {
-                    puts "result $key [dict get $result $key]"
-                }
-            }
             rneg {
                 puts "result rneg_ratio [steady::rneg_ratio $code $vdd $temp]"
             }
+            df {
+                dict for {key value} [steady::describe $code $vdd $temp] {
+                    puts "result $key $value"
+                }
+            }
             default {
-                error "usage: steady.tcl run|quiet|rneg CODE VDD TEMP ?PRESET?"
+                error "usage: steady.tcl run|rneg|df CODE VDD TEMP ?PRESET?"
             }
         }
     } message]} {

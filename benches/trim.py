@@ -73,8 +73,10 @@ def main():
     detector_errors = [abs(reading - amplitude) / amplitude * 100]
 
     # Hold the code over supply and temperature
+    point_runs = {(TRIM_VDD, TRIM_TEMP): trimmed}
     for vdd, temp in POINTS:
         result = steady("run", code, vdd, temp, amplitude)
+        point_runs[(vdd, temp)] = result
         point = amplitude_of(result, f"at code {code}, {vdd} V and {temp} C")
         print(f"at {vdd} V and {temp} C: {point * 1e3:.1f} mV")
         print(f"amp_err_pct = {abs(point - TARGET) / TARGET * 100:.2f}")
@@ -89,6 +91,17 @@ def main():
     # Small-signal margin at the run's own conditions
     ratio = steady("rneg", code, corner_vdd, corner_temp)["rneg_ratio"]
     print(f"rneg_ratio = {ratio:.3f}")
+
+    # Headroom of the pair at the run's own conditions
+    own = point_runs.get((corner_vdd, corner_temp))
+    if own is None:
+        own = steady("run", code, corner_vdd, corner_temp, amplitude)
+    print(f"pair_vds_min_mv = {own['pair_vds_min_mv']:.1f}")
+
+    # Compression, coupling and boost of the core at the trimmed code
+    describing = steady("df", code, corner_vdd, corner_temp)
+    for name in ("log_slope_400", "gm_ratio_280", "gm_ratio_400", "gm_ratio_520", "coupling", "boost_factor"):
+        print(f"{name} = {describing[name]:.4g}")
     return 0
 
 
