@@ -39,6 +39,8 @@ save vxp#branch vxn#branch xp xn xtop.xcore.xbp.gb xtop.xcore.xbn.gb
 let pi = 3.14159265358979
 
 * Drive at each level, in-phase fundamental current over the last 40 cycles
+* A short transient integrates to zero instead of failing its measure, so
+* the end time is checked as well.
 let gms = unitvec(6)
 let amps = vector(6)
 let amps[0] = 0.01
@@ -57,7 +59,8 @@ while index < 6
   let drive = (i(vxp) - i(vxn)) * sin(2 * pi * 2.4e9 * time)
   let inphase = 1e30
   meas tran inphase integ drive from=63.333n to=80n
-  if abs(inphase) > 1e20
+  let reached = time[length(time) - 1]
+  if abs(inphase) > 1e20 | reached < 79.9e-9
     let missing = missing + 1
   end
   let gms[index] = inphase / (16.667e-9 / 2) / value

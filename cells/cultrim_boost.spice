@@ -9,8 +9,11 @@ XRa ga VBA VSS rhigh w=0.5e-6 l=3e-6 m=1 b=0
 * Drain on VDD, so Ma stays saturated when SP swings down. Its bulk stays on
 * VSS; a bulk tied to the source gave a lower Rneg ratio in the core bench.
 XMa VDD ga ap VSS sg13_lv_nmos w=20u l=0.13u ng=4
-* 6 kohm, about 40 uA of follower current from TAIL
-XRs ap TAIL VSS rhigh w=0.5e-6 l=2e-6 m=1 b=0
+* 6.8 kohm, about 40 uA of follower current from TAIL
+* Split between rhigh and rppd. Ma's current sets how far the coupling
+* compresses, and rhigh alone gave ff and 85 C too little compression.
+XRs ap rs VSS rhigh w=0.5e-6 l=1.25e-6 m=1 b=0
+XRsp rs TAIL VSS rppd w=0.5e-6 l=4.7e-6 m=1 b=0
 
 * output device, N = 5, coupled from the driver's source
 * 1.35 pF against about 0.15 pF of Mb gate

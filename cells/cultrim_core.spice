@@ -5,28 +5,29 @@
 * 110 kohm, under 3% of the tank loss
 XRgp XP VDD VSS rhigh w=0.5e-6 l=40e-6 m=1 b=0
 XRgn XN VDD VSS rhigh w=0.5e-6 l=40e-6 m=1 b=0
-* 2 um fingers. Wide enough that SP sits high and the amplitude depends
-* little on VDD, which takes headroom from the pair.
-XM1p VDD XP SP VSS sg13_lv_nmos w=40u l=0.13u ng=20
-XM1n VDD XN SN VSS sg13_lv_nmos w=40u l=0.13u ng=20
-* C1 = 0.79 pF and C2 = 0.25 pF. A large C1/C2 takes more tail current for
+* 2 um fingers. The gate-source drop sets SP, and with it the pair's
+* drain-source headroom, which is least at ss and -20 C.
+XM1p VDD XP SP VSS sg13_lv_nmos w=80u l=0.13u ng=40
+XM1n VDD XN SN VSS sg13_lv_nmos w=80u l=0.13u ng=40
+* C1 = 0.79 pF and C2 = 0.22 pF. A large C1/C2 takes more tail current for
 * the same amplitude, and the small-signal Rneg at the trim point rises with it.
 XC1p XP SP cap_cmim w=23e-6 l=23e-6 m=1
 XC1n XN SN cap_cmim w=23e-6 l=23e-6 m=1
-XC2p SP VSS cap_cmim w=13e-6 l=13e-6 m=1
-XC2n SN VSS cap_cmim w=13e-6 l=13e-6 m=1
+XC2p SP VSS cap_cmim w=12e-6 l=12e-6 m=1
+XC2n SN VSS cap_cmim w=12e-6 l=12e-6 m=1
 
 * boost cells, each driven from the opposite node
 Xbp XN SP TAIL VBA VBB VDD VSS cultrim_boost
 Xbn XP SN TAIL VBA VBB VDD VSS cultrim_boost
 
 * Boost gate bias. VBA takes 100 uA from the DAC. The replica runs near Mb's
-* density at the typical trim, so TAIL sits near one resistor drop above VSS.
+* density at the typical trim, so TAIL sits near one resistor drop above VSS,
+* low enough for the pair's headroom and above the DAC's saturation voltage.
 * The preset start pumps charge through Ca and Cb into VBA and VBB, so both
 * are low-impedance nodes that settle in about 10 ns.
 * 2 kohm sets Ma's gate 0.2 V above Mb's
 XRba VBA VBB VSS rppd w=1e-6 l=7.5e-6 m=1 b=0
 XMr VBB VBB rt VSS sg13_lv_nmos w=15u l=0.13u ng=2
-* 2.6 kohm
-XRt rt VSS VSS rppd w=1e-6 l=10e-6 m=1 b=0
+* 2 kohm, TAIL 0.16 to 0.23 V over the corners and codes
+XRt rt VSS VSS rppd w=1e-6 l=7.5e-6 m=1 b=0
 .ends cultrim_core

@@ -72,6 +72,46 @@ Reading that drifts too little for a fit
    the time constant exceeds a microsecond, and there a record that drifts by
    under 1% can still end short of its asymptote.
 
+Pair out of headroom at ss and -20 C
+   With 40 um followers and TAIL at 0.20 to 0.26 V, the df bench gave a log
+   slope of -2.63 at ss_cold and code 8, and the pair had 128 mV of
+   drain-source voltage at its lowest (top bench), so the amplitude there was
+   set by headroom, not by the code. Lowering TAIL alone (Rt of 1.6 kohm)
+   gave -1.38 at ss_cold and code 12, but left TAIL at 0.13 V, below what the
+   DAC needs. Followers of 80 um with Rt of 2 kohm gave -0.97, -1.01 and
+   -0.86 at tt (code 8), ss_cold (code 12) and ff_hot (code 4), with at least
+   174 mV for the pair at 400 mV. The core then gave more amplitude per tail
+   current, so the trim moved to code 4 at tt with an Rneg ratio of 3.47, and
+   to code 2 at ff with steps of 55 mV (trim bench at tt and ff_hot). The
+   slopes come from copies of the df bench with the sizes as parameters.
+
+Coupling that compresses
+   C2 of 0.22 pF brought the trim back to code 6 at tt (Rneg ratio 3.81),
+   code 8 at ss (4.13) and code 3 at ff, but the slope at ss_cold and code 8
+   was -1.47 (df bench) and the largest step at ff_hot 53 mV (steps bench).
+   The pair had over 170 mV there, so headroom was not the cause. Ma cannot
+   slew Cb and Mb's gate at 2.4 GHz on about 40 uA, and the in-circuit
+   coupling at tt falls from 0.30 at 10 mV to 0.20 at 400 mV. Ma's current is
+   the strongest lever on both the slope and the amplitude per tail current.
+   With Rs at 3 kohm the slope at tt and code 8 was -0.84, but the
+   large-signal Gm at 400 mV doubled and gm/Gm(A) fell to 1.88. At 7.5 kohm
+   the slope was -1.46. An rhigh Rs set Ma at 30 uA at ss_cold and 61 uA at
+   ff_hot, which over-compressed ss and under-compressed ff.
+
+Follower resistor in rppd alone
+   An rppd Rs held Ma at 38 to 46 uA over the corners, but the trimmed
+   amplitude then fell with temperature. At ss and code 6 it was 416 mV at
+   1.14 V and -20 C and 315 mV at 85 C (21%), and at ff and code 6 506 mV at
+   1.26 V and -20 C (27%), with an Rneg ratio of 3.42 at ff_hot (trim bench).
+   rhigh's negative temperature coefficient had been holding up the hot
+   amplitude. Rs is now 4.3 kohm of rhigh in series with 2.5 kohm of rppd.
+   The trim bench then picks code 7 at tt and ss and code 4 at ff, and the
+   trimmed amplitude stays within 13.7% of 400 mV at tt and 11.6% at ss. The
+   slope at the trimmed code is -1.23 at tt and -1.12 at ff_hot, but still
+   -1.43 at ss_cold, where the pair keeps 184 mV, so what remains there is the
+   coupling's compression, not headroom. The Rneg ratio at ff_hot and code 4
+   is 3.46 (steps bench).
+
 Tail DAC
 --------
 
