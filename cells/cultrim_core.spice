@@ -28,6 +28,6 @@ Xbn XP SN TAIL VBA VBB VDD VSS cultrim_boost
 * 2 kohm sets Ma's gate 0.2 V above Mb's
 XRba VBA VBB VSS rppd w=1e-6 l=7.5e-6 m=1 b=0
 XMr VBB VBB rt VSS sg13_lv_nmos w=15u l=0.13u ng=2
-* 2 kohm, TAIL 0.16 to 0.23 V over the corners and codes
+* 2 kohm, TAIL 0.15 to 0.25 V over the corners and codes
 XRt rt VSS VSS rppd w=1e-6 l=7.5e-6 m=1 b=0
 .ends cultrim_core

@@ -73,7 +73,7 @@ Reading that drifts too little for a fit
    under 1% can still end short of its asymptote.
 
 Pair out of headroom at ss and -20 C
-   With 40 um followers and TAIL at 0.20 to 0.26 V, the df bench gave a log
+   With 40 um followers and TAIL at 0.19 to 0.31 V, the df bench gave a log
    slope of -2.63 at ss_cold and code 8, and the pair had 128 mV of
    drain-source voltage at its lowest (top bench), so the amplitude there was
    set by headroom, not by the code. Lowering TAIL alone (Rt of 1.6 kohm)
