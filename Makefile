@@ -23,10 +23,11 @@ tt: setup
 	signoff sim $(CONFIG) top --corner tt
 	@cat build/signoff/cultrim.sim.top/spec/table.md 2>/dev/null || true
 
-# Unit tests of the trim procedure and the envelope measurement
+# Unit tests of the trim procedure and the envelope and settling measurements
 test: setup
 	$(PYTHON) -m pytest -q tests/test_trim.py
 	tclsh tests/test_envelope.tcl
+	tclsh tests/test_settle.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
 dead-trim: setup

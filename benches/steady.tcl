@@ -38,12 +38,36 @@ proc steady::header {vdd temp} {
     return [join $lines \n]
 }
 
-# Write one deck of the whole circuit on the packaged resonator
-proc steady::deck {name code vdd temp body {resonator full} {preset 0}} {
-    variable root
+# Level of each code bit
+proc steady::bits {code vdd} {
     set bits {}
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend bits [expr {($code >> $bit) & 1 ? $vdd : 0}]
+    }
+    return $bits
+}
+
+# Write one deck of the whole circuit on the packaged resonator. A schedule
+# of times and codes steps the code drivers from the first code, each edge
+# 100 ps long.
+proc steady::deck {name code vdd temp body {resonator full} {preset 0} {schedule {}}} {
+    variable root
+    set bits [bits $code $vdd]
+    if {[llength $schedule]} {
+        set levels $bits
+        set bits {}
+        foreach level $levels {
+            lappend bits "pwl(0 $level"
+        }
+        foreach {time next} $schedule {
+            set edge [expr {$time + 100e-12}]
+            set levels_next [bits $next $vdd]
+            set bits [lmap wave $bits before $levels after $levels_next {
+                format "%s %.6g %s %.6g %s" $wave $time $before $edge $after
+            }]
+            set levels $levels_next
+        }
+        set bits [lmap wave $bits {string cat $wave ")"}]
     }
     set path [file join $::env(SIGNOFF_DIR) $name.sp]
     set f [open $path w]
