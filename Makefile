@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/cultrim.toml
 PYTHON ?= python3
 
-.PHONY: all setup tt test dead-trim long check signoff pending clean
+.PHONY: all setup tt test dead-trim long simple-mirrors check signoff pending clean
 
 all: tt
 
@@ -38,6 +38,10 @@ long: setup
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim tests/long/long.toml long --corner $$corner || exit 1; \
 	done
+
+# Saturation voltage of simple-mirror DACs of 2, 8 and 16 um at every corner, a record
+simple-mirrors: setup
+	tclsh tests/mirrors/record.tcl
 
 # Every configuration, whole, then the open items
 signoff: setup
