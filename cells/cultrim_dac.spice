@@ -10,9 +10,12 @@
 * 19 kohm rppd, 0.2 V at the bench reference, 1 um wide for its 10% spread
 XRSHIFT IREF GATE VSS rppd w=1e-6 l=72e-6 m=1 b=0
 * sink finger, 10 uA in deep weak inversion for the lowest knee
-XREFBOT REFMID GATE VSS VSS sg13_lv_nmos w=32u l=2u ng=1
+XREFBOT REFMID GATE REFSRC VSS sg13_lv_nmos w=32u l=2u ng=1
 * cascode finger, 10 uA
 XREFTOP GATE IREF REFMID VSS sg13_lv_nmos w=32u l=0.3u ng=2
+* A ninth of a unit's source switch, always on, so that the reference sees
+* the units' 1.6 mV drop and the ratio holds.
+XREFSW REFSRC VDD VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
 
 * Decouple the bias lines
 * 1.35 pF on IREF against TAIL ripple at twice the carrier
@@ -28,8 +31,10 @@ XCVBP VDD VBP cap_cmim w=20e-6 l=20e-6 m=1
 
 * Tap bias for the other blocks
 * cascoded copy of the reference, 10 uA into the PMOS diode
-XTAPBOT TAPMID GATE VSS VSS sg13_lv_nmos w=32u l=2u ng=1
+XTAPBOT TAPMID GATE TAPSRC VSS sg13_lv_nmos w=32u l=2u ng=1
 XTAPTOP VBP IREF TAPMID VSS sg13_lv_nmos w=32u l=0.3u ng=2
+* matched to the reference switch
+XTAPSW TAPSRC VDD VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
 * PMOS and NMOS reference fingers of the other blocks
 XVBPDIODE VBP VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XVBNFEED VBN VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
@@ -37,87 +42,74 @@ XVBNDIODE VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * 100 uA into the core bias network, ten PMOS fingers
 XIBC IBC VBP VDD VDD sg13_lv_pmos w=80u l=1u ng=10
 
-* Invert the code bits
-* minimum-length gates, the code is static
+* Buffer the code bits
+* Every sink gate stays on GATE and every cascode gate on CASB. A clear bit
+* opens its group's source switch instead, because a sink gate switched to
+* VSS shares about 2.6 pF a unit with GATE and takes the bias taps down
+* with it.
+* minimum inverter, then one sized for the switch gate in a few ns
 XINV0P CODE0B CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XINV0N CODE0B CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBUF0P ON0 CODE0B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XBUF0N ON0 CODE0B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XINV1P CODE1B CODE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XINV1N CODE1B CODE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBUF1P ON1 CODE1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XBUF1N ON1 CODE1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XINV2P CODE2B CODE2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XINV2N CODE2B CODE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBUF2P ON2 CODE2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XBUF2N ON2 CODE2B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XINV3P CODE3B CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XINV3N CODE3B CODE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* Switch the group gates
-* A clear bit grounds both gates of its group. Grounding the sink gate alone
-* leaves the off units leaking 8% of their current at ff and 85 C.
-XTG0N GATE0 CODE0 GATE VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTG0P GATE0 CODE0B GATE VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XPD0 GATE0 CODE0B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC0N CAS0 CODE0 CASB VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC0P CAS0 CODE0B CASB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCPD0 CAS0 CODE0B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-XTG1N GATE1 CODE1 GATE VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTG1P GATE1 CODE1B GATE VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XPD1 GATE1 CODE1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC1N CAS1 CODE1 CASB VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC1P CAS1 CODE1B CASB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCPD1 CAS1 CODE1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-XTG2N GATE2 CODE2 GATE VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTG2P GATE2 CODE2B GATE VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XPD2 GATE2 CODE2B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC2N CAS2 CODE2 CASB VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC2P CAS2 CODE2B CASB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCPD2 CAS2 CODE2B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-XTG3N GATE3 CODE3 GATE VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTG3P GATE3 CODE3B GATE VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XPD3 GATE3 CODE3B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC3N CAS3 CODE3 CASB VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTC3P CAS3 CODE3B CASB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XCPD3 CAS3 CODE3B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XBUF3P ON3 CODE3B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XBUF3N ON3 CODE3B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Sink the base group, always on
 * each unit is nine sink fingers in one device (90 uA), its own mismatch draw
-XBASEU1 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU2 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU3 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU4 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU5 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU6 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU7 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU8 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XBASEU9 MIDB GATE VSS VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU1 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU2 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU3 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU4 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU5 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU6 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU7 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU8 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+XBASEU9 MIDB GATE SRCB VSS sg13_lv_nmos w=288u l=2u ng=9
+* 40 um of switch a unit, 1.6 mV at 90 uA and 1.14 V of gate drive
+XBASESW SRCB VDD VSS VSS sg13_lv_nmos w=360u l=0.13u ng=90
 * cascode of each group at the reference density
 XBASETOP TAIL CASB MIDB VSS sg13_lv_nmos w=2592u l=0.3u ng=162
 
 * Sink group 1
-XG1U1 MID1 GATE0 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG1TOP TAIL CAS0 MID1 VSS sg13_lv_nmos w=288u l=0.3u ng=18
+XG1U1 MID1 GATE SRC1 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG1SW SRC1 ON0 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10
+XG1TOP TAIL CASB MID1 VSS sg13_lv_nmos w=288u l=0.3u ng=18
 
 * Sink group 2
-XG2U1 MID2 GATE1 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG2U2 MID2 GATE1 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG2TOP TAIL CAS1 MID2 VSS sg13_lv_nmos w=576u l=0.3u ng=36
+XG2U1 MID2 GATE SRC2 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG2U2 MID2 GATE SRC2 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG2SW SRC2 ON1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=20
+XG2TOP TAIL CASB MID2 VSS sg13_lv_nmos w=576u l=0.3u ng=36
 
 * Sink group 4
-XG4U1 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG4U2 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG4U3 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG4U4 MID4 GATE2 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG4TOP TAIL CAS2 MID4 VSS sg13_lv_nmos w=1152u l=0.3u ng=72
+XG4U1 MID4 GATE SRC4 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4U2 MID4 GATE SRC4 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4U3 MID4 GATE SRC4 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4U4 MID4 GATE SRC4 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG4SW SRC4 ON2 VSS VSS sg13_lv_nmos w=160u l=0.13u ng=40
+XG4TOP TAIL CASB MID4 VSS sg13_lv_nmos w=1152u l=0.3u ng=72
 
 * Sink group 8
-XG8U1 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8U2 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8U3 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8U4 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8U5 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8U6 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8U7 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8U8 MID8 GATE3 VSS VSS sg13_lv_nmos w=288u l=2u ng=9
-XG8TOP TAIL CAS3 MID8 VSS sg13_lv_nmos w=2304u l=0.3u ng=144
+XG8U1 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U2 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U3 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U4 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U5 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U6 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U7 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8U8 MID8 GATE SRC8 VSS sg13_lv_nmos w=288u l=2u ng=9
+XG8SW SRC8 ON3 VSS VSS sg13_lv_nmos w=320u l=0.13u ng=80
+XG8TOP TAIL CASB MID8 VSS sg13_lv_nmos w=2304u l=0.3u ng=144
 
 .ends cultrim_dac
