@@ -9,8 +9,8 @@ set low 7
 set high 8
 # Each segment must hold the settling and the fitted span after it. A
 # longer segment can be given on the command line for a slow design.
-set segment [expr {[llength $argv] ? [lindex $argv 0] * 1e-9 : 700e-9}]
-set span 250e-9
+set segment [expr {[llength $argv] ? [lindex $argv 0] * 1e-9 : 1000e-9}]
+set span 200e-9
 set lead 80e-9
 set window [expr {4 * $steady::period}]
 puts "codestep at $env(SIGNOFF_CORNER): code $low to $high and back, $vdd V, $temp C"
