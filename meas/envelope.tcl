@@ -33,7 +33,9 @@ proc envelope::number {text where} {
     return $value
 }
 
-proc envelope::load {path {column 0}} {
+# A repeated time, which ngspice writes at a source breakpoint, fails unless
+# repeats is set, and then the later sample stands.
+proc envelope::load {path {column 0} {repeats 0}} {
     variable minimum_samples
     if {![regexp {^[0-9]+$} $column]} {
         error "column '$column' is not a pair index"
@@ -72,7 +74,10 @@ proc envelope::load {path {column 0}} {
             lappend numbers [number $field $where]
         }
         set time [lindex $numbers [expr {2 * $column}]]
-        if {[llength $times] && $time <= [lindex $times end]} {
+        if {$repeats && [llength $times] && $time == [lindex $times end]} {
+            set times [lreplace $times end end]
+            set values [lreplace $values end end]
+        } elseif {[llength $times] && $time <= [lindex $times end]} {
             error "$where: time $time does not increase"
         }
         lappend times $time

@@ -86,8 +86,8 @@ proc settle::dip {cycle_times amplitudes start stop span before} {
 # step times and directions (1 up, -1 down). Each segment runs from its step
 # to the next, or to stop.
 proc settle::record {reading_path carrier_path steps stop window span} {
-    lassign [envelope::load $reading_path] reading_times readings
-    lassign [envelope::load $carrier_path] carrier_times carrier
+    lassign [envelope::load $reading_path 0 1] reading_times readings
+    lassign [envelope::load $carrier_path 0 1] carrier_times carrier
     foreach name {reading carrier} {
         set end [lindex [set ${name}_times] end]
         if {$end < $stop - $window} {

@@ -128,6 +128,40 @@ test dip-2 {dip below the lower level is given in percent} -body {
     list [near [lindex $dips 0] [expr {($low - $lowest) / $low * 100}] 0.02] [expr {[lindex $dips 1] > 0}]
 } -result {1 1}
 
+# Breakpoints
+proc repeat_at {path time} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set handle [open $path w]
+    foreach line $lines {
+        puts $handle $line
+        lassign $line t value
+        if {abs($t - $time) < 1e-15} {
+            puts $handle [format " %.8e  %.8e " $t [expr {$value + 1e-9}]]
+        }
+    }
+    close $handle
+}
+
+test repeat-1 {a time repeated at a breakpoint is taken once} -body {
+    set paths [record repeated 50e-9 100e-9]
+    foreach path $paths {
+        repeat_at $path [expr {int($down / $step) * $step}]
+    }
+    set result [measure $paths]
+    lassign [dict get $result settle] rise fall
+    list [near $rise [expected $low $high 50e-9] 0.03] [near $fall [expected $high $low 100e-9] 0.03]
+} -result {1 1}
+
+test repeat-2 {a time that goes back fails} -body {
+    lassign [record backwards 50e-9 50e-9] carrier_path reading_path
+    set handle [open $reading_path a]
+    puts $handle " 1.00000000e-06  3.70000000e-01 "
+    close $handle
+    measure [list $carrier_path $reading_path]
+} -returnCodes error -match glob -result {*does not increase}
+
 # Inputs that must fail
 test input-1 {missing file fails} -body {
     measure [list [file join $scratch absent.carrier] [file join $scratch absent.reading]]
