@@ -9,7 +9,7 @@ set low 7
 set high 8
 # Each segment must hold the settling and the fitted span after it. A
 # longer segment can be given on the command line for a slow design.
-set segment [expr {[llength $argv] ? [lindex $argv 0] * 1e-9 : 1000e-9}]
+set segment [expr {[llength $argv] ? [lindex $argv 0] * 1e-9 : 1300e-9}]
 set span 200e-9
 set lead 80e-9
 set window [expr {4 * $steady::period}]
