@@ -117,13 +117,25 @@ project's sign-off tool, which this project does not contain. Only a run of
 Both install Tcl and pytest where they are missing. `make check` is what CI
 runs. Longer records that CI does not run:
 
-    make long       # one 3000-cycle run against the 300-cycle asymptote
-    make dead-trim  # the trim bench with a dead resonator must fail
+    make long            # one 3000-cycle run against the 300-cycle asymptote
+    make dead-trim       # the trim bench with a dead resonator must fail
+    make simple-mirrors  # saturation voltage of three simple-mirror DACs
 
 `make check` runs `make dead-trim` too. `make long` was run at tt only
 (`signoff sim tests/long/long.toml long --corner tt`, schematic, 5.8 minutes).
 At code 8 the 300-cycle asymptote was 423.2 mV and the last 20 of 3000 cycles
 423.7 mV, 0.11% apart. It has not been run at ss_cold or ff_hot.
+
+The codestep bench steps CODE from 7 to 8 and back on the running circuit,
+through the tester's 1 kohm drivers, and prints the time that the reading
+2 (ATR - ATD) takes to stand within 1% of its new level after each step
+(`settle_up_ns`, `settle_down_ns`, `settle_ns`) and how far the carrier
+falls meanwhile (`dip_pct`). Wait at least `settle_ns` after a code change
+before you read ATD and ATR. It takes about 12 minutes a corner and has no
+row yet.
+
+`make simple-mirrors` is a record, not a check: it fails only when a run
+gives no figure.
 
 Open items, with their reasons, are listed in `signoff/pending`, which
 `make check` prints.
@@ -135,7 +147,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which
 | cells | one SPICE subcircuit a block: core, boost cell, DAC, detector, buffer, top |
 | bench | bench parts: BAW model and package, divider |
 | benches | signoff benches (plain decks, and Tcl or Python command benches) |
-| meas | the envelope fit |
+| meas | the envelope fit, and the settling and carrier dip after a code step |
 | trim | the production trim procedure |
 | signoff | sign-off configuration, the specification's limits and the open items |
 | tests | unit tests, their cases and the planted faults |
