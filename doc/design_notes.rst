@@ -77,19 +77,123 @@ Tail DAC
 
 Simple mirror misses the saturation limit
    No simple sg13_lv_nmos mirror came within 5% of its 0.6 V current below
-   about 300 mV, at any length, because its current keeps rising with drain
+   about 370 mV, at any length, because its current keeps rising with drain
    voltage. Each unit is now a bottom device in deep weak inversion under a
    cascode whose gate sits a fixed IR drop above the sink gate. The knee is
-   about 4.7 Vt, 146 mV at ff_hot against the limit of 150 mV.
+   about 4.7 Vt, 146 mV at ff_hot against the limit of 150 mV. The three
+   simple-mirror attempts are kept as DAC variants under ``tests/mirrors``,
+   each unit nine fingers at the cascoded unit's W/L of 144 with only the
+   length changed. ``make simple-mirrors`` runs the dac bench on each of them
+   at every corner (schematic):
+
+   ============  ========  ========  ========
+   Length        tt        ss_cold   ff_hot
+   ============  ========  ========  ========
+   2 um          486.9 mV  497.4 mV  473.0 mV
+   8 um          429.3 mV  445.5 mV  407.4 mV
+   16 um         394.3 mV  413.2 mV  369.1 mV
+   ============  ========  ========  ========
+
+   The best is 369.1 mV, at 16 um and ff_hot, and 413.2 mV is the best
+   worst case over the corners.
 
 Off units leak at ff and 85 C
    Grounding only the sink gates of the off groups left 8% of each off unit's
-   current flowing at ff_hot. The switches now also ground the cascode gates.
+   current flowing at ff_hot. Grounding the cascode gates as well still left
+   2.3% of a unit (development deck of the DAC alone at code 0, ff_hot), which
+   made code 0 at ff_hot 979 uA instead of nine units. The off groups are now
+   cut at their sources and leak 0.04% of a unit there.
 
-Code steps that the reference cannot follow
-   Switching the large sink gates shares charge with the reference, which
-   recovers only on its 10 uA. A code step at the start of a run took about
-   750 ns to settle, so every bench holds CODE at its DC level from the start.
+Code steps that starve the bias
+   A group was turned on by connecting its sink gates, about 2.6 pF a unit
+   and held at VSS while off, to GATE. At tt, running at code 7, a step to 8
+   pulled GATE from 208 to 149 mV and VBP from 672 to 767 mV, so the core,
+   detector and buffer lost bias together. The codestep bench on that DAC
+   (tt, segments stretched to 2.2 us) gave a settling time of 1577 ns up and
+   1490 ns down, and the carrier fell by 85% before it regrew. With 700 ns
+   segments it gave no figure, because the reading had not settled.
+
+   Every sink gate now stays on GATE and every cascode gate on CASB, and a
+   clear bit opens its group's source switch (40 um a unit, 1.6 mV at
+   90 uA). The reference and the tap carry a matched switch, so the tail
+   current per code is within 0.2% of the old figures at tt and ss_cold and
+   at code 15 at ff_hot. At ff_hot code 0 is 3.8% lower (941.7 uA), because
+   the old off groups leaked, and the steps bench there still gives
+   52.06 mV. What is left is the weak-inversion channel charge of
+   the units that turn on (GATE dips 18 mV for a few ns at tt, VBP moves
+   10 mV), which GATE recovers on its 10 uA in about 450 ns. The codestep
+   bench gives, on the schematic:
+
+   ==================  ========  ========  ========
+   Figure              tt        ss_cold   ff_hot
+   ==================  ========  ========  ========
+   ``settle_up_ns``    588.3     478.3     620.0
+   ``settle_down_ns``  743.3     566.7     760.0
+   ``dip_pct``         2.19      0.00      2.32
+   ==================  ========  ========  ========
+
+   Each segment is 1.3 us, because at ff_hot a 1 us segment ended before
+   the down step had settled. The
+   envelope itself relaxes with about 250 ns at code 8 and tt, so an ideal
+   sink would settle a 7% step in about 500 ns. The down step is slower
+   because the off group returns its channel charge later than the new
+   groups take theirs, and the tail runs up to 3% high for about 400 ns.
+
+   Tried and not kept (development decks of the DAC alone, TAIL at 0.3 V,
+   code 7 to 8 and back at tt, time for the tail current to settle within
+   1%):
+
+   * Source switches with shorter units at the same W/L (1 and 0.5 um). GATE
+     carries less capacitance, and the tail settled in 129 and 39 ns up, but
+     the dac bench gave 153 and 206 mV of saturation voltage at tt, because
+     the short bottom devices gain current with their drain voltage.
+   * A separate sink reference of 80 uA, fed through a PMOS mirror, with the
+     taps left on the 10 uA reference. The tail settled in 50 ns up and
+     106 ns down and VBP did not move. Fed from VBP, the code-15 current at
+     ff_hot rose 6% against the old design while tt matched. Fed from a
+     4 um PMOS mirror with its own tap, the code-8 current still rose 8.9%
+     from 27 to 85 C at ff, against 5.7% before (dac bench at ff, 1.2 V and
+     27 C against ff_hot). The tap copies the units' drain conditions and the
+     sink reference the old reference's, so the temperature term counts
+     twice. That would lift the trimmed amplitude at 1.26 V and 85 C, already
+     28.7% high at ff_hot, past the 30% row.
+   * Slower rising switch gates, and PMOS pull-ups that lift the off sources
+     quickly, to make the taken and the returned charge meet. The tail took
+     420 to 595 ns, no better.
+
+Saturation voltage margin
+   The saturation voltage is 124.7 mV at tt, 110.1 at ss_cold and 145.6 at
+   ff_hot (dac bench, schematic), against a target of 140 mV. The knee at
+   85 C is set by the two stacked devices, each needing a few Vt, and by the
+   gain of the bottom device with drain voltage. Three attempts at ff_hot
+   (dac bench on development variants):
+
+   * The IR shift rescanned from 15 to 23 kohm (at 10 uA): 146.6 mV at best.
+   * Cascodes of 0.4 um or of twice the width, with the shift rescanned:
+     146.3 and 142.6 mV at best.
+   * Units of 3 and 4 um at the same W/L, with double cascodes: 139.4 and
+     137.7 mV. This would meet the target, but it adds half and all of
+     GATE's capacitance, and the code-step recovery grows with it, so it is
+     not used.
+
+   The crossings were run on the dac bench with a configuration of four more
+   corners (schematic):
+
+   ==========================================  ========
+   Corner                                      vsat_mv
+   ==========================================  ========
+   ss, -20 C, 1.26 V, res, cap, hbt wcs        111.1
+   ff, 85 C, 1.14 V, bcs                       145.5
+   ss, 27 C, 1.2 V, bcs                        126.6
+   ff, 27 C, 1.2 V, wcs                        133.2
+   ==========================================  ========
+
+   The worst of all seven corners is ff_hot itself. Drawn straps add their
+   IR drop to the knee, and extraction does not see metal resistance. The
+   145.6 mV at ff_hot leaves 4.4 mV below the specification's 150 mV, so at
+   code 15 (about 2.35 mA, 2.51 mA at ff_hot) the VSS and TAIL straps of the
+   drawn DAC together may have at most 1.7 ohm. Size them by hand for that,
+   and check the drawn DAC on the dac bench with the strap resistance added.
 
 Divider (bench part)
 --------------------
