@@ -120,8 +120,8 @@ Code steps that starve the bias
    at code 15 at ff_hot. At ff_hot code 0 is 3.8% lower (941.7 uA), because
    the old off groups leaked, and the steps bench there still gives
    52.06 mV. What is left is the weak-inversion channel charge of
-   the units that turn on (GATE dips 18 mV for a few ns at tt, VBP moves
-   10 mV), which GATE recovers on its 10 uA in about 450 ns. The codestep
+   the units that turn on and off (at tt GATE dips by up to 18 mV and VBP
+   moves by 10 mV), which GATE recovers on its 10 uA in 450 to 500 ns. The codestep
    bench gives, on the schematic:
 
    ==================  ========  ========  ========
