@@ -161,6 +161,21 @@ Code steps that starve the bias
      quickly, to make the taken and the returned charge meet. The tail took
      420 to 595 ns, no better.
 
+Slow sink gate at low codes
+   With every sink gate on GATE, GATE carries all 24 units at every code,
+   and its 10 uA reference settles twice as slowly at code 4 as the old DAC
+   did. When a steady run leaves its operating point and oscillates, GATE
+   moves by about 1 mV. At ff, code 4, 1.2 V and 27 C it was still 0.8 mV
+   from its level 20 ns into the record, against 0.15 mV for the old DAC
+   (development deck of the whole circuit). The envelope then drifts by
+   1.1%, more than the envelope fit accepts as standing, and the trim bench
+   at ff_hot stops at code 4 with the amplitude undecided (schematic). A
+   4 kohm cascode filter moved the failure to code 4 at 1.26 V and -20 C
+   (1.2%), and 10.8 pF more on IREF held IREF still but not GATE. This is
+   open. A faster sink gate, from a sink reference with more current whose
+   feed does not add to the temperature term above, would cure both this
+   and the code-step recovery.
+
 Saturation voltage margin
    The saturation voltage is 124.7 mV at tt, 110.1 at ss_cold and 145.6 at
    ff_hot (dac bench, schematic), against a target of 140 mV. The knee at
