@@ -7,7 +7,7 @@ VENV := build/venv
 # The distribution's Python refuses pip, so pytest comes from apt or a venv
 TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || echo $(VENV)/bin/python)
 
-.PHONY: all setup tt test dead-trim weak-clock long crossings check signoff pending clean
+.PHONY: all setup tt test dead-trim weak-clock long crossings simple-mirrors check signoff pending clean
 
 all: tt
 
@@ -27,10 +27,11 @@ tt: setup
 	signoff sim $(CONFIG) top --corner tt
 	@cat build/signoff/cultrim.sim.top/spec/table.md 2>/dev/null || true
 
-# Unit tests of the trim procedure and the envelope measurement
+# Unit tests of the trim procedure and the envelope and settling measurements
 test: setup
 	$(TEST_PYTHON) -m pytest -q tests/test_trim.py
 	tclsh tests/test_envelope.tcl
+	tclsh tests/test_settle.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
 dead-trim: setup
@@ -53,6 +54,10 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
 crossings: setup
 	signoff sim tests/crossings/crossings.toml dac det df buf kick top codestep \
 		--corner $(CROSSINGS) --out build/crossings
+
+# Saturation voltage of simple-mirror DACs of 2, 8 and 16 um at every corner, a record
+simple-mirrors: setup
+	tclsh tests/mirrors/record.tcl
 
 # Every configuration, whole, then the open items
 signoff: setup
