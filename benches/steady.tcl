@@ -167,8 +167,10 @@ proc steady::transient {code vdd temp preset} {
         "wrdata [file join $dir $name.reading] 2*(v(atr)-v(atd))" \
         "meas tran atr avg v(atr) from=$from to=$stop" \
         "meas tran ivdd avg i(vdd) from=$from to=$stop" \
-        "meas tran vdsp min v(xtop.xcore.sp)-v(xtop.tail) from=$from to=$stop" \
-        "meas tran vdsn min v(xtop.xcore.sn)-v(xtop.tail) from=$from to=$stop" \
+        "let pairp = v(xtop.xcore.sp) - v(xtop.tail)" \
+        "let pairn = v(xtop.xcore.sn) - v(xtop.tail)" \
+        "meas tran vdsp min pairp from=$from to=$stop" \
+        "meas tran vdsn min pairn from=$from to=$stop" \
         "echo \"atr = \$&atr\"" \
         "echo \"ivdd = \$&ivdd\"" \
         "echo \"vds = \$&vdsp \$&vdsn\""] \n]
