@@ -26,12 +26,12 @@ XRN GATEN BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
 
 * Followers and hold
 * The followers sit in an n-well tied to the hold node, so there is no body
-* effect. L is 0.14 um against the replica's 0.13 um on purpose, because the
-* threshold roll-off between the two lengths moves the replica offset with
-* process and temperature the way the follower shortfall moves.
+* effect. L is 0.135 um against the replica's 0.13 um on purpose. The kit's
+* threshold roll-off between the two lengths keeps the reading within 0.3%
+* from ss to ff at 27 C, while 0.13 and 0.14 um spread it by 3% either way.
 * 4.3 um keeps the gate near 5.5 fF, the tank load budget
-XMFP VSS GATEP HOLD HOLD sg13_lv_pmos w=4.3u l=0.14u ng=1
-XMFN VSS GATEN HOLD HOLD sg13_lv_pmos w=4.3u l=0.14u ng=1
+XMFP VSS GATEP HOLD HOLD sg13_lv_pmos w=4.3u l=0.135u ng=1
+XMFN VSS GATEN HOLD HOLD sg13_lv_pmos w=4.3u l=0.135u ng=1
 * five 10 uA fingers in series for about 2 uA, which keeps the followers near
 * weak inversion, with the buffer gate as the hold capacitance
 XMHOLD1 HOLDUP1 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
@@ -43,10 +43,32 @@ XMHOLD5 HOLD VBP HOLDUP4 VDD sg13_lv_pmos w=8u l=1u ng=1
 * Replica
 * same rhigh as the followers, no signal
 XRR GATER BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
-* 10 uA on 7.2 um, about 6 times the followers' mean current density
-XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=7.2u l=0.13u ng=1
+* 6.35 um sets the centre of the reading, with 10 uA from its source and 5
+* to 7 uA from the steering pair
+XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=6.35u l=0.13u ng=1
 * one 10 uA finger
 XMREPLICA REPLICA VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+
+* Steering pair
+* The hold level falls by about 0.82 of the amplitude change alone, because a
+* follower in weak inversion reads short of the peak by nVt ln(2 pi A / nVt).
+* The pair compares HOLD with REPLICA and moves its tail current from the hold
+* into the replica as the amplitude grows, so the hold falls further and the
+* replica rises. This is positive feedback with a loop gain near 0.2 (the
+* hold's nVt / I against the degeneration), which lifts the slope to about 1.
+* The loop gain stays well below 1 because the pair saturates first.
+* 16 um by 0.4 um, weak inversion on 5 uA for the least headroom under the
+* tails at ss and 1.14 V
+XMSTEERH REPLICA HOLD STEERH STEERH sg13_lv_pmos w=16u l=0.4u ng=2
+XMSTEERR HOLD REPLICA STEERR STEERR sg13_lv_pmos w=16u l=0.4u ng=2
+* 40 kohm rppd sets the loop gain. rhigh drifted the reading by 2.3% from
+* 27 to 85 C through its temperature coefficient.
+XRSTEER STEERH STEERR VSS rppd w=1e-6 l=152e-6 m=1 b=0
+* two 10 uA fingers in series for each tail, about 5 uA
+XMSTEERH1 STEERH1 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMSTEERH2 STEERH VBP STEERH1 VDD sg13_lv_pmos w=8u l=1u ng=1
+XMSTEERR1 STEERR1 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMSTEERR2 STEERR VBP STEERR1 VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * Buffers to the test pins
 * The tester's 5 pF cannot hang on the hold node, because the followers run
