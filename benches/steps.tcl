@@ -8,6 +8,9 @@ puts "steps at $env(SIGNOFF_CORNER): all 16 codes, $vdd V, $temp C"
 
 # Preset each code from the last one, scaled by the tail units
 set amplitudes {}
+set undecided {}
+set range_low 0.280
+set range_high 0.520
 set preset [steady::guess 0]
 for {set code 0} {$code < 16} {incr code} {
     set ratio [steady::rneg_ratio $code $vdd $temp]
@@ -24,6 +27,28 @@ for {set code 0} {$code < 16} {incr code} {
     }
     puts [format "amp_code%d_mv = %.2f" $code [expr {$amplitude * 1e3}]]
     lappend amplitudes $amplitude
+
+    # Judge the reading against the amplitude of the same run, 280 to 520 mV
+    if {$amplitude >= $range_low && $amplitude <= $range_high} {
+        if {![dict exists $result atd]} {
+            # Repeat an undecided reading once, with the reading among the fits
+            # that decide a repeat. Needing it for every code would add runs
+            # to codes outside the range too.
+            puts "code $code: reading undecided, repeating with the reading fit"
+            set result [steady::run $code $vdd $temp $amplitude {amplitude reading}]
+        }
+        if {[dict exists $result atd] && [dict exists $result amplitude]} {
+            set fitted [dict get $result amplitude]
+            set reading [expr {2.0 * ([dict get $result atr] - [dict get $result atd])}]
+            set deviation [expr {($reading - $fitted) / $fitted * 100}]
+            puts [format "code %d: amplitude %.1f mV, reading %.1f mV, error %+.2f%%" \
+                $code [expr {$fitted * 1e3}] [expr {$reading * 1e3}] $deviation]
+            puts [format "det_err_pct = %.2f" [expr {abs($deviation)}]]
+        } else {
+            puts "reading failed at code $code: no decided fit while the amplitude is in range"
+            lappend undecided $code
+        }
+    }
     set units [expr {$steady::base_units + $code}]
     set preset [expr {$amplitude > 0.05 ? $amplitude * ($units + 1.0) / $units : [steady::guess [expr {$code + 1}]]}]
 }
@@ -37,3 +62,9 @@ foreach low [lrange $amplitudes 0 end-1] high [lrange $amplitudes 1 end] {
     }
 }
 puts [format "step_max_mv = %.2f" [expr {$largest * 1e3}]]
+
+# Fail the bench when a reading in range was left without a figure
+if {[llength $undecided]} {
+    puts stderr "steps: no decided reading at code(s) $undecided, whose amplitude lies in 280 to 520 mV"
+    exit 1
+}
