@@ -43,20 +43,21 @@ XMHOLD5 HOLD VBP HOLDUP4 VDD sg13_lv_pmos w=8u l=1u ng=1
 * Replica
 * same rhigh as the followers, no signal
 XRR GATER BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
-* 6.35 um sets the centre of the reading, with 10 uA from its source and 5
-* to 7 uA from the steering pair
+* 6.35 um sets the centre of the reading, with 10 uA from its source and 6
+* to 9 uA from the steering pair
 XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=6.35u l=0.13u ng=1
 * one 10 uA finger
 XMREPLICA REPLICA VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * Steering pair
-* The hold level falls by about 0.82 of the amplitude change alone, because a
-* follower in weak inversion reads short of the peak by nVt ln(2 pi A / nVt).
-* The pair compares HOLD with REPLICA and moves its tail current from the hold
-* into the replica as the amplitude grows, so the hold falls further and the
-* replica rises. This is positive feedback with a loop gain near 0.2 (the
-* hold's nVt / I against the degeneration), which lifts the slope to about 1.
-* The loop gain stays well below 1 because the pair saturates first.
+* Alone, the reading rises by only 0.8 of the amplitude, because a follower
+* in weak inversion reads short of its peak by nVt ln(2 pi A / nVt). The pair
+* compares HOLD with REPLICA and moves its tail current from the hold into the
+* replica as the amplitude grows, so the hold falls further and the replica
+* rises. This is positive feedback. Its loop gain, the hold's nVt / I against
+* the degeneration, is near 0.2 and lifts the slope to about 1. It falls as
+* the pair approaches cut-off at high amplitude. The hold gets 4 uA from the
+* pair with no signal and under 1 uA at 520 mV.
 * 16 um by 0.4 um, weak inversion on 5 uA for the least headroom under the
 * tails at ss and 1.14 V
 XMSTEERH REPLICA HOLD STEERH STEERH sg13_lv_pmos w=16u l=0.4u ng=2
