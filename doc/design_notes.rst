@@ -189,5 +189,5 @@ Reading against a slow envelope
    constant while the reading settles in 30 ns, and the code above it fits
    lower (360 mV). At ff_hot, code 0 (310 mV) reads 4.7% high, because its
    reading drifts by under 1% and stands at its last 20 windows while the
-   envelope still falls with a 190 ns time constant. The neighbouring codes
-   read within 0.7% (ss_cold) and 0.4% (ff_hot).
+   envelope still falls with a 190 ns time constant. The other codes in range
+   read within 3.3% at ss_cold and 0.4% at ff_hot.
