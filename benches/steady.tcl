@@ -9,6 +9,10 @@ namespace eval steady {
     # The package modes ring, and the bias nodes settle, for the first 20 ns
     # after the preset, so the record starts there.
     variable skip 20e-9
+    # The sink gate of the DAC settles over a few hundred ns once the carrier
+    # runs, and a record that drifts with it can leave a fit undecided. Such a
+    # run is repeated with this lead before the same length of record.
+    variable slow_lead 150e-9
     # always-on tail units, and the typical amplitude per unit, for first presets
     variable base_units 9
     variable volts_per_unit 0.026
@@ -152,17 +156,20 @@ proc steady::rneg_ratio {code vdd temp} {
 }
 
 # One 300-cycle transient, preset at the given amplitude
-proc steady::transient {code vdd temp preset} {
+proc steady::transient {code vdd temp preset {lead {}}} {
     variable count
     variable period
     variable cycles
     set name tran[incr count]
-    set stop [expr {$cycles * $period}]
+    if {$lead eq {}} {
+        set lead $steady::skip
+    }
+    set stop [expr {$lead + $cycles * $period - $steady::skip}]
     set from [expr {$stop - 20 * $period}]
     set dir $::env(SIGNOFF_DIR)
     set body [join [list \
         "save xp xn atd atr vdd#branch xtop.xcore.sp xtop.xcore.sn xtop.tail" \
-        "tran 2p $stop $steady::skip 8p" \
+        "tran 2p $stop $lead 8p" \
         "wrdata [file join $dir $name.amp] v(xp)-v(xn)" \
         "wrdata [file join $dir $name.reading] 2*(v(atr)-v(atd))" \
         "meas tran atr avg v(atr) from=$from to=$stop" \
@@ -222,15 +229,20 @@ proc steady::datafile {dir name} {
 }
 
 # Steady amplitude and reading, repeated once when a needed fit is undecided
-# or its asymptote lies more than 2% from the last 20 cycles. The repeat is preset at
-# the asymptote, or at the last 20 cycles where there is none. A fit that is
-# still undecided leaves its figure out of the result.
+# or its asymptote lies more than 2% from the last 20 cycles. The repeat is
+# preset at the asymptote, or at the last 20 cycles where there is none, and
+# an undecided fit gets the slow lead. A fit that is still undecided leaves
+# its figure out of the result.
 proc steady::run {code vdd temp preset {needs {amplitude reading}}} {
     set result [transient $code $vdd $temp $preset]
     set runs 1
     set due 0
+    set lead {}
     foreach key $needs {
-        if {![dict exists $result $key] || [dict get $result $key repeat]} {
+        if {![dict exists $result $key]} {
+            set due 1
+            set lead $steady::slow_lead
+        } elseif {[dict get $result $key repeat]} {
             set due 1
         }
     }
@@ -240,7 +252,7 @@ proc steady::run {code vdd temp preset {needs {amplitude reading}}} {
         } else {
             set preset [dict get $result last]
         }
-        set result [transient $code $vdd $temp $preset]
+        set result [transient $code $vdd $temp $preset $lead]
         set runs 2
     }
     set summary [dict create atr [dict get $result atr] power_mw [dict get $result power_mw] \
