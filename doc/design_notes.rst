@@ -112,6 +112,46 @@ Follower resistor in rppd alone
    coupling's compression, not headroom. The Rneg ratio at ff_hot and code 4
    is 3.46 (steps bench).
 
+Slope at ss and -20 C from the supply
+   The df bench at ss, -20 C and code 7 gives -1.43 at 1.14 V but -1.27 at
+   1.26 V, where the pair keeps 258 mV instead of 172 mV at 400 mV. Lowering
+   TAIL by 30 mV (Rt of 1.6 kohm) gave -1.35 at 1.14 V, and the large-signal
+   coupling falls by the same 4% from 360 to 440 mV at ss_cold as at tt. About
+   half of the gap to tt is therefore the pair's headroom at 1.14 V, and the
+   rest is Ma's lower current (33 uA at ss_cold against 41 uA at tt), because
+   the rhigh part of Rs is at its wcs corner and cold. These are schematic
+   figures from scratch copies of the df bench with the sizes as parameters.
+   The trimmed amplitude at ss falls to 366 and 354 mV at 1.14 V (trim bench
+   at ss_cold), so ss_cold is weaker than the trim point it was set at.
+
+Boost gate split partly in rhigh
+   Half of Rba in rhigh (1.05 kohm rhigh and 1 kohm rppd) raises the split, and
+   with it Ma's current, at wcs and cold. At code 7 it gave -1.35 at ss_cold
+   (Ma at 35 uA) and -1.15 at ff_hot and code 4 (df bench copies). VBA rose by
+   19 mV at ss_cold, where the PMOS tap has only 0.14 V across it, and TAIL
+   fell by 9 mV as the tap lost current, so the gain costs DAC headroom at
+   code 15. Not kept.
+
+Wider driver or a shorter follower resistor
+   Ma's current moves the slope and the strength of the core together. At
+   code 7, Ma of 40 um on 7 kohm rppd gave -0.90 at ss_cold and at tt, and Rs
+   of 6.3 kohm rppd with Ma of 20 um gave -1.15 and -1.14 (Ma at 40 and
+   44 uA). Both raised the large-signal Gm at 400 mV at tt, by 40% and 14%
+   (df bench copies). Rs of 3.2 kohm rhigh and 2.4 kohm rppd (Ma at about
+   48 uA at tt) moved the trim to code 4 at tt and code 5 at ss, three and
+   two codes lower. At the trimmed code the slope was -1.24 at tt and -1.32
+   at ss_cold, the Rneg ratio 3.68 and 4.14, and the trimmed amplitude stayed
+   within 8.9% and 11.4% of 400 mV (trim bench copy at tt and ss_cold). The
+   slope at the trimmed code at tt hardly moves, because the trim sets the
+   large-signal Gm at 400 mV to the tank's loss, so only the difference
+   between ss_cold and the trim point improved. This falls short of -1.25 and
+   was not run at ff_hot, where the trim would move lower still, or in the
+   steps bench, so it is not kept. Every resistor of the kit moves Ma's
+   current the same way with its process corner as with cold, so a resistor
+   alone cannot give ss_cold more current without taking it from 85 C, where
+   the trimmed amplitude needs it. The slope at ss_cold stays at -1.43 (df
+   bench at code 7).
+
 Tail DAC
 --------
 
