@@ -123,3 +123,111 @@ marked open is also a row of ``signoff/pending``.
        README results).
      - ``det`` bench ``err_h2_pct``; own row ``det_in_circuit``
        (``trim.det_err_pct`` at most 10, every corner).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit, with every transistor row met on the schematic, was
+read again against the specification, the plan and the netlists, with hand
+analysis and a few simulations. Cases 10 to 18 are its findings. Every
+figure below is a schematic figure from the ``signoff run`` of the clean-clone
+``.ci/run`` named in the README, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 10
+     - A code change on a running part shares each new group's sink gate
+       charge with GATE, which takes the bias taps down with it. At tt a step
+       from 7 to 8 collapsed the carrier by 85%, and the reading took about
+       1.5 us to settle.
+     - serious
+     - Every sink gate stays on GATE and every cascode gate on CASB. A clear
+       bit opens its group's source switch instead. The reading now settles
+       in @@SETTLE@@ ns at worst, with a carrier dip of @@DIP@@% at most.
+       The tester's wait per read is 1 us (README, Trimming a part).
+     - ``codestep`` bench at every corner, own rows ``codestep_settle``
+       (at most 1000 ns) and ``codestep_dip`` (at most 20%).
+   * - 11
+     - The dead-resonator test rested on a reading with the resonator
+       stopped, which a tester cannot take, because code 0 oscillates and the
+       detector needs IREF.
+     - serious
+     - The trim reads code 15 and code 0 first and fails when they lie
+       within 20 mV of each other. The tester file holds only code lines.
+     - ``tests/test_trim.py`` (flat curves in both orders must fail);
+       ``make dead-trim`` runs the trim bench with Rm raised twentyfold and
+       requires this failure.
+   * - 12
+     - The clock row passed on a resonator that the core cannot sustain,
+       because it counted crossings within one decay time of the preset.
+     - moderate
+     - The top bench fits the envelope of XP - XN after the ring-down and
+       prints ``div_ratio`` only when the fitted asymptote is at least
+       200 mV.
+     - ``make weak-clock`` runs the top bench with Rm at 5.6 ohm and
+       requires the clock row to fail; ``tests/test_envelope.tcl`` tests the
+       rule on synthetic carriers.
+   * - 13
+     - The in-circuit reading was judged only near the trim point, while the
+       detector bench with a second harmonic read 10 to 12% off at 280 mV.
+     - moderate
+     - The steps bench prints the reading's error against the fitted
+       amplitude of the same run at every code from 280 to 520 mV. A
+       steering pair between the hold and the replica lifts the reading's
+       slope to about 1 (design notes), and the worst error is now
+       @@RANGE@@%.
+     - Own row ``det_range`` (``steps.det_err_pct`` at most 10, every
+       corner).
+   * - 14
+     - At ss_cold the core was limited by headroom, not by the tail (log
+       slope of Gm at 400 mV of -2.63 at code 8).
+     - moderate
+     - Followers of 80 um, a lower TAIL and a smaller C2 give the pair
+       @@VDS@@ mV at least. The slope at the trimmed code is @@SLOPE@@.
+     - The trim bench runs the describing function at its trimmed code and
+       the corner's supply and temperature. Own row ``boost_compression``
+       (``trim.log_slope_400`` from -1.3 to -0.7); ``trim.pair_vds_min_mv``
+       is printed.
+   * - 15
+     - The DAC saturation voltage left 4 mV of margin at ff_hot for metal
+       that extraction does not see.
+     - moderate
+     - Not reached: @@VSAT@@ mV at ff_hot against the 140 mV target. The
+       units that would reach it double the sink gate capacitance and slow
+       the code step (design notes). The drawn DAC's VSS and TAIL straps may
+       have at most 1.7 ohm together at code 15. Open item
+       ``dac_vsat_margin``.
+     - ``dac`` row at every corner; the strap budget in the design notes,
+       to be checked on the drawn DAC.
+   * - 16
+     - The trim landed 4 to 8% high, because the detector read low in
+       circuit.
+     - moderate
+     - The steering pair and a recentred replica put the in-circuit reading
+       within @@CENTRE@@% of the fitted amplitude at the trim point at every
+       corner.
+     - Own row ``det_in_circuit``; ``amp_trim_typical`` and ``amplitude``.
+   * - 17
+     - ``.ci/run`` stopped before any test with a PATH of the system's own
+       folders, because pip refused the distribution's Python.
+     - moderate
+     - ``.ci/run`` installs python3-pytest from apt, and ``make setup``
+       falls back to a virtual environment under ``build/``.
+     - ``.ci/run`` on a clean clone with an empty HOME and that PATH.
+   * - 18
+     - The plan's coupling of 0.85 from XP - XN to the pair's gates cannot
+       be met by the Darlington driver.
+     - moderate
+     - Withdrawn. The margin comes from C1/C2 and the tail at the trim
+       point, and the coupling (@@COUPLING@@) and the boost factor
+       1 + (gm3/gm1)(1 + C1/C2) (@@BOOST@@) are printed so that the
+       technique's share stays visible.
+     - The trim bench prints ``coupling`` and ``boost_factor`` at its
+       trimmed code at every corner.
