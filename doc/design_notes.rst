@@ -255,10 +255,12 @@ Slow sink gate at low codes
    1.1%, more than the envelope fit accepts as standing, and the trim bench
    at ff_hot stops at code 4 with the amplitude undecided (schematic). A
    4 kohm cascode filter moved the failure to code 4 at 1.26 V and -20 C
-   (1.2%), and 10.8 pF more on IREF held IREF still but not GATE. This is
-   open. A faster sink gate, from a sink reference with more current whose
-   feed does not add to the temperature term above, would cure both this
-   and the code-step recovery.
+   (1.2%), and 10.8 pF more on IREF held IREF still but not GATE. A faster
+   sink gate, from a sink reference with more current whose feed does not
+   add to the temperature term above, would cure both this and the code-step
+   recovery, and stays open. A steady run whose fit is undecided is now
+   repeated with a 150 ns lead before its record, by which time GATE has
+   settled, and the trim bench decides every run at ff_hot (see Benches).
 
 Saturation voltage margin
    The saturation voltage is 124.7 mV at tt, 110.1 at ss_cold and 145.6 at
@@ -293,6 +295,27 @@ Saturation voltage margin
    code 15 (about 2.35 mA, 2.51 mA at ff_hot) the VSS and TAIL straps of the
    drawn DAC together may have at most 1.7 ohm. Size them by hand for that,
    and check the drawn DAC on the dac bench with the strap resistance added.
+
+Benches
+-------
+
+Clock row on a dying resonator
+   The top bench counted carrier and divider crossings from 80 to 125 ns
+   after a 0.34 V preset, within one decay time of the tank. With Rm raised
+   to 5.6 ohm the row still printed a ratio of 1.9993 and passed. The bench
+   now writes the carrier from 20 ns on, and its post script fits the
+   envelope and prints ``div_ratio`` only when the fitted asymptote is
+   200 mV or more. On that resonator the asymptote is 99 mV at tt, and the
+   row fails (``make weak-clock``).
+
+Undecided runs at ff_hot
+   With the source-switched DAC the trim bench at ff_hot stopped at code 5,
+   where both the amplitude and the reading drifted by about 1.2% over the
+   record with no time constant that the fit could fix (tau pinned at its
+   upper bound). GATE was still settling from the operating point. A run
+   whose fit is undecided is repeated with a 150 ns lead instead of 20 ns,
+   which costs that run about 1.5 times its length, and the trim bench then
+   decided every run at all three corners.
 
 Divider (bench part)
 --------------------

@@ -130,8 +130,8 @@ Review of the first whole circuit
 The first whole circuit, with every transistor row met on the schematic, was
 read again against the specification, the plan and the netlists, with hand
 analysis and a few simulations. Cases 10 to 18 are its findings. Every
-figure below is a schematic figure from the ``signoff run`` of the clean-clone
-``.ci/run`` named in the README, unless the entry names another run.
+figure below is a schematic figure from the ``signoff run`` named in the
+README, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ figure below is a schematic figure from the ``signoff run`` of the clean-clone
      - serious
      - Every sink gate stays on GATE and every cascode gate on CASB. A clear
        bit opens its group's source switch instead. The reading now settles
-       in @@SETTLE@@ ns at worst, with a carrier dip of @@DIP@@% at most.
+       in 762 ns at worst, with a carrier dip of 2.3% at most.
        The tester's wait per read is 1 us (README, Trimming a part).
      - ``codestep`` bench at every corner, own rows ``codestep_settle``
        (at most 1000 ns) and ``codestep_dip`` (at most 20%).
@@ -182,7 +182,7 @@ figure below is a schematic figure from the ``signoff run`` of the clean-clone
        amplitude of the same run at every code from 280 to 520 mV. A
        steering pair between the hold and the replica lifts the reading's
        slope to about 1 (design notes), and the worst error is now
-       @@RANGE@@%.
+       4.22% (ss_cold).
      - Own row ``det_range`` (``steps.det_err_pct`` at most 10, every
        corner).
    * - 14
@@ -190,7 +190,10 @@ figure below is a schematic figure from the ``signoff run`` of the clean-clone
        slope of Gm at 400 mV of -2.63 at code 8).
      - moderate
      - Followers of 80 um, a lower TAIL and a smaller C2 give the pair
-       @@VDS@@ mV at least. The slope at the trimmed code is @@SLOPE@@.
+       186 mV at least (ss_cold, trimmed code). The slope at the trimmed code is
+       -1.27, -1.41 and -1.19 at tt, ss_cold and ff_hot, so ss_cold still
+       misses the -1.3 bound after seven recorded attempts (open item
+       ``boost_compression_min``, design notes).
      - The trim bench runs the describing function at its trimmed code and
        the corner's supply and temperature. Own row ``boost_compression``
        (``trim.log_slope_400`` from -1.3 to -0.7); ``trim.pair_vds_min_mv``
@@ -199,7 +202,7 @@ figure below is a schematic figure from the ``signoff run`` of the clean-clone
      - The DAC saturation voltage left 4 mV of margin at ff_hot for metal
        that extraction does not see.
      - moderate
-     - Not reached: @@VSAT@@ mV at ff_hot against the 140 mV target. The
+     - Not reached: 145.6 mV at ff_hot against the 140 mV target. The
        units that would reach it double the sink gate capacitance and slow
        the code step (design notes). The drawn DAC's VSS and TAIL straps may
        have at most 1.7 ohm together at code 15. Open item
@@ -211,7 +214,7 @@ figure below is a schematic figure from the ``signoff run`` of the clean-clone
        circuit.
      - moderate
      - The steering pair and a recentred replica put the in-circuit reading
-       within @@CENTRE@@% of the fitted amplitude at the trim point at every
+       within 0.6% of the fitted amplitude at the trim point at every
        corner.
      - Own row ``det_in_circuit``; ``amp_trim_typical`` and ``amplitude``.
    * - 17
@@ -226,8 +229,8 @@ figure below is a schematic figure from the ``signoff run`` of the clean-clone
        be met by the Darlington driver.
      - moderate
      - Withdrawn. The margin comes from C1/C2 and the tail at the trim
-       point, and the coupling (@@COUPLING@@) and the boost factor
-       1 + (gm3/gm1)(1 + C1/C2) (@@BOOST@@) are printed so that the
+       point, and the coupling (0.29 to 0.31) and the boost factor
+       1 + (gm3/gm1)(1 + C1/C2) (2.55 to 2.59) are printed so that the
        technique's share stays visible.
      - The trim bench prints ``coupling`` and ``boost_factor`` at its
        trimmed code at every corner.

@@ -24,56 +24,51 @@ and a CML buffer drives the radio's divide-by-2.
 ## Results
 
 Every figure below comes from the schematic (ngspice 45, IHP SG13G2 models,
-estimated wire loads, no layout extracted), in the `signoff run
-signoff/cultrim.toml` of one `.ci/run` on a clean clone on 2026-12-22. Its
-verdict was SIGNOFF OPEN: every row passed but startup and model_agree, whose
-model is not built yet.
-The rows marked own are the project's, added by the design review. A dash is a
-row that this corner does not judge.
+estimated wire loads, no layout extracted), in one `signoff run
+signoff/cultrim.toml` of this revision on 2026-12-23. Its verdict was
+SIGNOFF OPEN: every row passed but startup and model_agree, whose model is not
+built yet. The rows marked own are the project's, added by the design
+reviews. A dash is a row that this corner does not judge.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| rneg | trim.rneg_ratio (x Rm) | at least 3 | 4.01 | 4.27 | 3.63 |
-| amp_step | steps.step_max_mv | at most 60 | 35.7 | 27.6 | 52.1 |
-| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | 28.5 (worst) | - | - |
-| detector | det.err_pct | at most 10 | 6.46 | 5.84 | 6.87 |
-| detector_mismatch | det.err_pct, 10 samples | at most 10 | 8.90 (worst) | - | - |
-| amplitude | trim.amp_err_pct (worst of four) | at most 30 | 21.7 | 20.4 | 28.7 |
-| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | 6.20 | - | - |
-| power | trim.power_mw | at most 4.5 | 3.04 | - | - |
-| dac_vsat | dac.vsat_mv | at most 150 | 124.9 | 110.5 | 145.7 |
+| rneg | trim.rneg_ratio (x Rm) | at least 3 | 3.76 | 4.13 | 3.14 |
+| amp_step | steps.step_max_mv | at most 60 | 35.3 | 28.9 | 46.1 |
+| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | 37.9 (worst) | - | - |
+| detector | det.err_pct | at most 10 | 4.14 | 6.12 | 7.61 |
+| detector_mismatch | det.err_pct, 10 samples | at most 10 | 6.24 (worst) | - | - |
+| amplitude | trim.amp_err_pct (worst of four) | at most 30 | 6.97 | 11.83 | 10.40 |
+| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | 0.31 | - | - |
+| power | trim.power_mw | at most 4.5 | 2.83 | - | - |
+| dac_vsat | dac.vsat_mv | at most 150 | 124.7 | 110.1 | 145.6 |
 | clock | top.div_ratio | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
 | startup | model.startup_us | at most 2 | not built | not built | not built |
 | model_agree | model.amp_err_pct | at most 10 | not built | not built | not built |
 | phase_noise (stretch) | pn.l_1mhz_dbc | at most -140 | not built | not built | not built |
 | kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | 2.44 | 2.44 | 2.44 |
-| det_in_circuit (own) | trim.det_err_pct | at most 10 | 5.72 | 5.11 | 7.82 |
-| boost_compression (own) | df.log_slope_400 | at most -0.7 | -1.33 | -2.63 | -0.90 |
+| det_in_circuit (own) | trim.det_err_pct | at most 10 | 1.05 | 2.52 | 2.27 |
+| det_range (own) | steps.det_err_pct, worst code | at most 10 | 0.87 | 4.22 | 1.39 |
+| boost_compression (own) | trim.log_slope_400 | at most -0.7 | -1.27 | -1.41 | -1.19 |
+| codestep_settle (own) | codestep.settle_ns | at most 1000 | 731.7 | 640.0 | 761.7 |
+| codestep_dip (own) | codestep.dip_pct | at most 20 | 1.40 | 0.06 | 2.27 |
 
-The trim search chose code 8 at tt, 12 at ss_cold and 4 at ff_hot (at
-27 C and 1.2 V for each process). Other figures of the same run:
+The trim search chose code 6 at tt, 7 at ss_cold and 3 at ff_hot (at 27 C and
+1.2 V for each process). The trim bench's other figures are taken at that
+code and the corner's own supply and temperature:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm/Gm(A) of the core at 280, 400, 520 mV, code 8 (df) | 1.97, 2.98, 4.44 | 2.86, 5.64, 18.5 | 1.50, 1.98, 2.56 |
-| Least drain-source voltage of the pair, code 8 (top), mV | 185 | 128 | 232 |
-| Detector error with a 16 mV second harmonic (det err_h2_pct), % | 10.1, 1.4, 2.8 | 11.7, 3.2, 1.0 | 11.3, 1.3, 3.4 |
-| Detector hold time constant (det hold_ns), ns | 13.5 | 12.9 | 13.9 |
+| Reading against the fitted amplitude at the trim point, % | -0.6 | +0.2 | +0.4 |
+| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.00, 2.99, 4.32 | 2.40, 3.74, 5.68 | 1.72, 2.47, 3.51 |
+| Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.300 | 0.289 | 0.305 |
+| Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 2.59 | 2.55 | 2.58 |
+| Least drain-source voltage of the pair while oscillating, mV | 283 | 186 | 396 |
+| Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct), % | 9.9, 8.3, 8.3 | 12.6, 9.7, 8.7 | 12.8, 9.6, 7.9 |
+| Detector hold time constant (det hold_ns), ns | 13.7 | 14.1 | 14.0 |
 
-The whole signoff run took 14 minutes on 8 cores, and all of `.ci/run` 15
-minutes (97 CPU-minutes). One 300-cycle whole-circuit transient takes 27 to
-33 s on one core. Each bench at one corner took, in the same run:
+The crossings of the ranges are in doc/crossings.rst, and what is still open
+is in `signoff/pending`.
 
-| Bench | Kind | Minutes |
-|---|---|---|
-| steps | Tcl command, 16 codes with AC | 10 to 14 |
-| trim | Python command, search, four points and AC | 6.1 to 7.9 |
-| df | deck, six drive levels | 2.1 |
-| carry | Tcl command, codes 7 and 8, one sample | 1.6 to 1.8 |
-| det | deck, six transients | 1.4 to 1.5 |
-| top | deck, with the whole divider | 0.6 |
-| kick | deck | 0.5 |
-| dac | deck, DC | under 0.1 |
 
 ## Ports
 
@@ -93,17 +88,26 @@ negative peaks.
 
 ## Trimming a part
 
-At 27 C and 1.2 V, read ATD and ATR once with the resonator stopped (the quiet
-reading) and then at each code that the procedure asks for. Write the readings
-to a file, one line a code, and run
+You trim each part once, at 27 C and 1.2 V, on the running oscillator. Power
+the part with 10 uA into IREF and TEST high, and drive CODE0 to CODE3 from the
+tester. After every change of CODE, wait 1 us before you read ATD and ATR.
+The codestep bench steps the running circuit across the major carry (7 to 8
+and back) and finds the reading within 1% of its new value within 762 ns at
+every corner and 765 ns at every crossing, while the carrier dips by at most
+2.7%. The own row codestep_settle holds that time to 1 us.
+
+Read ATD and ATR at each code, write one line `CODE ATD ATR` a code, in
+volts, and run
 
     python3 trim/cultrim_trim.py --readings FILE
 
-The file holds a line `quiet ATD ATR` and lines `CODE ATD ATR`, in volts. The
-procedure binary-searches the code against 400 mV, keeps the nearer of the two
-bracketing codes, and prints `code = N`. It exits non-zero on a missing or
-garbled reading, on a target that the codes do not bracket within half a step,
-and on a code-15 reading within 20 mV of the quiet reading (a dead resonator).
+The procedure reads code 15 and code 0 first, binary-searches the code
+against a reading of 400 mV, keeps the nearer of the two bracketing codes,
+and prints `code = N`. It visits at most six codes, so a file of all 16 codes
+always serves. It exits non-zero on a missing or garbled reading of a code
+that it visits, on a target that the codes do not bracket within half a step,
+and on a code-15 reading within 20 mV of the code-0 reading (a dead
+resonator, which reads its offset at every code).
 
 ## Running it
 
@@ -114,28 +118,29 @@ project's sign-off tool, which this project does not contain. Only a run of
     make tt       # the whole circuit at tt: trim search, trim point and clock
     make check    # unit tests, signoff run on every configuration, open items
 
-Both install Tcl and pytest where they are missing. `make check` is what CI
-runs. Longer records that CI does not run:
+Both install Tcl and pytest where they are missing (pytest into a virtual
+environment under build/ where the Python on PATH has none). `make check` is
+what CI runs. It runs the unit tests, two planted test bugs on a copy of the
+project, and `signoff run` on every configuration:
+
+    make dead-trim   # the trim bench with Rm raised twentyfold must fail
+    make weak-clock  # the clock row with Rm raised fourfold must fail
+
+Longer records that CI does not run:
 
     make long            # one 3000-cycle run against the 300-cycle asymptote
-    make dead-trim       # the trim bench with a dead resonator must fail
+    make crossings       # the short benches at the crossings of the ranges
     make simple-mirrors  # saturation voltage of three simple-mirror DACs
 
-`make check` runs `make dead-trim` too. `make long` was run at tt only
-(`signoff sim tests/long/long.toml long --corner tt`, schematic, 5.8 minutes).
-At code 8 the 300-cycle asymptote was 423.2 mV and the last 20 of 3000 cycles
-423.7 mV, 0.11% apart. It has not been run at ss_cold or ff_hot.
-
-The codestep bench steps CODE from 7 to 8 and back on the running circuit,
-through the tester's 1 kohm drivers, and prints the time that the reading
-2 (ATR - ATD) takes to stand within 1% of its new level after each step
-(`settle_up_ns`, `settle_down_ns`, `settle_ns`) and how far the carrier
-falls meanwhile (`dip_pct`). Wait at least `settle_ns` after a code change
-before you read ATD and ATR. It takes about 12 minutes a corner and has no
-row yet.
-
-`make simple-mirrors` is a record, not a check: it fails only when a run
-gives no figure.
+`make long` was run at tt only, before the changes recorded in the design
+notes for the DAC, the detector and the core (`signoff sim
+tests/long/long.toml long --corner tt`, schematic, 5.8 minutes). At code 8
+the 300-cycle asymptote was 423.2 mV and the last 20 of 3000 cycles 423.7 mV,
+0.11% apart. It has not been run at ss_cold or ff_hot, nor on the present
+circuit. `make crossings` and `make simple-mirrors` are records whose results
+are in doc/crossings.rst and the design notes. `make simple-mirrors` fails
+only when a run gives no figure. `make crossings` fails when a row misses at
+a crossing, as the detector's mismatch row does now.
 
 Open items, with their reasons, are listed in `signoff/pending`, which
 `make check` prints.
