@@ -23,11 +23,13 @@ marked open is also a row of ``signoff/pending``.
        device on its own sink gives gm/Gm(A) of only 1.6 to 2.3 at 400 mV.
      - serious
      - Every core current comes from one TAIL, and the amplitude is limited by
-       the pair of boost output devices. A large C1/C2 puts the trim point at
-       about 1.5 mA of tail, where the small-signal Rneg is 4.0 Rm at tt,
-       4.3 at ss_cold and 3.6 at ff_hot (schematic, README results).
-     - ``df`` bench prints gm/Gm(A) at 280, 400 and 520 mV at every corner;
-       ``trim`` bench prints ``rneg_ratio`` at every corner.
+       the pair of boost output devices. A large C1/C2 puts the trim point
+       well up the tail range, where the small-signal Rneg is 3.76 Rm at tt,
+       4.13 at ss_cold and 3.14 at ff_hot (schematic, README results). The
+       ff_hot figure is under the 3.5 Rm target before layout (open item
+       ``rneg_margin``).
+     - ``trim`` bench prints gm/Gm(A) at 280, 400 and 520 mV and
+       ``rneg_ratio`` at the trimmed code at every corner.
    * - 2
      - A boost output device with its own bias expands, so CODE no longer sets
        the amplitude.
@@ -40,9 +42,10 @@ marked open is also a row of ``signoff/pending``.
        whole amplitude.
      - serious
      - The DAC has a base of 9 units that is always on, and the range is 9 to
-       24 units of 90 uA. Code 0 has an Rneg ratio of 1.68 at ss_cold (116 mV)
-       and 1.85 at tt (170 mV), and the largest step is 52.1 mV at ff_hot
-       (schematic, README results).
+       24 units of 90 uA. Code 0 has an Rneg ratio of 2.11 at tt (199 mV),
+       2.22 at ss_cold (174 mV) and 2.25 at ff_hot (272 mV), and the largest
+       step is 46.1 mV at ff_hot (schematic, steps bench of the README's
+       run).
      - ``steps`` bench prints the AC Rneg ratio of every code and the largest
        step, at every corner.
    * - 4
@@ -119,8 +122,9 @@ marked open is also a row of ``signoff/pending``.
      - Confirmed at 280 mV on a clean source with 16 mV of second harmonic
        added (10 to 12% error). The trim bench compares each fitted reading
        with the fitted amplitude of the same whole-circuit run, which carries
-       the core's own harmonic, and the worst is 5.1 to 7.8% (schematic,
-       README results).
+       the core's own harmonic, and the worst is 1.05 to 2.52% (schematic,
+       README results). Case 13 extends this to every code from 280 to
+       520 mV.
      - ``det`` bench ``err_h2_pct``; own row ``det_in_circuit``
        (``trim.det_err_pct`` at most 10, every corner).
 

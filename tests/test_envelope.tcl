@@ -1,14 +1,8 @@
 # Envelope fit tests
 
-package require tcltest 2
-namespace import tcltest::test
-tcltest::configure -verbose {start pass error} {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source [file join $root meas envelope.tcl]
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] envelope-test-[pid]]
-file mkdir $scratch
+set scratch [scratch_folder envelope]
 
 set carrier 2.43e9
 set run 125e-9
@@ -272,9 +266,4 @@ test command-3 {errors exit 1} -body {
 } -result {1 1 1 1}
 
 # Report and clean up
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-tcltest::cleanupTests
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $scratch

@@ -1,14 +1,8 @@
 # Code-step settling tests
 
-package require tcltest 2
-namespace import tcltest::test
-tcltest::configure -verbose {start pass error} {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source [file join $root meas settle.tcl]
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] settle-test-[pid]]
-file mkdir $scratch
+set scratch [scratch_folder settle]
 
 set carrier 2.4e9
 set step [expr {1.0 / $carrier / 16}]
@@ -186,9 +180,4 @@ test input-4 {empty file fails} -body {
 } -returnCodes error -match glob -result {*too few*}
 
 # Report and clean up
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-tcltest::cleanupTests
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish $scratch

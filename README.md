@@ -24,10 +24,11 @@ and a CML buffer drives the radio's divide-by-2.
 ## Results
 
 Every figure below comes from the schematic (ngspice 45, IHP SG13G2 models,
-estimated wire loads, no layout extracted), in one `signoff run
-signoff/cultrim.toml` of this revision on 2026-12-23. Its verdict was
-SIGNOFF OPEN: every row passed but startup and model_agree, whose model is not
-built yet. The rows marked own are the project's, added by the design
+estimated wire loads, no layout extracted), in the `signoff run
+signoff/cultrim.toml` of one `.ci/run` on a clean clone of commit ddfa9aa on
+2026-12-23, with an empty HOME and a PATH of the system's own folders. Its
+verdict was SIGNOFF OPEN: every row passed but startup and model_agree, whose
+model is not built yet. Later commits changed only documents. The rows marked own are the project's, added by the design
 reviews. A dash is a row that this corner does not judge.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
@@ -68,6 +69,25 @@ code and the corner's own supply and temperature:
 
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
+
+That `.ci/run` took 24 minutes on 8 cores, of which the signoff run took 22.
+One 300-cycle whole-circuit transient takes about 30 s on one core. Each bench
+at one corner took, in the same run:
+
+| Bench | Kind | Minutes |
+|---|---|---|
+| codestep | Tcl command, one run at code 7 and a 2.7 us step record | 10.2 to 11.0 |
+| trim | Python command, search, four points, AC and describing function | 9.7 to 10.1 |
+| steps | Tcl command, 16 codes with AC | 7.9 to 8.2 |
+| det | deck, seven transients | 1.4 to 1.6 |
+| carry | Tcl command, codes 7 and 8, one sample | 0.8 to 1.8 |
+| top | deck, with the whole divider | 0.5 to 0.6 |
+| kick | deck | 0.4 to 0.5 |
+| dac | deck, DC | under 0.1 |
+
+The df and buf benches carry no row, so the signoff run leaves them out. The
+trim bench runs the df deck itself at its trimmed code, and `make crossings`
+runs both.
 
 
 ## Ports
