@@ -7,7 +7,10 @@ VENV := build/venv
 # The distribution's Python refuses pip, so pytest comes from apt or a venv
 TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || echo $(VENV)/bin/python)
 
-.PHONY: all setup tt test dead-trim weak-clock long crossings simple-mirrors check signoff pending clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds
+
+.PHONY: all setup layout tt test dead-trim weak-clock long crossings simple-mirrors check signoff pending clean
 
 all: tt
 
@@ -20,6 +23,15 @@ setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(VENV)/bin/python -c "import pytest" 2>/dev/null || \
 		{ echo "setup: installing pytest into $(VENV)"; $(PYTHON) -m venv $(VENV) && $(VENV)/bin/python -m pip install -q pytest; }
 	@echo "setup: ngspice, signoff, tclsh and pytest are present"
+
+# Draw the core and the DAC from their Magic scripts
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
+	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
 
 # Run the whole circuit at tt and print the results table
 tt: setup

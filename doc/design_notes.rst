@@ -296,6 +296,12 @@ Saturation voltage margin
    drawn DAC together may have at most 1.7 ohm. Size them by hand for that,
    and check the drawn DAC on the dac bench with the strap resistance added.
 
+Core layout
+-----------
+
+Tail DAC layout
+---------------
+
 Benches
 -------
 
