@@ -9,8 +9,9 @@ TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || e
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds
+MERGED := build/extracted/cultrim_core.merged.spice build/extracted/cultrim_dac.merged.spice
 
-.PHONY: all setup layout tt test dead-trim weak-clock long crossings simple-mirrors check signoff pending clean
+.PHONY: all setup layout extracted pictures tt test dead-trim weak-clock long crossings simple-mirrors check signoff pending clean
 
 all: tt
 
@@ -33,6 +34,28 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
 
+# Extract each drawn block and join its fingers for the whole-circuit runs
+extracted: $(MERGED)
+
+build/extracted/cultrim_core.merged.spice: build/layout/cultrim_core.gds cells/cultrim_core.spice cells/cultrim_boost.spice layout/merge_fingers.tcl
+	signoff extract signoff/core.toml cultrim_core
+	tclsh layout/merge_fingers.tcl build/extracted/cultrim_core.spice $@ cells/cultrim_core.spice cells/cultrim_boost.spice
+
+build/extracted/cultrim_dac.merged.spice: build/layout/cultrim_dac.gds cells/cultrim_dac.spice layout/merge_fingers.tcl
+	signoff extract signoff/dac.toml cultrim_dac
+	tclsh layout/merge_fingers.tcl build/extracted/cultrim_dac.spice $@ cells/cultrim_dac.spice
+
+# Draw the layout pictures of the datasheet under a virtual display
+PICTURES := doc/cultrim_core_layout.png doc/cultrim_dac_layout.png
+pictures: $(PICTURES)
+
+doc/%_layout.png: build/layout/%.gds layout/picture.tcl
+	@command -v xvfb-run >/dev/null && command -v pnmtopng >/dev/null || \
+		{ apt-get update -q && apt-get install -y -q xvfb xauth netpbm; }
+	PICTURE_GDS=$< PICTURE_PNM=build/layout/$*.pnm PICTURE_WIDTH=600 \
+		xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/picture.tcl < /dev/null
+	pnmtopng -compression 9 build/layout/$*.pnm > $@
+
 # Run the whole circuit at tt and print the results table
 tt: setup
 	signoff sim $(CONFIG) trim --corner tt
@@ -44,14 +67,15 @@ test: setup
 	$(TEST_PYTHON) -m pytest -q tests/test_trim.py
 	tclsh tests/test_envelope.tcl
 	tclsh tests/test_settle.tcl
+	tclsh tests/test_merge.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
-dead-trim: setup
+dead-trim: setup extracted
 	tclsh tests/planted.tcl tests/faults/dead_resonator.patch trim \
 		'trim failed: code 15 reads .* of code 0' '^code = '
 
 # The clock row on a resonator with four times its motional resistance
-weak-clock: setup
+weak-clock: setup extracted
 	tclsh tests/planted.tcl tests/faults/weak_resonator.patch top \
 		'row clock, not measured.*carrier not sustained' '^div_ratio = '
 
@@ -72,7 +96,7 @@ simple-mirrors: setup
 	tclsh tests/mirrors/record.tcl
 
 # Every configuration, whole, then the open items
-signoff: setup
+signoff: setup layout extracted
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \

@@ -78,7 +78,7 @@ proc steady::deck {name code vdd temp body {resonator full} {preset 0} {schedule
     puts $f "Cultrim steady run, code $code, $vdd V, $temp C"
     puts $f [header $vdd $temp]
     puts $f ".include $::env(SIGNOFF_NETLIST)"
-    foreach part {cells/cultrim_core.spice cells/cultrim.spice bench/resonator.spice bench/divider.spice} {
+    foreach part {cells/cultrim.spice bench/resonator.spice bench/divider.spice} {
         puts $f ".include [file join $root $part]"
     }
     puts $f "VDD vdd 0 $vdd"

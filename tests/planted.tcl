@@ -13,8 +13,18 @@ file mkdir $copy
 
 # Copy the sources and plant the deliberate test bug
 puts "$name: copying the project to $copy"
-foreach folder {cells bench benches meas trim signoff tests} {
+foreach folder {cells bench benches meas trim signoff tests layout} {
     file copy [file join $root $folder] $copy
+}
+
+# Take the drawn blocks' layouts and extracted netlists along
+foreach folder {build/layout build/extracted} {
+    if {![file isdirectory [file join $root $folder]]} {
+        puts stderr "$name: no $folder, run make extracted first"
+        exit 1
+    }
+    file mkdir [file join $copy [file dirname $folder]]
+    file copy [file join $root $folder] [file join $copy $folder]
 }
 exec patch -p1 -d $copy -i [file join $root $patch] >@ stdout
 
