@@ -3,7 +3,9 @@
 .subckt cultrim_boost IN OUT TAIL VBA VBB VDD VSS
 * driver follower, coupled from the opposite resonator node
 * 216 fF, about 0.9 of the swing onto Ma's gate
-XCa IN ga cap_cmim w=12e-6 l=12e-6 m=1
+* Drawn with IN on the bottom plate. The plate's 1 fF to substrate costs
+* several times more Rneg on ga than on the resonator node.
+XCa ga IN cap_cmim w=12e-6 l=12e-6 m=1
 * 9 kohm, settles in 2 ns after an amplitude change
 XRa ga VBA VSS rhigh w=0.5e-6 l=3e-6 m=1 b=0
 * Drain on VDD, so Ma stays saturated when SP swings down. Its bulk stays on

@@ -13,8 +13,10 @@ XM1n VDD XN SN VSS sg13_lv_nmos w=80u l=0.13u ng=40
 * the same amplitude, and the small-signal Rneg at the trim point rises with it.
 XC1p XP SP cap_cmim w=23e-6 l=23e-6 m=1
 XC1n XN SN cap_cmim w=23e-6 l=23e-6 m=1
-XC2p SP VSS cap_cmim w=12e-6 l=12e-6 m=1
-XC2n SN VSS cap_cmim w=12e-6 l=12e-6 m=1
+* C2 is drawn with VSS on its top plate, so that its bottom plate and C1's
+* are one piece of Metal5 on SP
+XC2p VSS SP cap_cmim w=12e-6 l=12e-6 m=1
+XC2n VSS SN cap_cmim w=12e-6 l=12e-6 m=1
 
 * boost cells, each driven from the opposite node
 Xbp XN SP TAIL VBA VBB VDD VSS cultrim_boost
