@@ -6,10 +6,7 @@ Xdac VDD VSS IREF CODE0 CODE1 CODE2 CODE3 TAIL VBN VBP IBC cultrim_dac
 Xdet VDD VSS XP XN TEST ATD ATR VBN VBP cultrim_det
 Xbuf VDD VSS XP XN OUTP OUTN VBN cultrim_buf
 
-* estimated wire loads
-Cwxp XP VSS 15f
-Cwxn XN VSS 15f
-Cwtail TAIL VSS 20f
+* estimated wire loads of the blocks that are not drawn
 Cwvbn VBN VSS 10f
 Cwoutp OUTP VSS 10f
 Cwoutn OUTN VSS 10f

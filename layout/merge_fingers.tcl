@@ -1,17 +1,8 @@
 # Finger merge of an extracted netlist
-#
-# Magic extracts every finger of a drawn MOS device as a device of its own,
-# and each PSP instance costs run time. This joins the fingers that share
-# gate, body, length and the pair of diffusion nets into one device of the
-# summed width, with ng the number of fingers and the summed diffusion
-# areas and perimeters. Every capacitor and resistor line is kept as Magic
-# wrote it. Each joined device takes the name of the schematic device on the
-# same nets, so that operating-point probes read the same in both netlists.
-# The kit scales a device's mismatch draw with its total area, so a joined
-# group of parallel units keeps the spread of its summed current.
 
 namespace eval merge {
     variable mos_models {sg13_lv_nmos sg13_lv_pmos}
+    variable inner_nets {}
 }
 
 # Read a SPICE file as logical lines, joining continuations
@@ -113,7 +104,9 @@ proc merge::flatten {subckts cell prefix netmap} {
             } elseif {$prefix eq ""} {
                 set net
             } else {
-                string cat [string map {. _} $prefix] _ $net
+                set flat [string cat [string map {. _} $prefix] _ $net]
+                dict set ::merge::inner_nets [string tolower $flat] [string tolower $prefix].$net
+                set flat
             }
         }]
         set model [string tolower $model]
@@ -168,6 +161,8 @@ proc merge::run {extracted schematic_paths} {
     }
 
     # Name the schematic's devices by their keys
+    variable inner_nets
+    set inner_nets [dict create]
     set names [dict create]
     foreach entry [schematic $schematic_paths $cell] {
         lassign $entry name nets model params
@@ -279,7 +274,23 @@ proc merge::run {extracted schematic_paths} {
             }
         }
     }
-    return [join $output \n]\n
+
+    # Give the inner nets of own subcircuits their schematic paths (xbp_ga as xbp.ga)
+    set renamed {}
+    foreach line $output {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq "" || [string match {[*.]*} $first]} {
+            lappend renamed $line
+            continue
+        }
+        set words [lmap word $words {
+            set lower [string tolower $word]
+            expr {[dict exists $inner_nets $lower] ? [dict get $inner_nets $lower] : $word}
+        }]
+        lappend renamed [join $words]
+    }
+    return [join $renamed \n]\n
 }
 
 # Command line: extracted netlist, output, schematic files

@@ -62,15 +62,15 @@ test merge-lengths-apart {devices of other lengths stay apart} -body {
     list [format %.3g [param $line w]] [expr {int([param $line ng])}] [format %.3g [param $line l]]
 } -result {4e-06 1 5e-07}
 
-test merge-inner-name {a device of an own subcircuit takes its hierarchical name} -body {
+test merge-inner-name {a device of an own subcircuit takes its hierarchical name and nets} -body {
     set line [line_of $merged Xh.XMb]
     list [lrange $line 1 4] [format %.3g [param $line w]] [expr {int([param $line ng])}]
-} -result {{Y Xh_ga VSS VSS} 6e-06 3}
+} -result {{Y xh.ga VSS VSS} 6e-06 3}
 
 test merge-capacitors-kept {capacitor devices are renamed and wire capacitors kept} -body {
     list [lrange [line_of $merged XC1] 1 3] [lrange [line_of $merged Xh.XCa] 1 3] \
         [line_of $merged Cw0] [line_of $merged Cw1]
-} -result {{A VSS cap_cmim} {A Xh_ga cap_cmim} {Cw0 A VSS 1.5e-15} {Cw1 Y Xh_ga 2e-16}}
+} -result {{A VSS cap_cmim} {A xh.ga cap_cmim} {Cw0 A VSS 1.5e-15} {Cw1 Y xh.ga 2e-16}}
 
 test merge-device-count {six MOS fingers become three devices} -body {
     llength [lsearch -all -regexp [split $merged \n] {^X\S* .*sg13_lv_nmos}]
