@@ -67,11 +67,13 @@ proc track_use {net x} {
 }
 
 # Metal4 drop from a point below the channel up to its track
-proc drop_up {net x y} {
+proc drop_up {net x y {from metal3}} {
     global trackNets
     if {[lsearch -exact $trackNets $net] < 0} {return}
     set yt [track_y $net]
-    cut via3 $x $y
+    if {$from eq "metal3"} {
+        cut via3 $x $y
+    }
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$yt + 0.5}]
     cut via3 $x [expr {$yt + 0.25}]
     track_use $net $x
@@ -142,12 +144,51 @@ proc resistor {cell name w l x top net1 net2} {
     set yb [expr {$y + $height / 2.0}]
     drop_up VSS $x [stack $x $yb 1 4]
 
-    # Implant and halo block over the body, which Magic leaves out of its GDS
-    global marks
-    set body [list [expr {$x + 0.38}] [expr {$y + 0.38}] [expr {$x + 0.7 + $w + 0.36}] [expr {$top - 0.46}]]
-    lappend marks 111 0 {*}$body
-    if {$cell eq "rhigh"} {lappend marks 7 0 {*}$body}
+    # Mark the body, 0.18 um around its poly, for the markers cell
+    set xc [expr {$x + $w / 2.0 + 0.56}]
+    set yc [expr {$y + $l / 2.0 + 0.99}]
+    set body [list [expr {$xc - $w / 2.0 - 0.18}] [expr {$yc - $l / 2.0 - 0.61}] \
+        [expr {$xc + $w / 2.0 + 0.18}] [expr {$yc + $l / 2.0 + 0.61}]]
+    lappend ::markers 111 $body
+    if {$cell eq "rhigh"} {lappend ::markers 7 $body}
     return [expr {$x + $right + 5.0}]
+}
+
+# Write the resistor markers as a GDS cell of their own. Magic writes no
+# EXTBlock (111/0) for rppd or rhigh and no nSD (7/0) for rhigh, but it copies
+# a cell read with 'gds readonly true' into its output unchanged.
+proc gds_record {channel type {data ""}} {
+    puts -nonewline $channel [binary format S [expr {[string length $data] + 4}]]
+    puts -nonewline $channel [binary format H4 $type]$data
+}
+
+proc gds_text {value} {
+    if {[string length $value] % 2} {
+        append value \0
+    }
+    return $value
+}
+
+proc write_markers {path cell} {
+    set channel [open $path wb]
+    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    gds_record $channel 0002 [binary format S 600]
+    gds_record $channel 0102 $stamp
+    gds_record $channel 0206 [gds_text markers]
+    gds_record $channel 0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A51]
+    gds_record $channel 0502 $stamp
+    gds_record $channel 0606 [gds_text $cell]
+    foreach {layer shape} $::markers {
+        lassign [lmap value $shape {expr {round($value * 1000)}}] x1 y1 x2 y2
+        gds_record $channel 0800
+        gds_record $channel 0D02 [binary format S $layer]
+        gds_record $channel 0E02 [binary format S 0]
+        gds_record $channel 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
+        gds_record $channel 1100
+    }
+    gds_record $channel 0700
+    gds_record $channel 0400
+    close $channel
 }
 
 # MIM capacitor below the channel, Metal5 plate tab on the left, TopMetal1 tab on the right
@@ -158,14 +199,14 @@ proc mim {name size x top plate bottom} {
     rect metal5 [expr {$x + 2.0}] [expr {$y + $edge - 0.2}] [expr {$x + 3.0}] [expr {$y + $edge + 2.6}]
     rect via4 [expr {$x + 2.25}] [expr {$y + $edge + 1.85}] [expr {$x + 2.75}] [expr {$y + $edge + 2.35}]
     rect metal4 [expr {$x + 2.0}] [expr {$y + $edge + 1.6}] [expr {$x + 3.0}] [expr {$y + $edge + 2.6}]
-    drop_up $bottom [expr {$x + 2.5}] [expr {$y + $edge + 2.1}]
+    drop_up $bottom [expr {$x + 2.5}] [expr {$y + $edge + 2.1}] metal4
     set xt [expr {$x + $size - 6.0}]
     rect metal6 $xt [expr {$y + $size - 2.0}] [expr {$xt + 5.0}] [expr {$y + $edge + 8.2}]
     rect metal5 [expr {$xt + 0.5}] [expr {$y + $edge + 3.6}] [expr {$xt + 4.5}] [expr {$y + $edge + 7.9}]
     rect via5 [expr {$xt + 1.0}] [expr {$y + $edge + 5.8}] [expr {$xt + 4.0}] [expr {$y + $edge + 7.4}]
     rect via4 [expr {$xt + 2.25}] [expr {$y + $edge + 3.85}] [expr {$xt + 2.75}] [expr {$y + $edge + 4.35}]
     rect metal4 [expr {$xt + 2.0}] [expr {$y + $edge + 3.6}] [expr {$xt + 3.0}] [expr {$y + $edge + 4.6}]
-    drop_up $plate [expr {$xt + 2.5}] [expr {$y + $edge + 4.1}]
+    drop_up $plate [expr {$xt + 2.5}] [expr {$y + $edge + 4.1}] metal4
     return [expr {$x + $edge + 6.0}]
 }
 
@@ -175,6 +216,8 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name center $layer
     port make
 }
+
+set markers {}
 
 if {[catch {
 
@@ -344,6 +387,26 @@ if {[catch {
         rect psc $x1 $y1 $x2 $y2
     }
 
+    # Tie the substrate in every column gap
+    # Each tie is cut around the GATE and CASB rails, and its middle piece is
+    # bridged on Metal2 to the dummy rows, except in the first gap, where the
+    # GATE and CASB stubs run down on Metal2.
+    for {set gap 0} {$gap < $slots - 1} {incr gap} {
+        set xt [expr {$gap * $pitch + $unitWidth + ($pitch - $unitWidth) / 2.0}]
+        rect psd [expr {$xt - 0.3}] $ringLow [expr {$xt + 0.3}] $ringHigh
+        foreach {low high} [list $ringLow 54.2 54.98 79.2 79.98 $ringHigh] {
+            rect metal1 [expr {$xt - 0.3}] $low [expr {$xt + 0.3}] $high
+            rect psc [expr {$xt - 0.1}] [expr {$low + 0.2}] [expr {$xt + 0.1}] [expr {$high - 0.2}]
+        }
+        if {$gap > 0} {
+            foreach {low high} {53.9 55.3 78.9 80.3} {
+                cut via1 $xt $low
+                cut via1 $xt $high
+                rect metal2 [expr {$xt - 0.15}] [expr {$low - 0.2}] [expr {$xt + 0.15}] [expr {$high + 0.2}]
+            }
+        }
+    }
+
     # VSS band over the switch sources, tied to the ring at both ends
     foreach layer {metal3 metal4 metal5} {
         rect $layer -3.6 -1.5 $ringRight 4.9
@@ -382,6 +445,19 @@ if {[catch {
         set x [mos XINV${bit}N nmos 0.5 0.13 1 $x $top CODE${bit}B CODE$bit VSS]
         set x [mos XBUF${bit}N nmos 2 0.13 1 $x $top ON$bit CODE${bit}B VSS]
     }
+
+    # Tie the substrate above and below the NMOS, within 20 um of every device (LU.b)
+    set tieLeft 27.6
+    set tieRight [expr {$x - 2.5}]
+    set tieLow [expr {$top - 35.0}]
+    foreach yTie [list [expr {$top + 0.6}] $tieLow] {
+        rect psd $tieLeft $yTie $tieRight [expr {$yTie + 0.6}]
+        rect metal1 $tieLeft $yTie $tieRight [expr {$yTie + 0.6}]
+        rect psc [expr {$tieLeft + 0.2}] [expr {$yTie + 0.2}] [expr {$tieRight - 0.2}] [expr {$yTie + 0.4}]
+    }
+    rect metal1 $tieLeft $tieLow [expr {$tieLeft + 0.6}] [expr {$top + 1.2}]
+    set xTie [expr {$tieLeft + 0.3}]
+    drop_up VSS $xTie [stack $xTie [expr {$top + 0.9}] 1 4]
 
     # PMOS in one well, tapped along its bottom
     set wellLeft [expr {$x - 1.5}]
@@ -426,6 +502,14 @@ if {[catch {
         pin $net metal3 [expr {$low - 0.4}] $yt [expr {$low + 0.6}] [expr {$yt + 0.5}]
     }
     pin IBC metal3 [expr {$xIbc - 10.0}] [expr {$top + 0.56}] [expr {$xIbc - 8.0}] [expr {$top + 1.06}]
+
+    # Place the resistor markers as a read-only cell at the origin
+    write_markers cultrim_dac_markers.gds cultrim_dac_markers
+    gds readonly true
+    gds read cultrim_dac_markers.gds
+    load cultrim_dac
+    box 0um 0um 0um 0um
+    getcell cultrim_dac_markers
 
     select top cell
     puts "cultrim_dac: [box values]"
