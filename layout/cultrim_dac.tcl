@@ -408,11 +408,14 @@ if {[catch {
     }
 
     # VSS band over the switch sources, tied to the ring at both ends
-    foreach layer {metal3 metal4 metal5} {
+    # TopMetal1 carries most of each band's current, because magic extracts no
+    # wire resistance and the saturation row leaves the straps a few millivolts.
+    foreach layer {metal3 metal4 metal5 metal6} {
         rect $layer -3.6 -1.5 $ringRight 4.9
     }
     rect via3 -2.6 -1.3 [expr {$ringRight - 0.6}] 3.9
     rect via4 -2.6 -1.3 [expr {$ringRight - 0.6}] 3.9
+    rect via5 -2.6 -0.5 [expr {$ringRight - 1.0}] 3.9
     foreach x [list -3.3 [expr {$ringRight - 0.3}]] {
         rect metal2 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] 4.0
         rect via1 [expr {$x - 0.1}] -0.8 [expr {$x + 0.1}] 1.0
@@ -424,11 +427,12 @@ if {[catch {
     pin VSS metal5 0.0 -1.0 20.0 4.0
 
     # TAIL band over the cascode drains
-    foreach layer {metal3 metal4 metal5} {
+    foreach layer {metal3 metal4 metal5 metal6} {
         rect $layer -0.5 78.4 [expr {$arrayRight + 0.5}] 86.0
     }
     rect via3 -0.3 79.2 [expr {$arrayRight + 0.3}] 85.8
     rect via4 -0.3 79.2 [expr {$arrayRight + 0.3}] 85.8
+    rect via5 0.5 79.4 [expr {$arrayRight - 0.5}] 85.0
     pin TAIL metal5 [expr {$arrayRight / 2.0 - 10.0}] 80.0 [expr {$arrayRight / 2.0 + 10.0}] 85.0
 
     # Periphery below the channel
