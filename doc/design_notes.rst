@@ -302,6 +302,124 @@ Core layout
 Tail DAC layout
 ---------------
 
+The DAC is drawn by a Magic Tcl script from the kit's PCells, and
+``make build/layout/cultrim_dac.gds`` writes it in about 7 s. The 24 units
+stand as columns in a common-centroid order, with a dummy column at each end,
+a dummy row above and below and a substrate ring, all on VSS. Each column
+holds one unit (nine 32 um fingers of 2 um), its own cascode (eighteen 16 um
+fingers of 0.3 um) and its own source switch (ten 4 um fingers). The unit
+current therefore flows from the TAIL band down one column into the VSS band,
+and the group's source and middle lines on Metal4 only join the columns of a
+group. LVS merges the parallel columns into the schematic's devices of each
+group, so the schematic is unchanged. The order from left to right, with B
+for the base group, is:
+
+   8 B 4 8 B 2 B 8 4 B 8 B 1 8 B 4 8 B 2 B 8 4 B 8
+
+The groups of 2, 4 and 8 columns have their centroid on the middle of the
+array, and the base group and the single group-1 column lie within half a
+column of it. The reference, the bias taps, the code buffers, the resistors and
+the MIM capacitors lie below a channel of Metal3 tracks.
+
+===================================  ======  ============================
+Port                                 Layer   Place
+===================================  ======  ============================
+VSS                                  Metal5  left end of the VSS band
+TAIL                                 Metal5  middle of the TAIL band
+VDD, IREF, VBN, VBP, CODE0 to CODE3  Metal3  left end of each track
+IBC                                  Metal3  drain line of the IBC mirror
+===================================  ======  ============================
+
+The saturation voltage on the extracted layout agrees with the schematic (dac
+bench, ``signoff run`` of the DAC configuration, which passes). The code-15
+current is the bench's at 0.6 V on TAIL.
+
+=========  =================  =================  ===================
+Corner     vsat_mv schematic  vsat_mv extracted  Code 15, extracted
+=========  =================  =================  ===================
+tt         124.7              124.70             2.370 mA
+ss_cold    110.1              110.10             2.326 mA
+ff_hot     145.6              145.54             2.509 mA
+=========  =================  =================  ===================
+
+The extracted netlist holds 1471 MOS devices, one for each finger, of which
+542 are dummies with every terminal on VSS. Time the whole circuit's runs
+again once the DAC's layout is used there.
+
+Resistors missing from LVS
+   Magic writes the rppd and the rhigh without EXTBlock (111/0), and the rhigh
+   without nSD (7/0), so the first extraction had no resistors and left GATE
+   and CASB open from IREF. The script now writes these markers, 0.18 um
+   around each resistor's poly, into a GDS cell of its own, reads it with
+   ``gds readonly true`` and places it in the top cell, which Magic then
+   copies unchanged into its output.
+
+NMOS too far from a substrate tie
+   With ties only in the ring, the kit's DRC deck found 39 NMOS diffusions
+   more than 20 um from a tie (LU.b): the 24 unit columns and every NMOS of the
+   periphery. Every column gap now holds a tie on VSS, whose Metal1 stops short
+   of the GATE and CASB rails and is bridged over them on Metal2, and the
+   periphery NMOS have a tie strip above and below them.
+
+Strap resistance
+   Magic extracts capacitance only, so no simulation sees the resistance of
+   the straps, and it is estimated here by hand. The values are those of the
+   kit's Magic technology for SG13G2 (section "Device and Parasitic
+   extraction"), which the kit's typical interconnect technology file repeats:
+
+   =========================  ============  ==========================
+   Layer                      Typical       High-resistance variant
+   =========================  ============  ==========================
+   Metal2 to Metal5           88 mohm/sq    103 mohm/sq
+   TopMetal1                  18 mohm/sq    21 mohm/sq
+   Via1 to Via4, each cut     9 ohm         20 ohm
+   =========================  ============  ==========================
+
+   Both bands are Metal3, Metal4, Metal5 and TopMetal1 in parallel, joined by
+   via arrays along their whole length, which gives 11.2 mohm/sq. The VSS band
+   is 6.4 um wide and is fed from its port at the left end, 25 um before the
+   first column and 577 um before the last. The TAIL band is 7.6 um wide and is
+   fed in the middle, 12 um before the nearest column and 276 um before each
+   end column. The columns draw equal currents spread along a band, so the
+   mean column sees the lead plus a third of the loaded length, and the
+   farthest column the lead plus half. Each column also has 9.7 ohm of its own
+   in series, 8.8 ohm of it in its 40 Via2 cuts and the rest in Metal2 stubs,
+   which is 0.41 ohm for the whole current. The group source and middle lines
+   (Metal4, 0.6 um wide and 574 um long, 84 ohm end to end) carry none of the
+   unit current, because every column's unit, cascode and switch meet on that
+   column's own pads. They only carry the small currents that even out the
+   voltages of a group's columns.
+
+   The drops below are in mV at typical values, for the mean column and, in
+   parentheses, the farthest one. The 2.16 mA is the nominal code-15 current
+   (24 units of 90 uA), and 2.51 mA the code-15 current at ff_hot (dac bench,
+   extracted).
+
+   ======================  ==============  ==========  =============  =============
+   Path                    Drawn           Resistance  At 2.16 mA     At 2.51 mA
+   ======================  ==============  ==========  =============  =============
+   VSS band                6.4 x 577 um    1.01 ohm    0.79 (1.13)    0.91 (1.32)
+   TAIL band, each half    7.6 x 276 um    0.41 ohm    0.16 (0.23)    0.18 (0.27)
+   Column vias and stubs   24 in parallel  9.7 ohm     0.88           1.02
+   Sum                                                 1.82 (2.24)    2.11 (2.60)
+   ======================  ==============  ==========  =============  =============
+
+   The saturation row leaves 150 - 145.54 = 4.46 mV at ff_hot (dac bench,
+   extracted). At the ff_hot current the sum is 2.11 mV for the mean column and
+   2.60 mV for the farthest, and with the high-resistance values 3.44 and
+   4.00 mV. Every case holds within the margin even when the whole drop is
+   taken as a shift of the knee. That is an upper bound, because CASB holds
+   the middle node. Only the drop above the cascodes moves the knee in full,
+   and the drop below mainly takes drain voltage from the units. With Metal3
+   to Metal5 alone the sum was 3.9 mV at the mean column and 5.5 mV with the
+   high-resistance values, past the margin, so both bands carry
+   TopMetal1. Note that the reference takes VSS at the fed end of the band,
+   so the VSS drop also lowers the units' gate voltage (0.91 mV at the mean
+   column at ff_hot, about 2% of unit current in weak inversion). The
+   common-centroid order gives every group nearly the same mean drop, so the
+   code steps keep their ratio. Feed VSS at both ends of the band at the level
+   above if you need more margin.
+
 Benches
 -------
 

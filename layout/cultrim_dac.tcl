@@ -388,9 +388,9 @@ if {[catch {
     }
 
     # Tie the substrate in every column gap
-    # Each tie is cut around the GATE and CASB rails, and its middle piece is
-    # bridged on Metal2 to the dummy rows, except in the first gap, where the
-    # GATE and CASB stubs run down on Metal2.
+    # The tie's Metal1 stops short of the GATE and CASB rails, and Metal2
+    # bridges join its pieces, except in the first gap, which the GATE and
+    # CASB stubs cross on Metal2.
     for {set gap 0} {$gap < $slots - 1} {incr gap} {
         set xt [expr {$gap * $pitch + $unitWidth + ($pitch - $unitWidth) / 2.0}]
         rect psd [expr {$xt - 0.3}] $ringLow [expr {$xt + 0.3}] $ringHigh
@@ -408,8 +408,8 @@ if {[catch {
     }
 
     # VSS band over the switch sources, tied to the ring at both ends
-    # TopMetal1 carries most of each band's current, because magic extracts no
-    # wire resistance and the saturation row leaves the straps a few millivolts.
+    # TopMetal1 carries most of each band's current. Metal resistance is not
+    # extracted, and the saturation row leaves the straps only a few millivolts.
     foreach layer {metal3 metal4 metal5 metal6} {
         rect $layer -3.6 -1.5 $ringRight 4.9
     }
