@@ -38,11 +38,11 @@ build/layout/%.gds: layout/%.tcl
 extracted: $(MERGED)
 
 build/extracted/cultrim_core.merged.spice: build/layout/cultrim_core.gds cells/cultrim_core.spice cells/cultrim_boost.spice layout/merge_fingers.tcl
-	signoff extract signoff/core.toml cultrim_core
+	signoff extract layout/extract.toml cultrim_core
 	tclsh layout/merge_fingers.tcl build/extracted/cultrim_core.spice $@ cells/cultrim_core.spice cells/cultrim_boost.spice
 
 build/extracted/cultrim_dac.merged.spice: build/layout/cultrim_dac.gds cells/cultrim_dac.spice layout/merge_fingers.tcl
-	signoff extract signoff/dac.toml cultrim_dac
+	signoff extract layout/extract.toml cultrim_dac
 	tclsh layout/merge_fingers.tcl build/extracted/cultrim_dac.spice $@ cells/cultrim_dac.spice
 
 # Draw the layout pictures of the datasheet under a virtual display

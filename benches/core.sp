@@ -7,13 +7,14 @@ Cultrim core small-signal Rneg on a bench tail
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 
-* Sink the tail current of the ff_hot trim, code 3 (12 units of 90 uA)
-* The parallel R and C stand for the DAC's output. 3.19 pF is the dac
-* bench's ctail_ff at ff_hot (code 15, TAIL at 0.3 V, schematic), and
-* 3.3 kohm the slope of the DAC's code-3 current at TAIL of 0.2 V, ff_hot.
-Itail tail 0 1.08m
+* Sink the corner's trimmed tail current
+* itail is the drawn DAC's current at the code that the whole circuit trims
+* to at that corner. The parallel R and C stand for the DAC's output. 4.2 pF
+* is the dac bench's ctail_ff at ff_hot (code 15, TAIL at 0.3 V, extracted),
+* and 3.3 kohm the slope of the DAC's code-3 current at TAIL of 0.2 V, ff_hot.
+Itail tail 0 {itail}
 Rtail tail 0 3.3k
-Ctail tail 0 3.19p
+Ctail tail 0 4.2p
 
 * Push IBC into VBA
 Ibc vddb vba 100u

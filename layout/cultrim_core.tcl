@@ -167,6 +167,9 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 
 set markers {}
 
+# C2 side in um, as in the schematic
+set c2_size 5.2
+
 if {[catch {
 
     load cultrim_core -silent
@@ -247,16 +250,19 @@ if {[catch {
         set sx [expr {-$side}]
 
         # C1 and C2 on one SP plate, C2 upside down with VSS on top
+        # C2 keeps its upper right corner under C1 at any size.
         cap C1$half [expr {$sx * 38.1}] 0.0 23
-        cap C2$half [expr {$sx * 32.6}] -19.4 12
+        set c2_x [expr {26.6 + $c2_size / 2.0}]
+        set c2_y [expr {-13.4 - $c2_size / 2.0}]
+        cap C2$half [expr {$sx * $c2_x}] $c2_y $c2_size
         srect $side metal5 -39.2 -12.8 -26.0 -12.1
         srect $side metal6 -27.5 [expr {$own_bus - 0.82}] -21.5 [expr {$own_bus + 0.82}]
         sstack $side 22.4 $own_bus 4 6
         srect $side metal5 -26.0 [expr {$source_bus - 0.3}] -24.4 [expr {$source_bus + 0.3}]
         sstack $side 24.7 $source_bus 4 5
-        srect $side metal6 -45.0 -20.22 -38.0 -18.58
-        sstack $side 44.0 -19.4 4 6
-        srect $side metal4 -44.3 -19.4 -43.7 -6.25
+        srect $side metal6 -45.0 [expr {$c2_y - 0.82}] [expr {0.6 - $c2_x - $c2_size / 2.0}] [expr {$c2_y + 0.82}]
+        sstack $side 44.0 $c2_y 4 6
+        srect $side metal4 -44.3 $c2_y -43.7 -6.25
         srect $side metal4 -44.3 -6.55 -24.8 -5.95
         sstack $side 24.8 -6.25 1 4
 
@@ -301,7 +307,7 @@ if {[catch {
         srect $side metal5 -3.3 -53.29 -2.7 -15.0
         sstack $side 3.0 -15.0 4 5
 
-        # Ca upside down, XN of the opposite half on its plate and ga on top
+        # Ca upside down, the opposite half's node on its plate and ga on top
         cap Ca$half [expr {$sx * 11.5}] -41.0 12
         srect $side metal5 -12.3 -34.4 -11.7 $opposite_bus
         sstack $side 12.0 $opposite_bus 4 5
