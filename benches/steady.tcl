@@ -4,8 +4,11 @@ namespace eval steady {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period [expr {1.0 / 2.4e9}]
     variable cycles 300
-    # motional preset current per volt of differential amplitude, from the tt core bench
-    variable preset_per_volt 11.5e-3
+    # Motional preset current per volt of differential amplitude, from the
+    # drawn core's trim runs (11.2e-3 to 11.4e-3 A/V over the corners, 20 to
+    # 40 ns after the preset). A preset that starts the carrier a few percent
+    # off leaves a drift with the resonator's 200 ns time constant in the record.
+    variable preset_per_volt 11.25e-3
     # The package modes ring, and the bias nodes settle, for the first 20 ns
     # after the preset, so the record starts there.
     variable skip 20e-9

@@ -299,6 +299,82 @@ Saturation voltage margin
 Core layout
 -----------
 
+The core is drawn by a Magic Tcl script from the kit's PCells, and
+``make build/layout/cultrim_core.gds`` writes it in about 1 s. It is
+mirror-symmetric about its vertical centre line, with the P half at negative
+x. M1 is four devices of twenty 2 um fingers and Mb four devices of ten 5 um
+fingers, each row interdigitated in the order P N P N. Each half holds its
+own C1, C2 and Rg and the boost cell that the opposite node drives, so every
+capacitor and resistor of one side lies at the mirrored place of the other.
+The boost gate bias (Rba, Mr and Rt) stands on the centre line.
+
+=====  =======  ==================================
+Port   Layer    Place
+=====  =======  ==================================
+XP     Metal4   gate bus of the P followers
+XN     Metal4   gate bus of the N followers
+TAIL   Metal4   source bus of the Mb row
+VBA    Metal3   line to Ra of both halves
+VDD    Metal3   drain bus above the M1 row
+VSS    Metal1   substrate tie row between the rows
+=====  =======  ==================================
+
+C2 is drawn with VSS on its top plate, so that the bottom plates of C1 and
+C2 are one piece of Metal5 on SP. Ca is drawn with ga on its top plate, so
+that the bottom plate's capacitance to the substrate loads the resonator node
+and not ga.
+
+Fingers extracted one by one
+   Magic extracts every finger of a multi-finger device as a device of its
+   own, with ng of 1. The kit's model divides the outer fringe capacitance
+   (cfrw) by ng, so each lone finger carries the whole of it. In an AC run at
+   2.4 GHz and tt, a 5 um finger had 8.1 fF of gate capacitance as a lone
+   device against 6.2 fF within a 20-finger device, and the extracted core
+   gave an Rneg ratio of 2.37 in the core bench at tt as extracted, against
+   3.79 with the fingers joined (C2 of 12 um, bench tail of 1.08 mA). A
+   whole-circuit run also pays for every PSP instance. ``layout/merge_fingers.tcl``
+   therefore joins the fingers that share gate, body, length and diffusion
+   nets into one device with the summed width, areas and perimeters and the
+   number of fingers as ng, as the schematic gives them. Every capacitor that
+   Magic extracted is kept. Each joined device and each inner net takes its
+   schematic name (``Xbp.XMb``, ``xbp.gb``), so that the operating-point and
+   node probes of the benches read the same in both netlists. The kit draws a
+   device's mismatch with a spread that falls as one over the root of its
+   area, so a joined group of parallel DAC units keeps the spread of its
+   summed current. The joined netlists of the core and the DAC are the ones
+   that every bench simulates, in ``build/extracted``.
+
+Core too strong once drawn
+   The drawn core puts about 95 fF of wiring on each of SP and SN (32 fF to
+   TAIL across Mb's fingers, 29 fF to VDD across M1's, 14 fF to VSS and
+   9.5 fF to the other side), and its extracted devices carry the smaller
+   overlap capacitance of the kit's post-layout model. With the schematic's
+   C2 of 12 um (0.22 pF) the large-signal Gm at 400 mV rose from 0.30 to
+   0.53 mS (df bench, tt, code 8), the log slope from -1.16 to -0.64, and the
+   trim search at ff failed, because code 0 already gave 543 mV. The drawn C2
+   was reduced, with these results of the trim bench on the extracted core
+   (schematic DAC):
+
+   ==================================  =============  ===============  ================
+   Change                              Code at ff     rneg at ff_hot   Other corners
+   ==================================  =============  ===============  ================
+   C2 of 9.2 um                        0              2.56             not run
+   C2 of 7.2 um                        2              2.96             tt code 5
+   C2 of 6.2 um                        3              3.14             tt 3.82, ss 4.48
+   C2 of 7.2 um, M1 of 120 um          1              2.78             not run
+   C2 of 7.2 um, Mb of 150 um          10             3.59             tt code above 12
+   C2 of 10 um, Mb of 150 um           6              3.17             tt 3.53 (code 9)
+   C2 of 8.5 um, Mb of 125 um          4              3.08             tt 3.81 (code 8)
+   C2 of 5.2 um                        4              3.32             tt 3.97, ss 4.58
+   ==================================  =============  ===============  ================
+
+   The Rneg ratio at the trimmed code follows the trimmed tail current more
+   than any one size, so a smaller C2, which needs more current for 400 mV,
+   gives more margin. C2 of 5.2 um (41 fF) was kept. It steepens the log slope
+   at 400 mV to -1.49 at tt and -1.78 at ss_cold, so the core is more
+   headroom-limited there. The rneg row keeps 11% at ff_hot, short of the
+   3.5 targeted for the schematic before drawing.
+
 Tail DAC layout
 ---------------
 
@@ -440,6 +516,22 @@ Undecided runs at ff_hot
    whose fit is undecided is repeated with a 150 ns lead instead of 20 ns,
    which costs that run about 1.5 times its length, and the trim bench then
    decided every run at all three corners.
+
+Undecided runs with the drawn core
+   The first whole-circuit run on the drawn core left the trim and the
+   codestep bench at ff_hot without a figure, because the fits of code 8 at
+   27 C and of code 7 at 85 C stayed undecided in both tries (tau pinned at
+   its bound, with a change of 1.2% over the record). The motional preset
+   current per volt had been taken from the schematic core (11.5e-3 A/V).
+   The drawn core, with its smaller C2, carries 11.2e-3 to 11.4e-3 A/V over
+   the corners (trim runs, 20 to 40 ns after the preset), so every preset
+   started the carrier about 2.5% high, and the carrier then fell back with
+   the resonator's time constant of 200 ns (2 Lm / Rm), too slowly for a
+   125 ns record to fix. The repeat, preset at the fitted level, started high
+   again by the same ratio. The bias nodes were not the cause: with the
+   extracted DAC's couplings of GATE and CASB removed, or with the DAC's
+   schematic, the carrier fell the same way. ``steady.tcl`` now presets
+   11.25e-3 A/V.
 
 Divider (bench part)
 --------------------

@@ -208,11 +208,14 @@ README, unless the entry names another run.
      - moderate
      - Not reached: 145.6 mV at ff_hot against the 140 mV target. The
        units that would reach it double the sink gate capacitance and slow
-       the code step (design notes). The drawn DAC's VSS and TAIL straps may
-       have at most 1.7 ohm together at code 15. Open item
-       ``dac_vsat_margin``.
-     - ``dac`` row at every corner; the strap budget in the design notes,
-       to be checked on the drawn DAC.
+       the code step (design notes). The drawn DAC carries its VSS and TAIL
+       bands on Metal3 to TopMetal1. By hand they drop 2.11 mV for the mean
+       column and 2.60 mV for the farthest at the ff_hot code-15 current
+       (1.04 ohm at most), within the 4.46 mV that the extracted row leaves.
+       Open item ``dac_vsat_margin``.
+     - ``dac_vsat`` on the extracted DAC at every corner, in the DAC's own
+       sign-off and in the whole circuit; the strap estimate in the design
+       notes (Tail DAC layout).
    * - 16
      - The trim landed 4 to 8% high, because the detector read low in
        circuit.

@@ -1,5 +1,7 @@
 # Cultrim tail DAC layout
 
+source [file join [file dirname [file normalize [info script]]] markers.tcl]
+
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
@@ -154,41 +156,18 @@ proc resistor {cell name w l x top net1 net2} {
     return [expr {$x + $right + 5.0}]
 }
 
-# Write the resistor markers as a GDS cell of their own. Magic writes no
-# EXTBlock (111/0) for rppd or rhigh and no nSD (7/0) for rhigh, but it copies
-# a cell read with 'gds readonly true' into its output unchanged.
-proc gds_record {channel type {data ""}} {
-    puts -nonewline $channel [binary format S [expr {[string length $data] + 4}]]
-    puts -nonewline $channel [binary format H4 $type]$data
-}
-
-proc gds_text {value} {
-    if {[string length $value] % 2} {
-        append value \0
+# Strap a device's diffusions on Metal2, the even ones and the odd ones apart
+# Each of even and odd is {low high via}, and with no low and high only the
+# via is placed.
+proc fingers {x pitch count even odd} {
+    for {set k 0} {$k <= $count} {incr k} {
+        set xs [expr {$x + 0.15 + $k * $pitch}]
+        lassign [expr {$k % 2 ? $odd : $even}] low high via
+        if {$low ne ""} {
+            rect metal2 [expr {$xs - 0.1}] $low [expr {$xs + 0.1}] $high
+        }
+        cut via2 $xs $via
     }
-    return $value
-}
-
-proc write_markers {path cell} {
-    set channel [open $path wb]
-    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
-    gds_record $channel 0002 [binary format S 600]
-    gds_record $channel 0102 $stamp
-    gds_record $channel 0206 [gds_text markers]
-    gds_record $channel 0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A51]
-    gds_record $channel 0502 $stamp
-    gds_record $channel 0606 [gds_text $cell]
-    foreach {layer shape} $::markers {
-        lassign [lmap value $shape {expr {round($value * 1000)}}] x1 y1 x2 y2
-        gds_record $channel 0800
-        gds_record $channel 0D02 [binary format S $layer]
-        gds_record $channel 0E02 [binary format S 0]
-        gds_record $channel 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
-        gds_record $channel 1100
-    }
-    gds_record $channel 0700
-    gds_record $channel 0400
-    close $channel
 }
 
 # MIM capacitor below the channel, Metal5 plate tab on the left, TopMetal1 tab on the right
@@ -260,15 +239,7 @@ if {[catch {
         place_at sg13_lv_nmos X${tag}S $xSw $ySwitch w 4 l 0.13 nf 10 guard 0 conn_gates 1 viagate 0
 
         # Switch sources into the VSS band, drains up to the source pad
-        for {set k 0} {$k <= 10} {incr k} {
-            set xs [expr {$xSw + 0.15 + $k * 0.51}]
-            if {$k % 2 == 0} {
-                rect metal2 [expr {$xs - 0.1}] 7.7 [expr {$xs + 0.1}] 14.75
-                cut via2 $xs 14.5
-            } else {
-                cut via2 $xs 4.4
-            }
-        }
+        fingers $xSw 0.51 10 {7.7 14.75 14.5} {{} {} 4.4}
 
         # Switch gate to its code line
         rect metal1 [expr {$cx + 1.75}] 8.11 [expr {$xSw + 0.4}] 8.27
@@ -280,27 +251,10 @@ if {[catch {
         cut via2 [expr {$cx + 2.0}] [expr {$yLine + 0.25}]
 
         # Unit sources down to the source pad, drains up to the middle pad
-        for {set k 0} {$k <= 9} {incr k} {
-            set xs [expr {$cx + 0.15 + $k * 2.38}]
-            if {$k % 2 == 1} {
-                rect metal2 [expr {$xs - 0.1}] 20.65 [expr {$xs + 0.1}] 22.6
-                cut via2 $xs 20.9
-            } else {
-                rect metal2 [expr {$xs - 0.1}] 54.2 [expr {$xs + 0.1}] 55.85
-                cut via2 $xs 55.6
-            }
-        }
+        fingers $cx 2.38 9 {54.2 55.85 55.6} {20.65 22.6 20.9}
 
         # Cascode sources down to the middle pad, drains into the TAIL band
-        for {set k 0} {$k <= 18} {incr k} {
-            set xs [expr {$xCas + 0.15 + $k * 0.68}]
-            if {$k % 2 == 1} {
-                rect metal2 [expr {$xs - 0.1}] 61.75 [expr {$xs + 0.1}] 63.6
-                cut via2 $xs 62.0
-            } else {
-                cut via2 $xs 78.8
-            }
-        }
+        fingers $xCas 0.68 18 {{} {} 78.8} {61.75 63.6 62.0}
 
         # Column pads and their taps on the group lines
         rect metal3 [expr {$cx - 0.1}] 14.2 [expr {$cx + $unitWidth + 0.1}] 21.2
@@ -507,13 +461,8 @@ if {[catch {
     }
     pin IBC metal3 [expr {$xIbc - 10.0}] [expr {$top + 0.56}] [expr {$xIbc - 8.0}] [expr {$top + 1.06}]
 
-    # Place the resistor markers as a read-only cell at the origin
-    write_markers cultrim_dac_markers.gds cultrim_dac_markers
-    gds readonly true
-    gds read cultrim_dac_markers.gds
-    load cultrim_dac
-    box 0um 0um 0um 0um
-    getcell cultrim_dac_markers
+    # Place the resistor markers
+    place_markers cultrim_dac
 
     select top cell
     puts "cultrim_dac: [box values]"

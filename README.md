@@ -129,11 +129,52 @@ that it visits, on a target that the codes do not bracket within half a step,
 and on a code-15 reading within 20 mV of the code-0 reading (a dead
 resonator, which reads its offset at every code).
 
+## Layout
+
+The core and the tail DAC are drawn by short Magic Tcl scripts from the kit's
+PCells (`layout/cultrim_core.tcl`, `layout/cultrim_dac.tcl`), and every bench
+of the whole circuit simulates their extracted netlists, capacitance only.
+The detector and the buffer are not drawn, and their schematics stand in
+with estimated wire loads. Each drawn block has its own sign-off
+configuration, whose DRC (the kit's KLayout deck), LVS and one row on that
+block alone must pass:
+
+| Block | Configuration | Row | Planted fault |
+|---|---|---|---|
+| core | signoff/core.toml | core_rneg, the core's Rneg ratio on a bench tail source | each boost cell driven from its own node (`tests/faults/boost_own_side.patch`), which core_rneg must catch |
+| DAC | signoff/dac.toml | dac_vsat, the sink's saturation voltage | one group's column tapped onto another group's middle line (`tests/faults/dac_wrong_cascode.patch`), which LVS must catch |
+
+![Core layout](doc/cultrim_core_layout.png)
+
+The core is mirror-symmetric about its centre line. The followers M1 (top
+row) and the boost output devices Mb (second row) are interdigitated P N P N,
+with C1 and C2 of each side at the sides and Cb below.
+
+![Tail DAC layout](doc/cultrim_dac_layout.png)
+
+The DAC's 24 units stand as columns in a common-centroid order between dummy
+columns and rows, with the VSS band below and the TAIL band above. The
+reference, the bias taps, the code buffers and the decoupling capacitors lie
+below. Magic extracts no resistance, so the straps' drop (about 2.1 mV at
+ff_hot against 4.5 mV of margin) is a hand estimate in the design notes.
+
+Magic extracts every finger as a device of its own, which gives each finger
+the kit model's whole outer fringe capacitance and costs run time.
+`layout/merge_fingers.tcl` joins the fingers of each schematic device into one
+device with ng fingers, keeps every extracted capacitor and gives devices and
+inner nets their schematic names. The joined netlists are the ones simulated
+(design notes, "Fingers extracted one by one").
+
+    make layout      # GDS of both blocks under build/layout
+    make extracted   # their joined extracted netlists under build/extracted
+    make pictures    # the two pictures above, under a virtual display
+
 ## Running it
 
-You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the
-project's sign-off tool, which this project does not contain. Only a run of
-`signoff` whose last line is `SIGNOFF PASS` is signed off.
+You need ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and
+`signoff`, the project's sign-off tool, which this project does not
+contain. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed
+off.
 
     make tt       # the whole circuit at tt: trim search, trim point and clock
     make check    # unit tests, signoff run on every configuration, open items
@@ -170,6 +211,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block: core, boost cell, DAC, detector, buffer, top |
+| layout | Magic scripts of the core and the DAC, the finger merge, the pictures |
 | bench | bench parts: BAW model and package, divider |
 | benches | signoff benches (plain decks, and Tcl or Python command benches) |
 | meas | the envelope fit, and the settling and carrier dip after a code step |
