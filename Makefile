@@ -7,6 +7,8 @@ VENV := build/venv
 # The distribution's Python refuses pip, so pytest comes from apt or a venv
 TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || echo $(VENV)/bin/python)
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds
 MERGED := build/extracted/cultrim_core.merged.spice build/extracted/cultrim_dac.merged.spice
@@ -20,6 +22,7 @@ setup:
 	@for tool in ngspice signoff magic; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
+	@test -f $(MAGICRC) || { echo "setup: no IHP SG13G2 kit under $(PDK_ROOT)" >&2; exit 1; }
 	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(VENV)/bin/python -c "import pytest" 2>/dev/null || \
 		{ echo "setup: installing pytest into $(VENV)"; $(PYTHON) -m venv $(VENV) && $(VENV)/bin/python -m pip install -q pytest; }

@@ -171,7 +171,8 @@ inner nets their schematic names. The joined netlists are the ones simulated
 
 ## Running it
 
-You need ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and
+You need ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk
+where it is not set) and
 `signoff`, the project's sign-off tool, which this project does not
 contain. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed
 off.
