@@ -1,6 +1,7 @@
 # Cultrim
 
-CONFIGS := $(wildcard signoff/*.toml)
+# The whole circuit's configuration runs last, after the drawn blocks
+CONFIGS := $(filter-out signoff/cultrim.toml,$(wildcard signoff/*.toml)) signoff/cultrim.toml
 CONFIG := signoff/cultrim.toml
 PYTHON ?= python3
 VENV := build/venv
@@ -34,8 +35,9 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/markers.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
-	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || \
+		{ tail -20 $(CURDIR)/build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
 
 # Extract each drawn block and join its fingers for the whole-circuit runs
 extracted: $(MERGED)

@@ -24,10 +24,11 @@ marked open is also a row of ``signoff/pending``.
      - serious
      - Every core current comes from one TAIL, and the amplitude is limited by
        the pair of boost output devices. A large C1/C2 puts the trim point
-       well up the tail range, where the small-signal Rneg is 3.76 Rm at tt,
-       4.13 at ss_cold and 3.14 at ff_hot (schematic, README results). The
-       ff_hot figure is under the 3.5 Rm target before layout (open item
-       ``rneg_margin``).
+       well up the tail range, where the small-signal Rneg is 3.97 Rm at tt,
+       4.59 at ss_cold and 3.32 at ff_hot on the drawn core and DAC
+       (extracted, README results). The drawn core needed a smaller C2 to
+       keep that margin (design notes, Core layout). The ff_hot figure is
+       under the 3.5 Rm targeted before drawing (open item ``rneg_margin``).
      - ``trim`` bench prints gm/Gm(A) at 280, 400 and 520 mV and
        ``rneg_ratio`` at the trimmed code at every corner.
    * - 2
@@ -194,10 +195,12 @@ README, unless the entry names another run.
        slope of Gm at 400 mV of -2.63 at code 8).
      - moderate
      - Followers of 80 um, a lower TAIL and a smaller C2 give the pair
-       186 mV at least (ss_cold, trimmed code). The slope at the trimmed code is
-       -1.27, -1.41 and -1.19 at tt, ss_cold and ff_hot, so ss_cold still
-       misses the -1.3 bound after seven recorded attempts (open item
-       ``boost_compression_min``, design notes).
+       176 mV at least (ss_cold, trimmed code, drawn core). The slope at the
+       trimmed code is -1.50, -1.79 and -1.27 at tt, ss_cold and ff_hot on
+       the drawn core (-1.27, -1.41 and -1.19 on the schematic before
+       drawing), so tt and ss_cold miss the -1.3 bound after seven recorded
+       attempts on the schematic and eight changes on the drawn core (open
+       item ``boost_compression_min``, design notes).
      - The trim bench runs the describing function at its trimmed code and
        the corner's supply and temperature. Own row ``boost_compression``
        (``trim.log_slope_400`` from -1.3 to -0.7); ``trim.pair_vds_min_mv``
