@@ -5,10 +5,12 @@ Each block's shortest bench was run once at four crossings of the
 specification's ranges, outside CI, with ``make crossings``. It runs
 ``signoff sim tests/crossings/crossings.toml`` on the dac, det, df, buf, kick,
 top and codestep benches, with the four corners below added to the three of
-the specification. Every figure is a schematic figure (ngspice 45, IHP SG13G2
-models, estimated wire loads) from that run on the circuit of this revision.
-The detector's mismatch row draws its 10 samples at every crossing in this
-run, while the signoff run draws them at tt only.
+the specification. The figures come from that run on commit b906579 (ngspice
+45, IHP SG13G2 models, 16 minutes on 8 cores), in which the core and the DAC
+are their extracted layouts (capacitance only, fingers joined) and the
+detector and the buffer their schematics with estimated wire loads. The
+detector's mismatch row draws its 10 samples at every crossing in this run,
+while the signoff run draws them at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +89,16 @@ code, because no trim search runs here.
      - 2.000
    * - ``top.carrier_mv``, code 8
      - at least 200
-     - 442.9
-     - 574.4
-     - 728.1
-     - 356.4
+     - 383.9
+     - 528.7
+     - 688.9
+     - 300.4
    * - ``top.pair_vds_min_mv``, code 8
      - none
-     - 255
-     - 271
-     - 203
-     - 317
+     - 256
+     - 264
+     - 191
+     - 319
    * - ``kick.peak_ghz``
      - 2.3 to 2.5
      - 2.44
@@ -105,22 +107,22 @@ code, because no trim search runs here.
      - 2.44
    * - ``df.log_slope_400``, code 8
      - none at code 8
-     - -1.20
-     - -0.99
-     - -0.89
-     - -1.52
+     - -1.60
+     - -1.10
+     - -0.95
+     - -2.39
    * - ``df.coupling``, code 8
      - none
-     - 0.299
-     - 0.295
-     - 0.306
-     - 0.291
+     - 0.308
+     - 0.302
+     - 0.315
+     - 0.298
    * - ``df.boost_factor``, code 8
      - none
-     - 2.60
-     - 2.54
-     - 2.63
-     - 2.54
+     - 8.17
+     - 7.86
+     - 8.30
+     - 7.84
    * - ``buf.div_ratio``
      - none
      - 2.000
@@ -129,22 +131,22 @@ code, because no trim search runs here.
      - 2.000
    * - ``buf.swing_mv``
      - none
-     - 357
+     - 358
      - 289
      - 285
      - 360
    * - ``codestep.settle_ns``
      - at most 1000
-     - 716.7
-     - 765.0
-     - 688.3
-     - 748.3
+     - 671.7
+     - 750.0
+     - 680.0
+     - 715.0
    * - ``codestep.dip_pct``
      - at most 20
-     - 2.50
-     - 1.84
-     - 2.73
-     - 1.22
+     - 1.50
+     - 0.95
+     - 1.60
+     - 0.92
 
 What missed
 -----------
@@ -158,7 +160,12 @@ signoff run draws no mismatch at that corner. This case is not mended, and it st
 ``signoff/pending`` as ``det_mismatch_crossings``. The detector's error
 without mismatch stays within 8.5% at every crossing.
 
-The df slope at code 8 lies outside -1.3 to -0.7 at ff_slow_passives
-(-1.52). Code 8 is five codes above where the ff process trims, so this is
-not the trimmed core, and the signoff run judges the slope only at the
-trimmed code.
+The df slope at code 8 lies outside -1.3 to -0.7 at ss_cold_high (-1.60)
+and ff_slow_passives (-2.39). Code 8 is four codes above where the ff process
+trims, so the second is not the trimmed core. The first lies one code below
+where the ss process trims, in line with the slope of -1.79 at the trimmed
+code at ss_cold, which stands in ``signoff/pending`` as
+``boost_compression_min``. The signoff run judges the slope only at the
+trimmed code, against -0.7. The boost factor takes C2 from the drawn
+capacitor (41 fF) without the 95 fF of wiring on SP, so it reads about 8
+where about 3.4 counts that wiring (README, Results).
