@@ -23,66 +23,79 @@ and a CML buffer drives the radio's divide-by-2.
 
 ## Results
 
-Every figure below comes from the schematic (ngspice 45, IHP SG13G2 models,
-estimated wire loads, no layout extracted), in the `signoff run
-signoff/cultrim.toml` of one `.ci/run` on a clean clone of commit ddfa9aa on
-2026-12-23, with an empty HOME and a PATH of the system's own folders. Its
-verdict was SIGNOFF OPEN: every row passed but startup and model_agree, whose
-model is not built yet. Later commits changed only documents. The rows marked own are the project's, added by the design
-reviews. A dash is a row that this corner does not judge.
+The figures below come from the `signoff run` of one `.ci/run` on a clean
+clone of commit c573888 on 2026-12-23, with an empty HOME and a PATH of the
+system's own folders (ngspice 45, IHP SG13G2 models). In every bench of the
+whole circuit the core and the DAC are their extracted layouts (capacitance
+only, fingers joined), and the detector and the buffer are their schematics
+with estimated wire loads. The Netlist column says so for each row. The
+whole circuit's verdict was SIGNOFF OPEN: every row passed but startup and
+model_agree, whose model is not built yet. Both drawn blocks ended in
+SIGNOFF PASS. Later commits changed only documents. The rows marked own are
+the project's, added by the design reviews. A dash is a row that this corner
+does not judge.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| rneg | trim.rneg_ratio (x Rm) | at least 3 | 3.76 | 4.13 | 3.14 |
-| amp_step | steps.step_max_mv | at most 60 | 35.3 | 28.9 | 46.1 |
-| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | 37.9 (worst) | - | - |
-| detector | det.err_pct | at most 10 | 4.14 | 6.12 | 7.61 |
-| detector_mismatch | det.err_pct, 10 samples | at most 10 | 6.24 (worst) | - | - |
-| amplitude | trim.amp_err_pct (worst of four) | at most 30 | 6.97 | 11.83 | 10.40 |
-| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | 0.31 | - | - |
-| power | trim.power_mw | at most 4.5 | 2.83 | - | - |
-| dac_vsat | dac.vsat_mv | at most 150 | 124.7 | 110.1 | 145.6 |
-| clock | top.div_ratio | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 |
-| startup | model.startup_us | at most 2 | not built | not built | not built |
-| model_agree | model.amp_err_pct | at most 10 | not built | not built | not built |
-| phase_noise (stretch) | pn.l_1mhz_dbc | at most -140 | not built | not built | not built |
-| kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | 2.44 | 2.44 | 2.44 |
-| det_in_circuit (own) | trim.det_err_pct | at most 10 | 1.05 | 2.52 | 2.27 |
-| det_range (own) | steps.det_err_pct, worst code | at most 10 | 0.87 | 4.22 | 1.39 |
-| boost_compression (own) | trim.log_slope_400 | at most -0.7 | -1.27 | -1.41 | -1.19 |
-| codestep_settle (own) | codestep.settle_ns | at most 1000 | 731.7 | 640.0 | 761.7 |
-| codestep_dip (own) | codestep.dip_pct | at most 20 | 1.40 | 0.06 | 2.27 |
+| Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rneg | trim.rneg_ratio (x Rm) | at least 3 | core, DAC extracted | 3.97 | 4.59 | 3.32 |
+| amp_step | steps.step_max_mv | at most 60 | core, DAC extracted | 34.8 | 26.8 | 46.9 |
+| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | core, DAC extracted | 32.4 (worst) | - | - |
+| detector | det.err_pct | at most 10 | schematic | 4.14 | 6.12 | 7.61 |
+| detector_mismatch | det.err_pct, 10 samples | at most 10 | schematic | 6.24 (worst) | - | - |
+| amplitude | trim.amp_err_pct (worst of four) | at most 30 | core, DAC extracted | 10.97 | 14.05 | 7.43 |
+| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | core, DAC extracted | 2.37 | - | - |
+| power | trim.power_mw | at most 4.5 | core, DAC extracted | 2.94 | - | - |
+| dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
+| clock | top.div_ratio | 1.99 to 2.01 | core, DAC extracted | 2.000 | 2.000 | 2.000 |
+| startup | model.startup_us | at most 2 | - | not built | not built | not built |
+| model_agree | model.amp_err_pct | at most 10 | - | not built | not built | not built |
+| phase_noise (stretch) | pn.l_1mhz_dbc | at most -140 | - | not built | not built | not built |
+| kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | core, DAC extracted | 2.44 | 2.44 | 2.44 |
+| det_in_circuit (own) | trim.det_err_pct | at most 10 | core, DAC extracted | 1.71 | 2.59 | 1.16 |
+| det_range (own) | steps.det_err_pct, worst code | at most 10 | core, DAC extracted | 0.96 | 3.96 | 3.76 |
+| boost_compression (own) | trim.log_slope_400 | at most -0.7 | core, DAC extracted | -1.50 | -1.79 | -1.27 |
+| codestep_settle (own) | codestep.settle_ns | at most 1000 | core, DAC extracted | 701.7 | 596.7 | 751.7 |
+| codestep_dip (own) | codestep.dip_pct | at most 20 | core, DAC extracted | 0.83 | 0.00 | 1.31 |
+| core_rneg (own, core sign-off) | core.rneg_ratio (x Rm) | at least 3 | core extracted | 4.33 | 5.07 | 3.62 |
+| dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
 
-The trim search chose code 6 at tt, 7 at ss_cold and 3 at ff_hot (at 27 C and
+The trim search chose code 7 at tt, 9 at ss_cold and 4 at ff_hot (at 27 C and
 1.2 V for each process). The trim bench's other figures are taken at that
-code and the corner's own supply and temperature:
+code and the corner's own supply and temperature, in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Reading against the fitted amplitude at the trim point, % | -0.6 | +0.2 | +0.4 |
-| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.00, 2.99, 4.32 | 2.40, 3.74, 5.68 | 1.72, 2.47, 3.51 |
-| Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.300 | 0.289 | 0.305 |
-| Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 2.59 | 2.55 | 2.58 |
-| Least drain-source voltage of the pair while oscillating, mV | 283 | 186 | 396 |
-| Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct), % | 9.9, 8.3, 8.3 | 12.6, 9.7, 8.7 | 12.8, 9.6, 7.9 |
-| Detector hold time constant (det hold_ns), ns | 13.7 | 14.1 | 14.0 |
+| Reading against the fitted amplitude at the trim point, % | 0.0 | +0.6 | +0.7 |
+| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.07, 3.28, 5.15 | 2.54, 4.33, 7.73 | 1.73, 2.54, 3.71 |
+| Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.305 | 0.296 | 0.309 |
+| Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 8.05 | 7.89 | 7.97 |
+| Least drain-source voltage of the pair while oscillating, mV | 275 | 177 | 381 |
+| Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct, schematic), % | 9.9, 8.3, 8.3 | 12.6, 9.7, 8.7 | 12.8, 9.6, 7.9 |
+| Detector hold time constant (det hold_ns, schematic), ns | 13.7 | 14.1 | 14.0 |
+
+The boost factor takes C1 and C2 from the drawn capacitors, and the drawn C2
+is only 41 fF, because the layout adds about 95 fF of wiring on SP. Counted
+with that wiring, C1/C2 is about 5.8 and the factor about 3.4 at tt.
 
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
 
-That `.ci/run` took 24 minutes on 8 cores, of which the signoff run took 22.
-One 300-cycle whole-circuit transient takes about 30 s on one core. Each bench
-at one corner took, in the same run:
+That `.ci/run` took 23 minutes on 8 cores, of which the three signoff runs
+took 19 (the whole circuit's 17.5). Drawing and extracting both blocks took
+under a minute. One 300-cycle whole-circuit transient with the drawn blocks
+takes 22 to 23 s on one core (top bench, same run), against 24 s on the
+schematic netlists in a development run of the top bench at tt, because the
+joined netlists hold no more devices than the schematic. Each bench at one corner took, in the same run:
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| codestep | Tcl command, one run at code 7 and a 2.7 us step record | 10.2 to 11.0 |
-| trim | Python command, search, four points, AC and describing function | 9.7 to 10.1 |
-| steps | Tcl command, 16 codes with AC | 7.9 to 8.2 |
-| det | deck, seven transients | 1.4 to 1.6 |
-| carry | Tcl command, codes 7 and 8, one sample | 0.8 to 1.8 |
-| top | deck, with the whole divider | 0.5 to 0.6 |
-| kick | deck | 0.4 to 0.5 |
+| codestep | Tcl command, one run at code 7 and a 2.7 us step record | 8.1 to 8.2 |
+| trim | Python command, search, four points, AC and describing function | 7.6 to 8.1 |
+| steps | Tcl command, 16 codes with AC | 6.4 to 6.7 |
+| carry | Tcl command, codes 7 and 8, one sample | 1.1 to 1.5 |
+| det | deck, seven transients | 1.2 |
+| top | deck, with the whole divider | 0.4 |
+| kick | deck | 0.3 |
 | dac | deck, DC | under 0.1 |
 
 The df and buf benches carry no row, so the signoff run leaves them out. The
@@ -112,9 +125,10 @@ You trim each part once, at 27 C and 1.2 V, on the running oscillator. Power
 the part with 10 uA into IREF and TEST high, and drive CODE0 to CODE3 from the
 tester. After every change of CODE, wait 1 us before you read ATD and ATR.
 The codestep bench steps the running circuit across the major carry (7 to 8
-and back) and finds the reading within 1% of its new value within 762 ns at
-every corner and 765 ns at every crossing, while the carrier dips by at most
-2.7%. The own row codestep_settle holds that time to 1 us.
+and back) and finds the reading within 1% of its new value within 752 ns at
+every corner and 750 ns at every crossing, while the carrier dips by at most
+1.6% (drawn core and DAC, Results and doc/crossings.rst). The own row
+codestep_settle holds that time to 1 us.
 
 Read ATD and ATR at each code, write one line `CODE ATD ATR` a code, in
 volts, and run
@@ -182,8 +196,10 @@ off.
 
 Both install Tcl and pytest where they are missing (pytest into a virtual
 environment under build/ where the Python on PATH has none). `make check` is
-what CI runs. It runs the unit tests, two planted test bugs on a copy of the
-project, and `signoff run` on every configuration:
+what CI runs. It draws and extracts the core and the DAC, runs the unit
+tests and two planted test bugs on a copy of the project, and then `signoff
+run` on the core's and the DAC's configurations, each with its planted
+fault, and last on the whole circuit's:
 
     make dead-trim   # the trim bench with Rm raised twentyfold must fail
     make weak-clock  # the clock row with Rm raised fourfold must fail
