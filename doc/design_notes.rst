@@ -629,3 +629,67 @@ Reading against a slow envelope
    reading drifts by under 1% and stands at its last 20 windows while the
    envelope still falls with a 190 ns time constant. The other codes in range
    read within 3.3% at ss_cold and 0.4% at ff_hot.
+
+Model
+-----
+
+DC runaway of a flat transconductor
+   The first model put ``-Ilim tanh(G0 v / Ilim)`` straight across XP and XN.
+   From a 1 mV preset its differential voltage ran to 269 V, because the
+   BVD, the package and the model's own capacitance hold no DC path across
+   the tank, so the negative conductance made a real pole at DC. The
+   transistor core has no gain at DC, because its boost cells are coupled
+   through capacitors. The model now drives its transconductor from a
+   second-order band-pass at 2.4 GHz (Q of 1), which passes the carrier with
+   no phase shift and leaves the gate resistors as the only conductance at
+   low frequencies.
+
+Ilim fitted at one amplitude
+   With Ilim taken from the describing function at 400 mV at every code, the
+   model settled at 62 mV at code 0 (tt, trim point), where the transistors
+   settle at 174 mV. The core's describing function falls faster than a tanh
+   (log slope -1.4 against -1), so a tanh fitted at 400 mV is too strong
+   above and too weak below. The bench now moves the drive of the
+   describing-function run to the model's own amplitude until the two agree
+   within 5% (181 mV at code 0), which takes one to three runs a code.
+
+Detector fit over a ramp
+   The first detector fit left 54 mV of reading unfitted, because each
+   20 ns window ended on the 1 ns ramp to the next level, which raised the
+   peaks and pulled the hold down early. The windows now end 1.5 ns before
+   each ramp, and the fit leaves 0.1 to 1.1 mV over the corners.
+
+Dead codes in the model's trim
+   The model bench stopped with an error when a code did not start, as code
+   0 did at ff_hot with the planted fault below. A dead code is a valid
+   reading on a tester (the detector reads its offset), so a code whose core
+   has no negative conductance at rest, or whose model has not grown tenfold
+   in 10 us, now reads at rest. Only the start-up run at the trimmed code
+   still fails when the model does not start.
+
+Planted fault for the model
+   The fault must slow the model's start-up past 2 us at one corner while
+   the model's trim still finds a code at every corner, because a bench
+   that stops is no catch. The start-up at the trimmed code depends on the
+   core's small-signal gain over its gain at 400 mV, and the trim sets the
+   latter. Every slip below either left the start-up under 2 us or left a
+   corner without a code (model bench on the drawn core with the slip drawn
+   too, LVS matched):
+
+   ===========================  ====================================================
+   Slip                         Model bench
+   ===========================  ====================================================
+   Cb 2 by 30 um                ff_hot trims to code 11, start-up 1.50 us; code 15
+                                reads 492 mV at ff, so tt and ss would run out of codes
+   Cb 2 by 24 um                ff_hot code 15 reads 399.7 mV, start-up 2.04 us
+   Cb 2 by 20 um                no negative in-phase current at 837 mV at code 15
+   Cb 2 by 10 um                no negative conductance at code 15 (ff_hot, ss_cold)
+   C2 of 8 um                   code 8 at ff reads 766 mV, the start-up margin rises
+   Ra returned to VBB           G0 at code 15 halves (tt), code 15 settles near 300 mV
+   ===========================  ====================================================
+
+   The earlier C2 sweep (Core too strong once drawn) shows the same bound
+   from the other side: the Rneg ratio at the trimmed code follows the
+   trimmed tail current, and the trim runs out of codes before it falls
+   under about 2, which the 2 us start-up would need. The planted model
+   fault stays open in ``signoff/pending`` (``fault_circuit_model``).

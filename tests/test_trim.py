@@ -173,3 +173,39 @@ def test_command_line_bad_file(name):
 def test_command_line_no_file(tmp_path):
     result = run(tmp_path / "absent.txt")
     assert result.returncode == 1
+
+
+# Reader command
+def run_reader(mode):
+    command = f"tclsh {CASES / 'reader.tcl'} {mode}"
+    return subprocess.run([sys.executable, str(SCRIPT), "--reader", command],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_reader_command_good():
+    result = run_reader("good")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "code = 6"
+    assert "setting code 15" in result.stdout
+
+
+@pytest.mark.parametrize("mode", ["garbled", "fields", "silent", "failing"])
+def test_reader_command_bad(mode):
+    result = run_reader(mode)
+    assert result.returncode == 1
+    assert "code =" not in result.stdout
+    assert result.stderr.startswith("cultrim_trim: ")
+
+
+def test_reader_command_missing():
+    result = subprocess.run([sys.executable, str(SCRIPT), "--reader", "absent-reader-command"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "code =" not in result.stdout
+
+
+def test_reader_and_file_exclusive():
+    result = subprocess.run([sys.executable, str(SCRIPT), "--reader", "true",
+                             "--readings", str(CASES / "trim_good.txt")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2

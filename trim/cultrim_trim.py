@@ -3,6 +3,8 @@
 
 import argparse
 import math
+import shlex
+import subprocess
 import sys
 
 CODES = range(16)
@@ -133,17 +135,49 @@ def load_readings(path):
     return pins
 
 
+def command_reader(command):
+    """Read the pins by running a command with the code appended.
+
+    The command sets the code on the running part, waits, and prints
+    'ATD ATR' in volts as its last line.
+    """
+    words = shlex.split(command)
+    if not words:
+        raise ReadingError("the reader command is empty")
+
+    def read(code):
+        done = subprocess.run(words + [str(code)], capture_output=True, text=True)
+        lines = done.stdout.splitlines()
+        for line in lines[:-1]:
+            print(line, flush=True)
+        if done.returncode != 0:
+            raise ReadingError(f"reader failed at code {code}: {done.stderr.strip() or 'exit ' + str(done.returncode)}")
+        if not lines:
+            raise ReadingError(f"reader printed nothing at code {code}")
+        fields = lines[-1].split()
+        if len(fields) != 2:
+            raise ReadingError(f"reader at code {code}: expected 'ATD ATR', got {lines[-1].strip()!r}")
+        return (_volts(fields[0], f"reader ATD at code {code}"), _volts(fields[1], f"reader ATR at code {code}"))
+    return read
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim CODE on the detector reading.")
-    parser.add_argument("--readings", required=True, metavar="FILE",
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--readings", metavar="FILE",
                         help="lines 'CODE ATD ATR', volts")
+    source.add_argument("--reader", metavar="COMMAND",
+                        help="command that sets the code given as its last argument and prints 'ATD ATR'")
     parser.add_argument("--target", type=float, default=TARGET, metavar="VOLTS",
                         help="target reading 2 (ATR - ATD), default %(default)s V")
     arguments = parser.parse_args(argv)
 
     try:
-        pins = load_readings(arguments.readings)
-        code, reads = trim(pins.get, arguments.target)
+        if arguments.reader is not None:
+            read = command_reader(arguments.reader)
+        else:
+            read = load_readings(arguments.readings).get
+        code, reads = trim(read, arguments.target)
     except (TrimError, OSError, UnicodeDecodeError) as error:
         print(f"cultrim_trim: {error}", file=sys.stderr)
         return 1
