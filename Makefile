@@ -84,7 +84,7 @@ untrimmed: setup model extracted
 	signoff sim tests/untrimmed/untrimmed.toml untrimmed --corner tt,ss_cold,ff_hot --out build/untrimmed
 
 # Run the whole circuit at tt and print the results table
-tt: setup
+tt: setup model extracted
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) top --corner tt
 	@cat build/signoff/cultrim.sim.top/spec/table.md 2>/dev/null || true
@@ -101,24 +101,24 @@ test: setup
 	tclsh tests/test_leeson.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
-dead-trim: setup extracted
+dead-trim: setup model extracted
 	tclsh tests/planted.tcl tests/faults/dead_resonator.patch trim \
 		'trim failed: code 15 reads .* of code 0' '^code = '
 
 # The clock row on a resonator with four times its motional resistance
-weak-clock: setup extracted
+weak-clock: setup model extracted
 	tclsh tests/planted.tcl tests/faults/weak_resonator.patch top \
 		'row clock, not measured.*carrier not sustained' '^div_ratio = '
 
 # One 3000-cycle record at code 8 against the 300-cycle asymptote, every corner
-long: setup extracted
+long: setup model extracted
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim tests/long/long.toml long --corner $$corner || exit 1; \
 	done
 
 # Each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
-crossings: setup extracted
+crossings: setup model extracted
 	signoff sim tests/crossings/crossings.toml dac det df buf kick top codestep \
 		--corner $(CROSSINGS) --out build/crossings
 
