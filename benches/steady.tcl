@@ -203,10 +203,12 @@ proc steady::transient {code vdd temp preset {lead {}}} {
     }
 
     # Carrier frequency from the zero crossings of the record's second half
+    # A dying carrier has no regular crossings, and then no frequency.
     lassign [envelope::load $path 0 1] times values
     set half [expr {[llength $times] / 2}]
-    lassign [envelope::cycles [lrange $times $half end] [lrange $values $half end]] - - frequency
-    dict set result frequency $frequency
+    if {![catch {envelope::cycles [lrange $times $half end] [lrange $values $half end]} carrier]} {
+        dict set result frequency [lindex $carrier 2]
+    }
 
     # The reading follows the envelope through a 13 ns hold. A reading that
     # drifts too little to fix its own tau is fitted with the envelope's, and
@@ -266,8 +268,12 @@ proc steady::run {code vdd temp preset {needs {amplitude reading}}} {
         set runs 2
     }
     set summary [dict create atr [dict get $result atr] power_mw [dict get $result power_mw] \
-        pair_vds_min_mv [dict get $result pair_vds_min_mv] runs $runs frequency [dict get $result frequency]]
-    set words [format "code %2d at %.2f V and %g C: %.4f MHz," $code $vdd $temp [expr {[dict get $result frequency] / 1e6}]]
+        pair_vds_min_mv [dict get $result pair_vds_min_mv] runs $runs]
+    set words [format "code %2d at %.2f V and %g C:" $code $vdd $temp]
+    if {[dict exists $result frequency]} {
+        dict set summary frequency [dict get $result frequency]
+        append words [format " %.4f MHz," [expr {[dict get $result frequency] / 1e6}]]
+    }
     if {[dict exists $result amplitude]} {
         set amplitude [dict get $result amplitude asymptote]
         dict set summary amplitude $amplitude

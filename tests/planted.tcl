@@ -13,12 +13,12 @@ file mkdir $copy
 
 # Copy the sources and plant the deliberate test bug
 puts "$name: copying the project to $copy"
-foreach folder {cells bench benches meas trim signoff tests layout} {
+foreach folder {cells bench benches meas trim signoff tests layout model} {
     file copy [file join $root $folder] $copy
 }
 
-# Take the drawn blocks' layouts and extracted netlists along
-foreach folder {build/layout build/extracted} {
+# Take the drawn blocks' layouts, extracted netlists and the compiled model along
+foreach folder {build/layout build/extracted build/model} {
     if {![file isdirectory [file join $root $folder]]} {
         puts stderr "$name: no $folder, run make extracted first"
         exit 1

@@ -13,6 +13,9 @@ if {[catch {
         set amplitude [steady::amplitude $result $code]
         set tag [format "%s_%s" [string map {. p} $vdd] [string map {- m} $temp]]
         puts [format "amp_%s_mv = %.2f" $tag [expr {$amplitude * 1e3}]]
+        if {![dict exists $result frequency]} {
+            error "no carrier frequency at $vdd V and $temp C"
+        }
         puts [format "freq_%s_mhz = %.4f" $tag [expr {[dict get $result frequency] / 1e6}]]
     }
 } message]} {
