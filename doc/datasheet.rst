@@ -1,0 +1,437 @@
+Cultrim datasheet
+=================
+
+Cultrim is a 2.4 GHz reference-oscillator macro in IHP SG13G2 (sg13_lv MOS)
+for the radio of a wearable chip. It sustains an off-chip thin-film BAW
+resonator at 400 mV peak differential from a 1.14 to 1.26 V rail over -20 to
+85 C, and you trim its amplitude once in production with a 4-bit code. The
+sustaining amplifier is a gm-boosted differential Colpitts: two capacitively
+coupled MOS Darlington cells on one tail, whose current a binary-weighted DAC
+sets from the code. A source-follower peak detector with a matched replica
+gives the tester its reading, and a CML buffer drives the radio's
+divide-by-2.
+
+.. code-block:: text
+
+               bond wire + pad             +-------------------- cultrim --------------------+
+     BAW  ====[Lbw]====+------ XP ---------+--> core: M1 followers, C1/C2, Darlington pair  |
+    (BVD) ====[Lbw]====+------ XN ---------+        on one TAIL <----- dac (4-bit sink) <---+-- IREF, CODE[3:0]
+                      Cpad                 +--> det: followers - replica --TEST--> ATD, ATR |
+                                           +--> buf: CML ------------------> OUTP, OUTN ----+--> divider input
+
+Every figure below names the run that made it and its source. "Extracted"
+means the whole circuit with the core and the DAC as their extracted layouts
+(capacitance only) and the detector and the buffer as their schematics with
+estimated wire loads. "Schematic" means a block bench on the block's
+schematic. "Model" means the Verilog-A model, whose parameters come from
+runs of the extracted netlists at the same corner.
+
+Ports
+-----
+
+============  ==========  =============================================================
+Port          Direction   Description
+============  ==========  =============================================================
+VDD, VSS      supply      1.14 to 1.26 V
+XP, XN        analog      resonator pads, DC at VDD through the core's bias resistors
+IREF          input       10 uA sunk into an NMOS diode; with no current the macro is off
+CODE0..CODE3  input       trim word, CMOS levels, static, CODE0 is the LSB
+TEST          input       high routes the detector to ATD and ATR
+ATD, ATR      analog out  detector hold node and replica, for a tester's 10 Mohm and 5 pF
+OUTP, OUTN    output      CML clock into the divider's input stage
+============  ==========  =============================================================
+
+The reading is 2 (ATR - ATD) volts and equals the peak differential
+amplitude at XP and XN.
+
+Operating conditions
+--------------------
+
+The figures hold for these conditions, which the benches simulate.
+
+=================================  =============================================
+Condition                          Value
+=================================  =============================================
+Supply                             1.14 to 1.26 V
+Temperature                        -20 to 85 C
+Reference current into IREF        10 uA
+Resonator (Butterworth-Van Dyke)   fs 2.400 GHz, Lm 139.2 nH, Cm 31.6 fF, Rm 1.40 ohm, Q 1500, C0 0.60 pF with 0.3 ohm
+Package, each side                 1.0 nH bond wire (Q 40), 80 fF pad (Q 30)
+Clock load                         the radio's CML divide-by-2, transistor level
+Corners                            tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, slow passives), ff_hot (ff, 1.26 V, 85 C, fast passives)
+=================================  =============================================
+
+Trimming a part
+---------------
+
+You trim each part once, at 27 C and 1.2 V, on the running oscillator.
+Power the part with 10 uA into IREF and TEST high, and drive CODE0 to CODE3
+from the tester. After every change of CODE, wait 1 us before you read ATD
+and ATR. The codestep bench steps the running circuit across the major carry
+(7 to 8 and back) and finds the reading within 1% of its new value within
+752 ns at every corner, while the carrier dips by at most 1.3%.
+
+Read ATD and ATR at each code, write one line ``CODE ATD ATR`` a code, in
+volts, and run::
+
+    python3 trim/cultrim_trim.py --readings FILE
+
+Where the tester can run a command, the procedure can step the part itself.
+The command gets the code as its last argument, sets it, waits, and prints
+``ATD ATR`` as its last line::
+
+    python3 trim/cultrim_trim.py --reader "COMMAND"
+
+The procedure reads code 15 and code 0 first, binary-searches the code
+against a reading of 400 mV, keeps the nearer of the two bracketing codes,
+and prints ``code = N``. It visits at most six codes. It exits non-zero on a
+missing or garbled reading of a code that it visits, on a target that the
+codes do not bracket within half a step, and on a code-15 reading within
+20 mV of the code-0 reading (a dead resonator, which reads its offset at
+every code).
+
+Performance
+-----------
+
+The table holds every row of the specification and the project's own rows at
+the three corners. The figures come from the ``signoff run`` of one
+``.ci/run`` on a clean clone of commit 24b9879 (CI run below), whose
+verdict for the whole circuit was SIGNOFF PASS (18 of 18 rows met, the stretch row printed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rneg
+     - small-signal Rneg over Rm at the trimmed code (trim bench)
+     - at least 3
+     - extracted
+     - 3.97
+     - 4.59
+     - 3.32
+   * - amp_step
+     - largest step between adjacent codes, mV (steps)
+     - at most 60
+     - extracted
+     - 34.8
+     - 26.8
+     - 46.9
+   * - amp_step_mismatch
+     - step across codes 7 and 8, 8 samples, mV (carry)
+     - at most 60
+     - extracted
+     - 32.4 (worst)
+     - \-
+     - \-
+   * - detector
+     - reading against the true amplitude, worst of 280, 400, 520 mV, % (det)
+     - at most 10
+     - schematic
+     - 4.14
+     - 6.12
+     - 7.61
+   * - detector_mismatch
+     - the same, 10 samples, % (det)
+     - at most 10
+     - schematic
+     - 6.24 (worst)
+     - \-
+     - \-
+   * - amplitude
+     - worst of the four supply and temperature points after trim, % (trim)
+     - at most 30
+     - extracted
+     - 10.97
+     - 14.05
+     - 7.43
+   * - amp_trim_typical
+     - at the trim point after trim, % (trim)
+     - at most 20
+     - extracted
+     - 2.37
+     - \-
+     - \-
+   * - power
+     - supply power at the trimmed code, mW (trim)
+     - at most 4.5
+     - extracted
+     - 2.94
+     - \-
+     - \-
+   * - dac_vsat
+     - tail sink saturation voltage, mV (dac)
+     - at most 150
+     - extracted DAC
+     - 124.7
+     - 110.1
+     - 145.5
+   * - clock
+     - divider period over carrier period (top)
+     - 1.99 to 2.01
+     - extracted
+     - 2.000
+     - 2.000
+     - 2.000
+   * - startup
+     - from 1 mV to 90% of the final amplitude, us (model)
+     - at most 2
+     - model
+     - 0.71
+     - 0.63
+     - 0.91
+   * - model_agree
+     - model against one transistor run, steady amplitude, % (model)
+     - at most 10
+     - model and extracted
+     - 0.76
+     - 0.15
+     - 0.85
+   * - phase_noise (stretch)
+     - Leeson estimate at 1 MHz offset, dBc/Hz (pn)
+     - at most -140
+     - estimate from .noise, extracted
+     - -135.8
+     - -135.4
+     - -135.6
+   * - kick_mode (own)
+     - slowest mode after a kick, GHz (kick)
+     - 2.3 to 2.5
+     - extracted
+     - 2.44
+     - 2.44
+     - 2.44
+   * - det_in_circuit (own)
+     - reading against the fitted amplitude, trim runs, % (trim)
+     - at most 10
+     - extracted
+     - 1.71
+     - 2.59
+     - 1.16
+   * - det_range (own)
+     - reading against the fitted amplitude, codes in 280 to 520 mV, % (steps)
+     - at most 10
+     - extracted
+     - 0.96
+     - 3.96
+     - 3.76
+   * - boost_compression (own)
+     - log slope of the core's Gm at 400 mV (trim)
+     - at most -0.7
+     - extracted
+     - -1.50
+     - -1.79
+     - -1.27
+   * - codestep_settle (own)
+     - reading within 1% after a step across the major carry, ns (codestep)
+     - at most 1000
+     - extracted
+     - 702
+     - 597
+     - 752
+   * - codestep_dip (own)
+     - fall of the carrier at the step, % (codestep)
+     - at most 20
+     - extracted
+     - 0.83
+     - 0.00
+     - 1.31
+   * - core_rneg (own, core sign-off)
+     - Rneg of the core alone on a bench tail, over Rm (core)
+     - at least 3
+     - extracted core
+     - 4.33
+     - 5.07
+     - 3.62
+
+The transistor trim chose code 7 at tt, 9 at ss_cold and 4 at ff_hot. The
+model's own trim chose 7, 9 and 3.
+
+Amplitude before and after trim
+-------------------------------
+
+Before trim, every part runs at code 8. After trim, it runs at the code that
+the trim search chose at 27 C and 1.2 V for its process. The amplitude is the
+steady peak differential amplitude at XP and XN, fitted to the envelope of a
+300-cycle transistor run (extracted).
+
+Code 8 comes from ``make untrimmed`` (the record ``build/untrimmed``, run
+once on the tree of commit add629b, extracted), and the trimmed code from the
+trim bench of the CI run of commit 24b9879.
+
+==========  =====  ===========  ==========  =========  ==========  =========
+Corner      Code   1.2 V, 27 C  1.14 V,     1.14 V,    1.26 V,     1.26 V,
+                                -20 C       85 C       -20 C       85 C
+==========  =====  ===========  ==========  =========  ==========  =========
+tt          8      419.2        401.4       384.3      447.4       428.7
+tt          7      390.5        373.9       356.1      412.0       398.6
+ss_cold     8      360.8        341.1       320.6      384.5       365.5
+ss_cold     9      388.1        363.2       343.8      409.8       391.9
+ff_hot      8      563.7        544.9       524.4      602.1       584.1
+ff_hot      4      399.7        386.1       370.3      425.2       413.9
+==========  =====  ===========  ==========  =========  ==========  =========
+
+All figures are mV. Before trim the fast process runs 41% above 400 mV at the
+trim point, and after trim every point lies within 14.1% of 400 mV.
+
+Oscillation frequency
+---------------------
+
+The resonator's series frequency is 2.400 GHz, and the oscillator runs above
+it, where the motional branch resonates with C0, the pads and the core's
+input capacitance. Your frequency plan starts from the carrier at the
+trimmed code below, taken from the zero crossings of the second half of each
+steady run. These are transient runs with an 8 ps largest step, so the
+absolute frequency carries the integration's own error, which is the same in
+every run of one corner. The pulling figures compare runs of one corner.
+
+From the trim bench of the CI run of commit 24b9879 (extracted). Pulling against supply and
+temperature is the spread of the four points over the trim point, and
+pulling against code the spread over all 16 codes of the steps bench at the
+corner's own supply and temperature.
+
+==========  =====  ====================  ======================  =================
+Corner      Code   Carrier at the trim   Supply and temperature  All 16 codes
+                   point (MHz)           (ppm)                   (ppm)
+==========  =====  ====================  ======================  =================
+tt          7      2442.124              -40 to +33              39
+ss_cold     9      2441.608              -61 to +48              16
+ff_hot      4      2442.809              -29 to +21              56
+==========  =====  ====================  ======================  =================
+
+The carrier lies 42 MHz (1.7%) above the resonator's series frequency. The
+small-signal run of the pn bench puts it at 2444.5 MHz at tt.
+
+Start-up
+--------
+
+The radio powers the macro up with the resonator at rest. The start-up row
+judges the model, started from a 1 mV motional preset at the trimmed code and
+the corner's own supply and temperature, from rest to 90% of its final
+amplitude.
+
+From the model bench of the CI run of commit 24b9879. The model's parameters at the
+trimmed code and the corner's own supply and temperature are in the next
+section. One transistor run from rest at tt (``make startup-record``, the
+record ``build/startup``, run once on the tree of commit add629b, extracted)
+reached 90% in 0.59 us at code 7, and settled at 388.9 mV. The model, at
+0.71 us, starts about 20% slower than the transistors.
+
+==========  =====  =============  ====================
+Corner      Code   Start-up (us)  Final amplitude (mV)
+==========  =====  =============  ====================
+tt          7      0.71           397.3
+ss_cold     9      0.63           364.1
+ff_hot      3      0.91           380.9
+==========  =====  =============  ====================
+
+.. image:: plot_startup.png
+
+Model
+-----
+
+The model (``model/cultrim.va``, compiled by OpenVAF) stands for the macro's
+analog pins. The sustaining amplifier is a differential transconductor
+i = -Ilim tanh(G0 v / Ilim), driven through a band-pass at 2.4 GHz because
+the core has no gain at DC, with its input capacitance Cin across XP and XN
+and the core's gate resistors to VDD. The detector is an exponential
+follower into an RC hold, whose reading is voff + 2 gdet nut ln I0(A / 2 nut)
+at amplitude A once settled.
+
+The model bench takes its parameters at the run's corner from the extracted
+whole circuit: G0 and Cin from an AC run at the code, and Ilim from a
+describing-function run at the model's own amplitude. It fits nut, gdet and
+voff to a detector run at rest and at 280, 400 and 520 mV, and the hold time
+constant to a step. It then trims on the model with the production
+procedure at 27 C and 1.2 V, starts the model from rest at the trimmed code,
+and compares its steady amplitude with one transistor run at the same code
+and conditions.
+
+From the model bench of the CI run of commit 24b9879, at the trimmed code and the corner's
+own supply and temperature.
+
+==========  =====  ========  =========  ========  ===========  ===============
+Corner      Code   G0 (mS)   Ilim (uA)  Cin (fF)  Model (mV)   Transistors (mV)
+==========  =====  ========  =========  ========  ===========  ===============
+tt          7      0.773     77.5       172.1     397.3        394.3
+ss_cold     9      0.905     71.8       183.5     364.1        363.6
+ff_hot      3      0.589     74.3       157.9     380.9        377.7
+==========  =====  ========  =========  ========  ===========  ===============
+
+The detector fit at the trim point gives nut of 55.7 to 57.2 mV, a gain of
+1.22 to 1.24 and an offset of 128.8 to 129.4 mV, with a hold time constant of
+14.3 to 14.9 ns. The fit leaves at most 1.1 mV of reading. One model bench
+takes 3.5 minutes a corner in CI.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient. The pn bench therefore gives Leeson's estimate (D. B. Leeson, "A
+simple model of feedback oscillator noise spectrum", Proc. IEEE, 1966) from a
+``.noise`` run at the DC operating point at the trimmed code: the noise
+factor of everything that the motional branch sees, the loaded Q and the
+carrier power from a steady run. The flicker corner is left out. The
+transistors are linearised at rest, where their gain is several times that
+at the carrier's amplitude, so the estimate is likely pessimistic.
+
+From the pn bench of the CI run of commit 24b9879. The figure misses the stretch row by
+about 4.5 dB, which gates nothing.
+
+==========  =====  =====================  ========  ================  ============
+Corner      Code   Noise factor (dB)      Loaded Q  Carrier power     L(1 MHz)
+                                                    (uW)              (dBc/Hz)
+==========  =====  =====================  ========  ================  ============
+tt          7      14.36                  1185      17.9              -135.8
+ss_cold     9      14.99                  1187      15.9              -135.4
+ff_hot      3      13.42                  1182      16.3              -135.6
+==========  =====  =====================  ========  ================  ============
+
+The bench first checks that rhigh and rppd make their thermal noise in
+``.noise`` (both within 0.1% of 4kTR at every corner).
+
+Plots
+-----
+
+Every plot is drawn by ``make plots`` (``doc/plots.tcl`` with gnuplot) from
+the outputs of the whole run named above and of ``make startup-record``.
+
+.. image:: plot_amplitude.png
+
+.. image:: plot_rneg.png
+
+.. image:: plot_detector.png
+
+The core and the tail DAC as drawn (``make pictures``):
+
+.. image:: cultrim_core_layout.png
+
+.. image:: cultrim_dac_layout.png
+
+What was not run, and open items
+--------------------------------
+
+These were not run for this datasheet: ``make long`` on the present
+circuit, ``make crossings`` with the model and pn benches, the start-up
+record at ss_cold and ff_hot, and any mismatch run of the model. These items
+stay open in ``signoff/pending``:
+
+- ``fault_circuit_model``: no planted circuit slip has yet been found that
+  moves a model figure past its limit while the model's trim still finds a
+  code at every corner (six slips are recorded in the design notes).
+- ``phase_noise_stretch``: the Leeson estimate reads -135.4 to -135.8 dBc/Hz
+  against the stretch -140 dBc/Hz.
+- ``ci_time``: the whole CI run took 40.5 minutes on 8 cores, against the
+  30 minutes it aims at.
+- ``dac_simple_mirrors``: each DAC unit is cascoded, because no simple mirror
+  of the kit reaches 150 mV.
+- ``dac_vsat_margin``, ``rneg_margin`` and ``boost_compression_min``: margins
+  that the drawn blocks leave short of the targets set before drawing.
+- ``det_loop_gain`` and ``det_mismatch_crossings``: the detector's steering
+  loop gain has no row, and its mismatch figure misses 10% at two
+  crossings.

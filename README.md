@@ -21,19 +21,23 @@ and a CML buffer drives the radio's divide-by-2.
                                         +--> buf: CML ------------------> OUTP, OUTN ----+--> divider input
 ```
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure
+at every corner with its source and run, the amplitude before and after trim,
+the carrier frequency and its pulling, the start-up, the model and the
+phase-noise estimate.
+
 ## Results
 
 The figures below come from the `signoff run` of one `.ci/run` on a clean
-clone of commit c573888 on 2026-12-23, with an empty HOME and a PATH of the
-system's own folders (ngspice 45, IHP SG13G2 models). In every bench of the
-whole circuit the core and the DAC are their extracted layouts (capacitance
-only, fingers joined), and the detector and the buffer are their schematics
-with estimated wire loads. The Netlist column says so for each row. The
-whole circuit's verdict was SIGNOFF OPEN: every row passed but startup and
-model_agree, whose model is not built yet. Both drawn blocks ended in
-SIGNOFF PASS. Later commits changed only documents. The rows marked own are
-the project's, added by the design reviews. A dash is a row that this corner
-does not judge.
+clone of commit 24b9879 on 2026-12-23, with an empty HOME and a PATH of the
+system's own folders (ngspice 45, IHP SG13G2 models, OpenVAF). In every
+bench of the whole circuit the core and the DAC are their extracted layouts
+(capacitance only, fingers joined), and the detector and the buffer are
+their schematics with estimated wire loads. The Netlist column says so for
+each row. All three configurations ended in SIGNOFF PASS, the whole
+circuit's with 18 of 18 rows met and the stretch phase-noise row printed.
+The rows marked own are the project's, added by the design reviews. A dash
+is a row that this corner does not judge.
 
 | Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -47,9 +51,9 @@ does not judge.
 | power | trim.power_mw | at most 4.5 | core, DAC extracted | 2.94 | - | - |
 | dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
 | clock | top.div_ratio | 1.99 to 2.01 | core, DAC extracted | 2.000 | 2.000 | 2.000 |
-| startup | model.startup_us | at most 2 | - | not built | not built | not built |
-| model_agree | model.amp_err_pct | at most 10 | - | not built | not built | not built |
-| phase_noise (stretch) | pn.l_1mhz_dbc | at most -140 | - | not built | not built | not built |
+| startup | model.startup_us | at most 2 | model | 0.71 | 0.63 | 0.91 |
+| model_agree | model.amp_err_pct | at most 10 | model, core and DAC extracted | 0.76 | 0.15 | 0.85 |
+| phase_noise (stretch) | pn.l_1mhz_dbc, estimate from .noise | at most -140 | core, DAC extracted | -135.8 | -135.4 | -135.6 |
 | kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | core, DAC extracted | 2.44 | 2.44 | 2.44 |
 | det_in_circuit (own) | trim.det_err_pct | at most 10 | core, DAC extracted | 1.71 | 2.59 | 1.16 |
 | det_range (own) | steps.det_err_pct, worst code | at most 10 | core, DAC extracted | 0.96 | 3.96 | 3.76 |
@@ -60,7 +64,7 @@ does not judge.
 | dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
 
 The trim search chose code 7 at tt, 9 at ss_cold and 4 at ff_hot (at 27 C and
-1.2 V for each process). The trim bench's other figures are taken at that
+1.2 V for each process), and the same search on the model chose 7, 9 and 3. The trim bench's other figures are taken at that
 code and the corner's own supply and temperature, in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
@@ -80,22 +84,22 @@ with that wiring, C1/C2 is about 5.8 and the factor about 3.4 at tt.
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
 
-That `.ci/run` took 23 minutes on 8 cores, of which the three signoff runs
-took 19 (the whole circuit's 17.5). Drawing and extracting both blocks took
-under a minute. One 300-cycle whole-circuit transient with the drawn blocks
-takes 22 to 23 s on one core (top bench, same run), against 24 s on the
-schematic netlists in a development run of the top bench at tt, because the
-joined netlists hold no more devices than the schematic. Each bench at one corner took, in the same run:
+That `.ci/run` took 40.5 minutes on 8 cores, against the 30 minutes that CI
+aims at (open item `ci_time`), of which the whole circuit's signoff run took
+31. Each bench at one corner took, in the same run, with every corner and
+bench sharing the cores:
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| codestep | Tcl command, one run at code 7 and a 2.7 us step record | 8.1 to 8.2 |
-| trim | Python command, search, four points, AC and describing function | 7.6 to 8.1 |
-| steps | Tcl command, 16 codes with AC | 6.4 to 6.7 |
-| carry | Tcl command, codes 7 and 8, one sample | 1.1 to 1.5 |
-| det | deck, seven transients | 1.2 |
-| top | deck, with the whole divider | 0.4 |
-| kick | deck | 0.3 |
+| trim | Python command, search, four points, AC and describing function | 13.6 to 14.3 |
+| steps | Tcl command, 16 codes with AC | 11.7 to 12.3 |
+| codestep | Tcl command, one run at code 7 and a 2.7 us step record | 10.7 to 11.4 |
+| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 3.5 to 3.6 |
+| pn | Tcl command, trim on the model, steady run, AC and .noise | 3.3 to 3.4 |
+| carry | Tcl command, codes 7 and 8, one sample | 2.8 |
+| det | deck, seven transients | 1.7 to 1.9 |
+| top | deck, with the whole divider | 0.5 to 0.6 |
+| kick | deck | 0.4 to 0.5 |
 | dac | deck, DC | under 0.1 |
 
 The df and buf benches carry no row, so the signoff run leaves them out. The
@@ -185,8 +189,8 @@ inner nets their schematic names. The joined netlists are the ones simulated
 
 ## Running it
 
-You need ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk
-where it is not set) and
+You need ngspice, Magic, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`
+(/opt/pdk where it is not set) and
 `signoff`, the project's sign-off tool, which this project does not
 contain. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed
 off.
@@ -194,9 +198,10 @@ off.
     make tt       # the whole circuit at tt: trim search, trim point and clock
     make check    # unit tests, signoff run on every configuration, open items
 
-Both install Tcl and pytest where they are missing (pytest into a virtual
-environment under build/ where the Python on PATH has none). `make check` is
-what CI runs. It draws and extracts the core and the DAC, runs the unit
+Both install Tcl, gnuplot and pytest where they are missing (pytest into a
+virtual environment under build/ where the Python on PATH has none). `make
+check` is what CI runs. It compiles the model, draws and extracts the core
+and the DAC, runs the unit
 tests and two planted test bugs on a copy of the project, and then `signoff
 run` on the core's and the DAC's configurations, each with its planted
 fault, and last on the whole circuit's:
@@ -209,6 +214,9 @@ Longer records that CI does not run:
     make long            # one 3000-cycle run against the 300-cycle asymptote
     make crossings       # the short benches at the crossings of the ranges
     make simple-mirrors  # saturation voltage of three simple-mirror DACs
+    make untrimmed       # code 8 at the trim point and the four supply and temperature points
+    make startup-record  # one whole-circuit start-up from rest at tt, beside the model's
+    make plots           # the datasheet's plots from the last whole run and the record
 
 `make long` was run at tt only, before the changes recorded in the design
 notes for the DAC, the detector and the core (`signoff sim
@@ -231,8 +239,9 @@ Open items, with their reasons, are listed in `signoff/pending`, which
 | layout | Magic scripts of the core and the DAC, the finger merge, the pictures |
 | bench | bench parts: BAW model and package, divider |
 | benches | signoff benches (plain decks, and Tcl or Python command benches) |
-| meas | the envelope fit, and the settling and carrier dip after a code step |
+| meas | the envelope fit, the settling and carrier dip after a code step, the model's parameter fits, the start-up time and Leeson's formula |
+| model | the Verilog-A model of the macro's analog pins |
 | trim | the production trim procedure |
 | signoff | sign-off configuration, the specification's limits and the open items |
 | tests | unit tests, their cases and the planted faults |
-| doc | design notes, design review |
+| doc | datasheet and its plot script, design notes, design review, crossings |
