@@ -1,7 +1,8 @@
 # Cultrim
 
+SHELL := /bin/bash
 # The whole circuit's configuration runs last, after the drawn blocks
-CONFIGS := $(filter-out signoff/cultrim.toml,$(wildcard signoff/*.toml)) signoff/cultrim.toml
+CONFIGS := $(filter-out signoff/cultrim.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/cultrim.toml
 CONFIG := signoff/cultrim.toml
 PYTHON ?= python3
 VENV := build/venv
@@ -126,19 +127,36 @@ crossings: setup model extracted
 simple-mirrors: setup
 	tclsh tests/mirrors/record.tcl
 
-# Every configuration, whole, then the open items
+# Every configuration, whole, one after the other
 signoff: setup model layout extracted
 	@for config in $(CONFIGS); do \
-		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# One configuration, whole, each line marked with its name
+signoff-%: setup model layout extracted
+	@mkdir -p build/logs
+	@echo "signoff run signoff/$*.toml"
+	@set -o pipefail; signoff run signoff/$*.toml 2>&1 | tee build/logs/signoff-$*.log | sed -u 's/^/$*: /'
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test dead-trim weak-clock signoff pending
+# Sign off the drawn blocks first, because a block's fault copies the build
+# folder, then the whole circuit beside the planted test bugs, which fill the
+# cores that its longest benches leave idle
+BLOCKS := $(patsubst signoff/%.toml,signoff-%,$(filter-out $(CONFIG),$(CONFIGS)))
+check: test
+	@$(MAKE) --no-print-directory -j3 model layout
+	@$(MAKE) --no-print-directory -j2 extracted
+	@$(MAKE) --no-print-directory -j$(words $(BLOCKS)) --output-sync=line $(BLOCKS)
+	@$(MAKE) --no-print-directory -j3 --output-sync=line dead-trim weak-clock signoff-$(basename $(notdir $(CONFIG)))
+	@for config in $(patsubst signoff/%.toml,%,$(CONFIGS)); do \
+		echo "signoff run signoff/$$config.toml: $$(tail -1 build/logs/signoff-$$config.log)"; \
+	done
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

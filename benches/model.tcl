@@ -21,10 +21,6 @@ namespace eval model {
     variable rest 1e-3
     # A model run lasts 3 us, and 10 us where a weak code has not settled by then
     variable stops {3e-6 10e-6}
-    # First drive of a trim read, from the model's amplitude per tail unit
-    # above an offset in units, for each process. It sets only how many
-    # moves a read takes.
-    variable first_drive {tt {0.0305 3.1} ss {0.026 3.0} ff {0.0393 2.7}}
     variable count 0
     variable prefix run
     variable script [file normalize [info script]]
@@ -338,14 +334,7 @@ proc model::steady_run {core detector vdd temp {record 0}} {
 proc model::read {code detector} {
     variable trim_vdd
     variable trim_temp
-    variable first_drive
-    set process $::env(SIGNOFF_PROCESS)
-    if {![dict exists $first_drive $process]} {
-        error "no first drive for process $process"
-    }
-    lassign [dict get $first_drive $process] volts_per_unit idle_units
-    set drive [expr {$volts_per_unit * ($steady::base_units + $code - $idle_units)}]
-    lassign [settle $code $trim_vdd $trim_temp $detector $drive] core result
+    lassign [settle $code $trim_vdd $trim_temp $detector [steady::guess $code]] core result
     puts [format "%.6f %.6f" [dict get $result pin_atd] [dict get $result pin_atr]]
 }
 

@@ -16,18 +16,27 @@ namespace eval steady {
     # runs, and a record that drifts with it can leave a fit undecided. Such a
     # run is repeated with this lead before the same length of record.
     variable slow_lead 150e-9
-    # always-on tail units, and the typical amplitude per unit, for first presets
+    # First presets, from the amplitude per tail unit above an offset in units
+    # at 27 C and 1.2 V for each process, on the line through codes 0 and 15
+    # of the drawn core's trim runs. A preset more than about 4% off leaves
+    # over 2% of its error at the end of the record, which costs a repeated
+    # run.
     variable base_units 9
-    variable volts_per_unit 0.026
+    variable first_drive {tt {0.0303 3.3} ss {0.0251 3.0} ff {0.0395 2.9}}
     variable count 0
 }
 source [file join $steady::root meas envelope.tcl]
 
-# First preset of a code, from the typical amplitude per tail unit
+# First preset of a code, from the process's amplitude per tail unit
 proc steady::guess {code} {
     variable base_units
-    variable volts_per_unit
-    return [expr {$volts_per_unit * ($base_units + $code)}]
+    variable first_drive
+    set process $::env(SIGNOFF_PROCESS)
+    if {![dict exists $first_drive $process]} {
+        error "no first preset for process $process"
+    }
+    lassign [dict get $first_drive $process] volts_per_unit idle_units
+    return [expr {$volts_per_unit * ($base_units + $code - $idle_units)}]
 }
 
 # Copy the corner's header, with this run's supply and temperature
@@ -338,10 +347,14 @@ proc steady::describe {code vdd temp} {
     return $result
 }
 
-# Command line for the trim bench: run, rneg or df, then code, supply, temperature
+# Command line for the trim bench: run, rneg or df, then code, supply,
+# temperature and a preset in volts or "guess"
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         lassign $argv command code vdd temp preset
+        if {$preset eq "guess"} {
+            set preset [steady::guess $code]
+        }
         switch -- $command {
             run {
                 dict for {key value} [steady::run $code $vdd $temp $preset] {

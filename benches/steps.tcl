@@ -6,7 +6,7 @@ set vdd $env(SIGNOFF_VDD)
 set temp $env(SIGNOFF_TEMP)
 puts "steps at $env(SIGNOFF_CORNER): all 16 codes, $vdd V, $temp C"
 
-# Preset each code from the last one, scaled by the tail units
+# Preset each code on the line through the last two live codes
 set amplitudes {}
 set undecided {}
 set range_low 0.280
@@ -49,8 +49,14 @@ for {set code 0} {$code < 16} {incr code} {
             lappend undecided $code
         }
     }
-    set units [expr {$steady::base_units + $code}]
-    set preset [expr {$amplitude > 0.05 ? $amplitude * ($units + 1.0) / $units : [steady::guess [expr {$code + 1}]]}]
+    if {$amplitude > 0.05 && $code > 0 && [lindex $amplitudes end-1] > 0.05} {
+        set preset [expr {2 * $amplitude - [lindex $amplitudes end-1]}]
+    } elseif {$amplitude > 0.05} {
+        set units [expr {$steady::base_units + $code}]
+        set preset [expr {$amplitude * ($units + 1.0) / $units}]
+    } else {
+        set preset [steady::guess [expr {$code + 1}]]
+    }
 }
 
 # Report the largest step between adjacent codes

@@ -13,7 +13,6 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27
 TARGET = 0.400
 POINTS = [(1.14, -20), (1.14, 85), (1.26, -20), (1.26, 85)]
-BASE_UNITS = 9
 
 
 def steady(command, code, vdd, temp, preset=0.0):
@@ -33,6 +32,20 @@ def steady(command, code, vdd, temp, preset=0.0):
     return results
 
 
+def preset_for(code, known):
+    """Preset of a code, on the line through the two nearest codes already run.
+
+    The amplitude is close to linear in the code, so this lands within about
+    2%; with fewer than two codes run, steady.tcl takes its first preset.
+    """
+    nearest = sorted(known, key=lambda other: (abs(other - code), other))[:2]
+    if len(nearest) < 2:
+        return "guess"
+    low, high = sorted(nearest)
+    slope = (known[high] - known[low]) / (high - low)
+    return known[low] + slope * (code - low)
+
+
 def amplitude_of(result, where):
     """Steady amplitude of a run, failing where its fit was undecided."""
     if "amplitude" not in result:
@@ -47,13 +60,13 @@ def main():
 
     # Search the code with ngspice as the reader
     runs = {}
-    volts_per_unit = [0.026]
+    live = {}
 
     def read(code):
-        result = steady("run", code, TRIM_VDD, TRIM_TEMP, volts_per_unit[0] * (BASE_UNITS + code))
+        result = steady("run", code, TRIM_VDD, TRIM_TEMP, preset_for(code, live))
         runs[code] = result
         if result.get("amplitude", 0.0) > 0.05:
-            volts_per_unit[0] = result["amplitude"] / (BASE_UNITS + code)
+            live[code] = result["amplitude"]
         return result.get("atd"), result.get("atr")
 
     try:

@@ -691,5 +691,36 @@ Planted fault for the model
    The earlier C2 sweep (Core too strong once drawn) shows the same bound
    from the other side: the Rneg ratio at the trimmed code follows the
    trimmed tail current, and the trim runs out of codes before it falls
-   under about 2, which the 2 us start-up would need. The planted model
-   fault stays open in ``signoff/pending`` (``fault_circuit_model``).
+   under about 2, which the 2 us start-up would need.
+
+   The review of the drawn circuit proposed the opposite kind of slip, one
+   that lowers the pair's small-signal gm at a fixed tail current, expecting
+   a current-limited Gm(A) that the trim would keep. Four such slips were
+   drawn in the layout and the schematic alike and run on the model bench
+   (drawn core extracted, model bench, 2026-12-23):
+
+   ===========================  ====================================================
+   Slip                         Model bench
+   ===========================  ====================================================
+   Mb with 2 of its 20 fingers  code 0 settles near 1.0 V at tt and ss_cold, so the
+                                trim stops below code 0; G0 at code 0 is 0.52 mS,
+                                against 0.77 mS at the trimmed code 7 of the
+                                design, and Ilim rises threefold
+   Mb with 6 of its 20 fingers  code 0 settles at 975 mV at ff_hot, the trim stops
+                                below code 0
+   Mb with 10 of its 20 fingers code 0 settles at 648 mV at ff_hot, the trim stops
+                                below code 0
+   Rs of rppd in place of rhigh code 0 settles at 580 mV at ff_hot (Ma's current
+                                doubles, so the coupling compresses less), the trim
+                                stops below code 0
+   ===========================  ====================================================
+
+   The pair's compression at 400 mV comes mostly from its headroom and from
+   the coupling's own compression, not from steering the whole tail. A
+   smaller Mb needs more gate-source voltage, which lowers TAIL and gives the
+   pair more headroom, and its larger overdrive widens its linear range. The
+   core then grows well past 400 mV at the base group's nine units, and no
+   code is left to trim. Every slip tried so far either leaves the start-up
+   under 2 us or leaves the trim without a code at some corner, and a bench
+   that stops is no catch. The planted model fault stays open in
+   ``signoff/pending`` (``fault_circuit_model``).
