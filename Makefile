@@ -11,8 +11,9 @@ TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || e
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds
-MERGED := build/extracted/cultrim_core.merged.spice build/extracted/cultrim_dac.merged.spice
+LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds build/layout/cultrim_buf.gds
+MERGED := build/extracted/cultrim_core.merged.spice build/extracted/cultrim_dac.merged.spice \
+	build/extracted/cultrim_buf.merged.spice
 
 .PHONY: all setup model layout extracted pictures plots startup-record untrimmed tt test dead-trim weak-clock long crossings simple-mirrors check signoff pending clean
 
@@ -38,7 +39,7 @@ build/model/cultrim.osdi: model/cultrim.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Draw the core and the DAC from their Magic scripts
+# Draw the core, the DAC and the buffer from their Magic scripts
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/markers.tcl
@@ -59,8 +60,12 @@ build/extracted/cultrim_dac.merged.spice: build/layout/cultrim_dac.gds cells/cul
 	signoff extract layout/extract.toml cultrim_dac
 	tclsh layout/merge_fingers.tcl build/extracted/cultrim_dac.spice $@ cells/cultrim_dac.spice
 
+build/extracted/cultrim_buf.merged.spice: build/layout/cultrim_buf.gds cells/cultrim_buf.spice layout/merge_fingers.tcl
+	signoff extract layout/extract.toml cultrim_buf
+	tclsh layout/merge_fingers.tcl build/extracted/cultrim_buf.spice $@ cells/cultrim_buf.spice
+
 # Draw the layout pictures of the datasheet under a virtual display
-PICTURES := doc/cultrim_core_layout.png doc/cultrim_dac_layout.png
+PICTURES := doc/cultrim_core_layout.png doc/cultrim_dac_layout.png doc/cultrim_buf_layout.png
 pictures: $(PICTURES)
 
 doc/%_layout.png: build/layout/%.gds layout/picture.tcl

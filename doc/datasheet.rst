@@ -407,11 +407,13 @@ the outputs of the whole run named above and of ``make startup-record``.
 
 .. image:: plot_detector.png
 
-The core and the tail DAC as drawn (``make pictures``):
+The core, the tail DAC and the buffer as drawn (``make pictures``):
 
 .. image:: cultrim_core_layout.png
 
 .. image:: cultrim_dac_layout.png
+
+.. image:: cultrim_buf_layout.png
 
 What was not run, and open items
 --------------------------------

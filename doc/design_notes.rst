@@ -496,6 +496,100 @@ Strap resistance
    code steps keep their ratio. Feed VSS at both ends of the band at the level
    above if you need more margin.
 
+Buffer layout
+-------------
+
+The buffer is drawn by a Magic Tcl script from the kit's PCells, and
+``make build/layout/cultrim_buf.gds`` writes it in under 1 s. It is
+mirror-symmetric about its vertical centre line, with XMP's half at negative
+x. Each half holds one pair device (four 2 um fingers), its load above its
+own drains, and its coupling capacitor and gate resistor at the outer side,
+so the left half carries OUTN and GP and the right half OUTP and GN. The
+tail's 60 fingers of 4 um are drawn as four devices of 15 fingers in two
+rows below the pair, mirrored about the centre line. The sources of both
+rows meet in one Metal3 fill over the substrate tie row between them, and
+the drains of the lower row reach SRC through Metal4 straps. The feed
+resistor XRFEED stands on the centre line below the tail, with XREP and
+XREPTAIL to its right. The block is 57.0 um wide and 45.85 um high
+(2615 um2). LVS merges the four tail devices into XTAIL, and the finger merge
+joins them into one device with ng of 60, so the schematic is unchanged.
+
+======  =========  ==================================================
+Port    Layer      Place
+======  =========  ==================================================
+VDD     Metal3     bus over the upper ends of both loads
+VSS     Metal1     left end of the tie row between the tail rows
+XP      TopMetal1  tab on the top plate of XCCP, upper left
+XN      TopMetal1  tab on the top plate of XCCN, upper right
+OUTP    Metal3     line from XMN's drains up to XRLP, right half
+OUTN    Metal3     line from XMP's drains up to XRLN, left half
+VBN     Metal4     line that joins the tail gate bars, left side
+======  =========  ==================================================
+
+The buf bench was run with ``signoff sim`` on both netlists, the schematic
+through the whole circuit's configuration and the extracted buffer through
+the buffer's own. Both use the extracted DAC for VBN.
+
+=======================  ===========  =======  =======  =======
+Figure                   Netlist      tt       ss_cold  ff_hot
+=======================  ===========  =======  =======  =======
+cin_ff, fF               schematic    12.38    12.76    12.04
+cin_ff, fF               extracted    13.70    14.06    13.35
+swing_mv, mV             schematic    319.5    344.6    297.4
+swing_mv, mV             extracted    320.1    345.7    297.2
+bw_ghz, GHz              schematic    8.14     7.27     9.22
+bw_ghz, GHz              extracted    7.44     6.67     8.40
+ibuf_ma, mA              schematic    0.668    0.612    0.758
+ibuf_ma, mA              extracted    0.668    0.611    0.758
+div_ratio                both         2.000    2.000    2.000
+=======================  ===========  =======  =======  =======
+
+The drawn buffer adds about 1.3 fF to the load on each resonator node, of
+which 1.0 fF is XP's tab and plate edge to VSS and 0.5 fF its coupling to
+GP. GP itself carries 3.7 fF to VSS along its Metal2 line. Each output net
+carries 3.8 fF of wiring, 2.7 fF of it to SRC across the pair's fingers and
+0.8 fF to VSS. With the 530 ohm load, the schematic bandwidth at tt
+corresponds to about 37 fF on each output and the extracted one to about
+40 fF, which the wiring accounts for. The swing and the supply current do not move. VBN
+carries 52 fF to VSS and 15 fF to SRC along the tail's gate bars, well above
+the 10 fF that the whole circuit's netlist still estimates for it. The DAC's
+decoupling capacitor XCVBN (about 0.6 pF) sits on the same node, so the
+bias settles nearly as before.
+
+The sign-off row ``buf_swing`` holds the swing of OUTP to at least 160 mV
+peak to peak. The divider's bench part divides a clock of 80 mV a side at
+every corner, taken here as its peak.
+
+Resistor pads off by a quarter micron
+   The first extraction left XRFEED's upper end open from VDD. The script
+   halved the resistor lengths of 9 and 25 um in integer arithmetic, so
+   every pad position came out 0.25 um short of the PCell's, and the via
+   stack on XRFEED missed its pad by 15 nm. The lengths are now halved in
+   floating point.
+
+SRC split at the centre line
+   LVS found two SRC nets, one for each half, with the pair device and the
+   two tail devices of that half on each. The tail's Metal3 bands of the two
+   halves stopped 1.5 um apart at the centre line. Both rows now have a
+   Metal3 bridge across the centre.
+
+Replica gate contact too close
+   The kit's DRC deck found M1.b, V1.b and M1.d on XREP. The PCell puts the
+   gate contact of a 0.3 um finger 0.16 um from the diffusion contacts, with
+   the Via1 cuts 0.18 um apart, and the diffusion contacts' Metal1 has
+   0.063 um2. XREP is now drawn without a PCell gate contact, its poly is
+   taken 0.55 um above the diffusion to a contact of its own, and the
+   diffusion contacts' Metal1 is widened to 0.15 um2.
+
+Metal2 gate bar at 1 um length
+   The same run found 74 M2.b errors along the tail. The script had drawn
+   its gate lines over the whole height of the PCell's gate bar, which comes
+   within 0.21 um of the diffusion strips. Moved onto the bar's main strip,
+   66 errors remained, all inside the PCells of the tail devices and
+   XREPTAIL, whose Metal2 gate bar lies 0.15 um from the strips at 1 um
+   length. These devices now keep their gates on Metal1 (``viagate 0``),
+   and their gate lines run on Metal1 to a via stack beside each row.
+
 Benches
 -------
 

@@ -149,18 +149,20 @@ resonator, which reads its offset at every code).
 
 ## Layout
 
-The core and the tail DAC are drawn by short Magic Tcl scripts from the kit's
-PCells (`layout/cultrim_core.tcl`, `layout/cultrim_dac.tcl`), and every bench
-of the whole circuit simulates their extracted netlists, capacitance only.
-The detector and the buffer are not drawn, and their schematics stand in
-with estimated wire loads. Each drawn block has its own sign-off
-configuration, whose DRC (the kit's KLayout deck), LVS and one row on that
-block alone must pass:
+The core, the tail DAC and the buffer are drawn by short Magic Tcl scripts
+from the kit's PCells (`layout/cultrim_core.tcl`, `layout/cultrim_dac.tcl`,
+`layout/cultrim_buf.tcl`), and every bench of the whole circuit simulates the
+extracted netlists of the core and the DAC, capacitance only. The detector is
+not drawn, and the whole circuit still simulates the detector's and the
+buffer's schematics with estimated wire loads. Each drawn block has its own
+sign-off configuration, whose DRC (the kit's KLayout deck), LVS and one row
+on that block alone must pass:
 
 | Block | Configuration | Row | Planted fault |
 |---|---|---|---|
 | core | signoff/core.toml | core_rneg, the core's Rneg ratio on a bench tail source | each boost cell driven from its own node (`tests/faults/boost_own_side.patch`), which core_rneg must catch |
 | DAC | signoff/dac.toml | dac_vsat, the sink's saturation voltage | one group's column tapped onto another group's middle line (`tests/faults/dac_wrong_cascode.patch`), which LVS must catch |
+| buffer | signoff/buf.toml | buf_swing, the swing of OUTP into the divider | none |
 
 ![Core layout](doc/cultrim_core_layout.png)
 
@@ -176,6 +178,16 @@ reference, the bias taps, the code buffers and the decoupling capacitors lie
 below. Magic extracts no resistance, so the straps' drop (about 2.1 mV at
 ff_hot against 4.5 mV of margin) is a hand estimate in the design notes.
 
+![Buffer layout](doc/cultrim_buf_layout.png)
+
+The buffer is mirror-symmetric about its centre line. Each half holds one
+pair device with its load above it and its coupling capacitor and gate
+resistor at the outer side. The tail's four devices stand in two rows below
+the pair, and the bias replica below them. The buffer's own configuration
+biases VBN from the extracted DAC. Its drawn wiring adds about 1.3 fF to each
+resonator node and takes about 9% off the bandwidth (design notes, "Buffer
+layout").
+
 Magic extracts every finger as a device of its own, which gives each finger
 the kit model's whole outer fringe capacitance and costs run time.
 `layout/merge_fingers.tcl` joins the fingers of each schematic device into one
@@ -183,9 +195,9 @@ device with ng fingers, keeps every extracted capacitor and gives devices and
 inner nets their schematic names. The joined netlists are the ones simulated
 (design notes, "Fingers extracted one by one").
 
-    make layout      # GDS of both blocks under build/layout
+    make layout      # GDS of the three blocks under build/layout
     make extracted   # their joined extracted netlists under build/extracted
-    make pictures    # the two pictures above, under a virtual display
+    make pictures    # the three pictures above, under a virtual display
 
 ## Running it
 
@@ -236,7 +248,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block: core, boost cell, DAC, detector, buffer, top |
-| layout | Magic scripts of the core and the DAC, the finger merge, the pictures |
+| layout | Magic scripts of the core, the DAC and the buffer, the finger merge, the pictures |
 | bench | bench parts: BAW model and package, divider |
 | benches | signoff benches (plain decks, and Tcl or Python command benches) |
 | meas | the envelope fit, the settling and carrier dip after a code step, the model's parameter fits, the start-up time and Leeson's formula |
