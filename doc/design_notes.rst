@@ -553,8 +553,7 @@ corresponds to about 37 fF on each output and the extracted one to about
 40 fF, which the wiring accounts for. The swing and the supply current do not move. VBN
 carries 52 fF to VSS and 15 fF to SRC along the tail's gate bars, well above
 the 10 fF that the whole circuit's netlist still estimates for it. The DAC's
-decoupling capacitor XCVBN (about 0.6 pF) sits on the same node, so the
-bias settles nearly as before.
+decoupling capacitor XCVBN (about 0.6 pF) sits on the same node.
 
 The sign-off row ``buf_swing`` holds the swing of OUTP to at least 160 mV
 peak to peak. The divider's bench part divides a clock of 80 mV a side at
