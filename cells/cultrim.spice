@@ -6,7 +6,9 @@ Xdac VDD VSS IREF CODE0 CODE1 CODE2 CODE3 TAIL VBN VBP IBC cultrim_dac
 Xdet VDD VSS XP XN TEST ATD ATR VBN VBP cultrim_det
 Xbuf VDD VSS XP XN OUTP OUTN VBN cultrim_buf
 
-* estimated wire loads of the blocks that are not drawn
+* Estimated wire loads of the top level, which is not drawn
+* VBN runs from the DAC to the detector and the buffer, OUTP and OUTN from the
+* buffer to the divider. The detector's own wiring is not in any netlist yet.
 Cwvbn VBN VSS 10f
 Cwoutp OUTP VSS 10f
 Cwoutn OUTN VSS 10f
