@@ -24,6 +24,9 @@ namespace eval steady {
     variable base_units 9
     variable first_drive {tt {0.0303 3.3} ss {0.0251 3.0} ff {0.0395 2.9}}
     variable count 0
+    # Name stem of the transient decks, so that runs side by side in one
+    # folder keep apart
+    variable prefix tran
 }
 source [file join $steady::root meas envelope.tcl]
 
@@ -128,20 +131,40 @@ proc steady::deck {name code vdd temp body {resonator full} {preset 0} {schedule
 
 # Run ngspice on a deck and fail on any error it reports
 proc steady::simulate {path} {
-    set log [file rootname $path].log
-    set dir [file dirname $path]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        error "ngspice failed on [file tail $path]: $message"
+    return [lindex [simulate_together [list $path]] 0]
+}
+
+# Run ngspice on several decks at once, one process each, and return their logs
+proc steady::simulate_together {paths} {
+    # Open each pipeline for writing, because Tcl can't read one whose output
+    # goes to a file. Closing it then waits for its ngspice.
+    set runs {}
+    foreach path $paths {
+        set log [file rootname $path].log
+        lappend runs $path $log [open |[list ngspice -b $path > $log 2>@1] w]
     }
-    set f [open $log]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|interrupted|aborted} $line]} {
-            error "ngspice reported in [file tail $log]: $line"
+    set failures {}
+    foreach {path log channel} $runs {
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on [file tail $path]: $message"
         }
     }
-    return $text
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    set texts {}
+    foreach {path log channel} $runs {
+        set f [open $log]
+        set text [read $f]
+        close $f
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*error|timestep too small|interrupted|aborted} $line]} {
+                error "ngspice reported in [file tail $log]: $line"
+            }
+        }
+        lappend texts $text
+    }
+    return $texts
 }
 
 # Take one printed value from a log, failing when it is missing
@@ -172,7 +195,8 @@ proc steady::transient {code vdd temp preset {lead {}}} {
     variable count
     variable period
     variable cycles
-    set name tran[incr count]
+    variable prefix
+    set name $prefix[incr count]
     if {$lead eq {}} {
         set lead $steady::skip
     }
@@ -347,17 +371,24 @@ proc steady::describe {code vdd temp} {
     return $result
 }
 
-# Command line for the trim bench: run, rneg or df, then code, supply,
-# temperature and a preset in volts or "guess"
+# Command line for the trim and code-step benches: run, rneg or df, then
+# code, supply, temperature, a preset in volts or "guess", and for run a deck
+# name and the fits that it needs
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        lassign $argv command code vdd temp preset
+        lassign $argv command code vdd temp preset prefix needs
         if {$preset eq "guess"} {
             set preset [steady::guess $code]
         }
+        if {$prefix ne {}} {
+            set steady::prefix $prefix
+        }
+        if {$needs eq {}} {
+            set needs {amplitude reading}
+        }
         switch -- $command {
             run {
-                dict for {key value} [steady::run $code $vdd $temp $preset] {
+                dict for {key value} [steady::run $code $vdd $temp $preset $needs] {
                     puts "result $key $value"
                 }
             }
@@ -370,7 +401,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
             }
             default {
-                error "usage: steady.tcl run|rneg|df CODE VDD TEMP ?PRESET?"
+                error "usage: steady.tcl run|rneg|df CODE VDD TEMP ?PRESET? ?PREFIX? ?NEEDS?"
             }
         }
     } message]} {
