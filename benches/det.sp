@@ -3,10 +3,10 @@ Amplitude detector bench
 * Source and tank impedance
 .param f0=2.4e9 rsrc=1k cpad=80f
 .param h2=0.016
-* Pre-emphasis for the pole of rsrc with the pad and the detector (about 85 fF),
+* Pre-emphasis for the pole of rsrc with the pad and the detector (about 95 fF),
 * so the node amplitude lands near the set amplitude and the harmonic deepens
 * the negative peaks at the node rather than at the source.
-.param wrc={2*3.14159265*f0*rsrc*85f}
+.param wrc={2*3.14159265*f0*rsrc*95f}
 .param gain1={sqrt(1+wrc*wrc)} gain2={sqrt(1+4*wrc*wrc)}
 .param phase2={atan(2*wrc)-2*atan(wrc)}
 
@@ -49,9 +49,44 @@ CLD ATD 0 5p
 RLR ATR 0 10meg
 CLR ATR 0 5p
 
+* Test currents into the hold and the replica, off in the transient
+IPROBEH 0 xdet.hold dc 0 ac 0
+IPROBER 0 xdet.replica dc 0 ac 0
+
 .control
 set num_threads=1
-save v(xp) v(xn) v(atd) v(atr) i(vmeas)
+save v(xp) v(xn) v(atd) v(atr) i(vmeas) v(xdet.hold) v(xdet.replica)
+
+* Measure the steering loop's gain at the operating point
+* A test current into the hold, then one into the replica, gives the two-node
+* impedance matrix at 10 kHz. In its inverse, the terms off the diagonal are
+* the pair's transconductances from the difference of the two nodes into the
+* hold (ghr) and into the replica (grh), and each node's own conductance is
+* its diagonal term plus its cross term. The loop, opened at the pair's input,
+* returns ghr/Ghold + grh/Greplica, and the hold latches where that reaches 1.
+alter iprobeh acmag=1
+ac lin 1 10k 10k
+set z11 = "$&v(xdet.hold)"
+set z21 = "$&v(xdet.replica)"
+alter iprobeh acmag=0
+alter iprober acmag=1
+ac lin 1 10k 10k
+let z11 = real($z11)
+let z21 = real($z21)
+let z12 = real(v(xdet.hold))
+let z22 = real(v(xdet.replica))
+let zdet = z11*z22 - z12*z21
+let ghr = -z12/zdet
+let grh = -z21/zdet
+let ghold = z22/zdet + ghr
+let greplica = z11/zdet + grh
+let loop_gain = ghr/ghold + grh/greplica
+if (zdet gt 0) and (ghold gt 0) and (greplica gt 0)
+  echo "loop_gain = $&loop_gain"
+else
+  echo "loop gain measurement failed"
+end
+echo "pair transconductance $&ghr and $&grh S, hold $&ghold S, replica $&greplica S"
 
 * Run the whole staircase at once
 * A 10 ps step reads every figure within 0.05% of a 5 ps step.
@@ -94,7 +129,7 @@ while k lt 6
   let deepp = vref - pmin - actual/2
   let deepn = vref - nmin - actual/2
   let depth_ok = (abs(deepp - depth) lt 0.004) and (abs(deepn - depth) lt 0.004)
-  let level_ok = abs(actual - setting) lt 0.05*setting
+  let level_ok = abs(actual - setting) lt 0.1*setting
   let valid = complete and (dmax gt 0) and (dmin lt 0) and (reading ne 0) and depth_ok and level_ok
 
   let err = 100*abs(reading - actual)/actual

@@ -16,7 +16,8 @@ XMBIASSINK BIAS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XCBIAS BIAS VSS cap_cmim w=10e-6 l=10e-6 m=1
 
 * Coupling to the tank
-* 384 fF against about 5.5 fF of follower gate, a 1.4% division
+* 384 fF against about 15 fF of follower gate, a 3.8% division that the
+* replica's centring takes up
 XCP GATEP XP cap_cmim w=16e-6 l=16e-6 m=1
 XCN GATEN XN cap_cmim w=16e-6 l=16e-6 m=1
 * about 23 kohm, which with the coupling cap gives the gates 9 ns to recover
@@ -26,12 +27,12 @@ XRN GATEN BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
 
 * Followers and hold
 * The followers sit in an n-well tied to the hold node, so there is no body
-* effect. L is 0.135 um against the replica's 0.13 um on purpose. The kit's
-* threshold roll-off between the two lengths keeps the reading within 0.3%
-* from ss to ff at 27 C, while 0.13 and 0.14 um spread it by 3% either way.
-* 4.3 um keeps the gate near 5.5 fF, the tank load budget
-XMFP VSS GATEP HOLD HOLD sg13_lv_pmos w=4.3u l=0.135u ng=1
-XMFN VSS GATEN HOLD HOLD sg13_lv_pmos w=4.3u l=0.135u ng=1
+* effect. Followers and replica share one length, and the centre of the
+* reading is set by the replica's width.
+* 7 by 0.3 um for a threshold sigma near 1.5 mV from the kit's 2.2 mV um,
+* which loads each tank node with 15.2 fF at tt
+XMFP VSS GATEP HOLD HOLD sg13_lv_pmos w=7u l=0.3u ng=1
+XMFN VSS GATEN HOLD HOLD sg13_lv_pmos w=7u l=0.3u ng=1
 * five 10 uA fingers in series for about 2 uA, which keeps the followers near
 * weak inversion, with the buffer gate as the hold capacitance
 XMHOLD1 HOLDUP1 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
@@ -43,9 +44,9 @@ XMHOLD5 HOLD VBP HOLDUP4 VDD sg13_lv_pmos w=8u l=1u ng=1
 * Replica
 * same rhigh as the followers, no signal
 XRR GATER BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
-* 6.35 um sets the centre of the reading, with 10 uA from its source and 6
-* to 9 uA from the steering pair
-XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=6.35u l=0.13u ng=1
+* 12.1 um sets the centre of the reading, with 10 uA from its source and 6
+* to 9 uA from the steering pair. Each 0.1 um moves the reading by about 0.35%.
+XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=12.1u l=0.3u ng=1
 * one 10 uA finger
 XMREPLICA REPLICA VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 
@@ -54,17 +55,25 @@ XMREPLICA REPLICA VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 * in weak inversion reads short of its peak by nVt ln(2 pi A / nVt). The pair
 * compares HOLD with REPLICA and moves its tail current from the hold into the
 * replica as the amplitude grows, so the hold falls further and the replica
-* rises. This is positive feedback. Its loop gain, the hold's nVt / I against
-* the degeneration, is near 0.2 and lifts the slope to about 1. It falls as
-* the pair approaches cut-off at high amplitude. The hold gets 4 uA from the
-* pair with no signal and under 1 uA at 520 mV.
+* rises. This is positive feedback, and the hold latches if its loop gain
+* reaches 1. The gain is 0.21 to 0.22 at the operating point (det bench,
+* loop_gain) and near 0.27 over the cycle at 400 mV, which lifts the slope to
+* about 1. The hold gets about 4 uA from the pair with no signal, and less as
+* the amplitude grows.
 * 16 um by 0.4 um, weak inversion on 5 uA for the least headroom under the
 * tails at ss and 1.14 V
 XMSTEERH REPLICA HOLD STEERH STEERH sg13_lv_pmos w=16u l=0.4u ng=2
 XMSTEERR HOLD REPLICA STEERR STEERR sg13_lv_pmos w=16u l=0.4u ng=2
-* 40 kohm rppd sets the loop gain. rhigh drifted the reading by 2.3% from
-* 27 to 85 C through its temperature coefficient.
-XRSTEER STEERH STEERR VSS rppd w=1e-6 l=152e-6 m=1 b=0
+* The degeneration sets the loop gain. rppd alone made the reading follow the
+* resistor corner (2% low at wcs and 2% high at bcs), and a PMOS alone
+* overturned it (7% high at ss_cold and low at ff_hot). Two 59 um rppd halves
+* around a PMOS of about 8 kohm at tt, fully on with its gate at VSS, cancel
+* the two.
+* rhigh drifted the reading by 2.3% from 27 to 85 C through its temperature
+* coefficient.
+XRSTEERH STEERH DEGH VSS rppd w=1e-6 l=59e-6 m=1 b=0
+XMSTEERDEG DEGH VSS DEGR VDD sg13_lv_pmos w=4.5u l=1.5u ng=1
+XRSTEERR DEGR STEERR VSS rppd w=1e-6 l=59e-6 m=1 b=0
 * two 10 uA fingers in series for each tail, about 5 uA
 XMSTEERH1 STEERH1 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XMSTEERH2 STEERH VBP STEERH1 VDD sg13_lv_pmos w=8u l=1u ng=1
