@@ -16,7 +16,7 @@ LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds build/layo
 MERGED := build/extracted/cultrim_core.merged.spice build/extracted/cultrim_dac.merged.spice \
 	build/extracted/cultrim_buf.merged.spice
 
-.PHONY: all setup model layout extracted pictures plots startup-record untrimmed tt test dead-trim weak-clock long crossings simple-mirrors check signoff pending clean
+.PHONY: all setup model layout extracted pictures plots startup-record untrimmed tt test dead-trim weak-clock long crossings det-crossings simple-mirrors check signoff pending clean
 
 all: tt
 
@@ -105,6 +105,7 @@ test: setup
 	tclsh tests/test_startup.tcl
 	tclsh tests/test_plots.tcl
 	tclsh tests/test_leeson.tcl
+	tclsh tests/test_loop_gain.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
 dead-trim: setup model extracted
@@ -127,6 +128,10 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
 crossings: setup model extracted
 	signoff sim tests/crossings/crossings.toml dac det df buf kick top codestep \
 		--corner $(CROSSINGS) --out build/crossings
+
+# The detector under 10 mismatch samples at each crossing: worst, mean and sigma
+det-crossings: setup model extracted
+	signoff sim tests/crossings/crossings.toml det --corner $(CROSSINGS) --out build/det_crossings
 
 # Saturation voltage of simple-mirror DACs of 2, 8 and 16 um at every corner, a record
 simple-mirrors: setup

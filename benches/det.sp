@@ -136,6 +136,17 @@ while k lt 6
   if valid
     if depth eq 0
       echo "err_pct = $&err"
+
+      * Name each clean level too, for statistics over the samples
+      if k eq 0
+        echo "err_400_pct = $&err"
+      end
+      if k eq 1
+        echo "err_280_pct = $&err"
+      end
+      if k eq 2
+        echo "err_520_pct = $&err"
+      end
     else
       echo "err_h2_pct = $&err"
     end

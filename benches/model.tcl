@@ -172,7 +172,7 @@ proc model::detector {vdd temp} {
         set time [expr {$time + $span}]
     }
     set stop $time
-    set gain [expr {sqrt(1 + pow(2 * 3.14159265 * $carrier * 1e3 * 85e-15, 2))}]
+    set gain [expr {sqrt(1 + pow(2 * 3.14159265 * $carrier * 1e3 * 95e-15, 2))}]
     set lines [list ".include $::env(SIGNOFF_NETLIST)" \
         "VDD vdd 0 $vdd" "VMEAS vdd vddd 0" \
         "IBP vbp 0 10u" "XMBP vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1" \
