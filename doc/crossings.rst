@@ -9,8 +9,8 @@ the specification. The figures come from that run on commit b906579 (ngspice
 45, IHP SG13G2 models, 16 minutes on 8 cores), in which the core and the DAC
 are their extracted layouts (capacitance only, fingers joined) and the
 detector and the buffer their schematics with estimated wire loads. The
-detector's mismatch row draws its 10 samples at every crossing in this run,
-while the signoff run draws them at tt only.
+detector in that run is the one before its repair for mismatch, whose
+record at the crossings follows in its own section below.
 
 .. list-table::
    :header-rows: 1
@@ -151,14 +151,11 @@ code, because no trim search runs here.
 What missed
 -----------
 
-The detector under mismatch misses the specification's 10% at two
-crossings: 13.96% at ff_hot_low (sample 6) and 10.95% at ss_fast_passives,
-with a sample sigma of 3.1% and 2.2%. At tt the same ten seeds stay within
-6.24% (signoff run). The cause has not been analysed yet. A ten-sample run of
-the det bench at ff_hot during the detector's design gave 14.1%, and the
-signoff run draws no mismatch at that corner. This case is not mended, and it stands in
-``signoff/pending`` as ``det_mismatch_crossings``. The detector's error
-without mismatch stays within 8.5% at every crossing.
+The detector before its repair missed the specification's 10% under
+mismatch at two crossings: 13.96% at ff_hot_low (sample 6) and 10.95% at
+ss_fast_passives. Its followers and replica were near minimum area, and its
+centring rested on the kit's threshold roll-off between two lengths. The
+repaired detector is recorded below.
 
 The df slope at code 8 lies outside -1.3 to -0.7 at ss_cold_high (-1.60)
 and ff_slow_passives (-2.39). Code 8 is four codes above where the ff process
@@ -169,3 +166,64 @@ code at ss_cold, which stands in ``signoff/pending`` as
 trimmed code, against -0.7. The boost factor takes C2 from the drawn
 capacitor (41 fF) without the 95 fF of wiring on SP, so it reads about 8
 where about 3.4 counts that wiring (README, Results).
+
+Detector under mismatch
+-----------------------
+
+The repaired detector (followers and replica at one length, design notes,
+Detector) was run with ``make det-crossings`` on commit 543d636: the det
+bench with 10 mismatch samples at each crossing, schematic detector, 2.2
+minutes on 8 cores. The aims are the design's own, tighter than the
+specification's 10%. Every figure meets them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Aim
+     - ss_cold_high
+     - ff_hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+   * - ``det.err_pct``, 10 samples, worst of 280, 400, 520 mV
+     - at most 8
+     - 4.26
+     - 4.81
+     - 6.06
+     - 3.72
+   * - ``det.err_280_pct``, mean of 10 samples
+     - at most 5
+     - 1.18
+     - 3.39
+     - 4.45
+     - 1.02
+   * - ``det.err_400_pct``, mean of 10 samples
+     - at most 5
+     - 1.81
+     - 1.07
+     - 4.39
+     - 0.70
+   * - ``det.err_520_pct``, mean of 10 samples
+     - at most 5
+     - 3.36
+     - 0.51
+     - 4.95
+     - 0.97
+   * - ``det.err_400_pct``, sigma of 10 samples
+     - at most 2
+     - 0.80
+     - 0.44
+     - 1.20
+     - 0.95
+   * - ``det.loop_gain``, nominal
+     - at most 0.5
+     - 0.19
+     - 0.22
+     - 0.23
+     - 0.19
+
+The error is taken as its size, so the mean is the mean of sizes.
+ss_fast_passives reads highest, 4.4 to 5.0% on average, and its steering
+loop gain is the highest of the four. The det bench is centred about 2% high
+at tt, because the whole circuit reads about 3% below it there (design
+notes, Detector).

@@ -917,7 +917,29 @@ Planted fault for the model
    smaller Mb needs more gate-source voltage, which lowers TAIL and gives the
    pair more headroom, and its larger overdrive widens its linear range. The
    core then grows well past 400 mV at the base group's nine units, and no
-   code is left to trim. Every slip tried so far either leaves the start-up
-   under 2 us or leaves the trim without a code at some corner, and a bench
-   that stops is no catch. The planted model fault stays open in
-   ``signoff/pending`` (``fault_circuit_model``).
+   code is left to trim.
+
+   A slip that makes the detector read high moves the trim down instead,
+   towards code 0, where the start-up is slowest. The replica's test buffer
+   was drawn with fewer of its 12 fingers, which raises ATR and adds an
+   offset to the reading (repaired detector, schematic, model bench at every
+   corner, 2026-12-23):
+
+   ===========================  ====================================================
+   Slip                         Model bench
+   ===========================  ====================================================
+   1 of 12 fingers              offset 378 mV at tt, the trim stops below code 0
+   2 of 12 fingers              offset 296 mV at ff_hot, code 0 reads 427 mV, the
+                                trim stops below code 0
+   3 of 12 fingers              offset 252 mV at ff_hot; trims to code 3 at tt, 4 at
+                                ss_cold and 0 at ff_hot, where the model starts in
+                                1.41 us (model_agree 1.81%)
+   ===========================  ====================================================
+
+   Code 0 stays at least 1.5 times the start threshold at every corner (design
+   review, case 3), so even the lowest code starts within 2 us at ff_hot, and
+   a reading that pushed tt or ss_cold down to code 0 would leave ff_hot below
+   code 0. Every slip tried so far either leaves the start-up under 2 us or
+   leaves the trim without a code at some corner, and a bench that stops is
+   no catch. The planted model fault stays open in ``signoff/pending``
+   (``fault_circuit_model``).

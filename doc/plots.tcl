@@ -98,7 +98,7 @@ proc plots::steps_log {text where corner} {
     return $result
 }
 
-# True amplitude and reading (mV) of the six detector settings
+# True amplitude and reading (mV) of the six detector settings, each set by amplitude
 # The first three lines are without the second harmonic, the last three with it.
 proc plots::det_log {text where} {
     if {[regexp -line {^measurement failed.*$} $text failure]} {
@@ -129,8 +129,8 @@ proc plots::det_log {text where} {
     }
 
     # Check the order by the depth that the harmonic adds to the negative peaks
-    set plain [lrange $rows 0 2]
-    set harmonic [lrange $rows 3 5]
+    set plain [lsort -real -index 0 [lrange $rows 0 2]]
+    set harmonic [lsort -real -index 0 [lrange $rows 3 5]]
     set deepest 0.0
     foreach row $plain {
         set deepest [expr {max($deepest, abs([lindex $row 2]), abs([lindex $row 3]))}]

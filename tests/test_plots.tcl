@@ -80,6 +80,15 @@ test det-values {amplitude comes first and both are in mV} -body {
     }
 } -result {{275.199 286.600} {511.573 530.328} {275.092 302.321}}
 
+test det-sorted {each set comes out by amplitude, in whichever order the bench ran it} -body {
+    set lines [lsearch -all -inline -glob [split [case plots_det.log] \n] "true amplitude*"]
+    set staircase [join [list [lindex $lines 1] [lindex $lines 0] [lindex $lines 2] \
+        [lindex $lines 3] [lindex $lines 5] [lindex $lines 4]] \n]
+    set table [plots::det_log $staircase det]
+    list [lmap row [dict get $table plain] {format %.1f [lindex $row 0]}] \
+        [lmap row [dict get $table harmonic] {format %.1f [lindex $row 0]}]
+} -result {{275.2 393.4 511.6} {275.1 393.3 511.5}}
+
 test det-count {a log with five settings is refused} -body {
     set lines [split [case plots_det.log] \n]
     set index [lsearch -glob $lines "true amplitude 0.51147 *"]

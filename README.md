@@ -151,12 +151,14 @@ resonator, which reads its offset at every code).
 
 The core, the tail DAC and the buffer are drawn by short Magic Tcl scripts
 from the kit's PCells (`layout/cultrim_core.tcl`, `layout/cultrim_dac.tcl`,
-`layout/cultrim_buf.tcl`), and every bench of the whole circuit simulates the
-extracted netlists of the core and the DAC, capacitance only. The detector is
-not drawn, and the whole circuit still simulates the detector's and the
-buffer's schematics with estimated wire loads. Each drawn block has its own
-sign-off configuration, whose DRC (the kit's KLayout deck), LVS and one row
-on that block alone must pass:
+`layout/cultrim_buf.tcl`), and every bench of the whole circuit simulates
+their extracted netlists, capacitance only. The detector is not drawn yet, so
+the whole circuit simulates its schematic, and signoff marks every
+whole-circuit row that its benches print "met on the schematic". The top
+level is not drawn either, and estimated wire loads stand in for its routes
+(`cells/cultrim.spice`). Each drawn block has its own sign-off configuration,
+whose DRC (the kit's KLayout deck), LVS and one row on that block alone must
+pass:
 
 | Block | Configuration | Row | Planted fault |
 |---|---|---|---|
@@ -212,11 +214,11 @@ off.
 
 Both install Tcl, gnuplot and pytest where they are missing (pytest into a
 virtual environment under build/ where the Python on PATH has none). `make
-check` is what CI runs. It compiles the model, draws and extracts the core
-and the DAC, runs the unit
-tests and two planted test bugs on a copy of the project, and then `signoff
-run` on the core's and the DAC's configurations, each with its planted
-fault, and last on the whole circuit's:
+check` is what CI runs. It runs the unit tests, compiles the model, draws and
+extracts the core, the DAC and the buffer, and runs `signoff run` on each
+drawn block's configuration, with its planted fault where it has one. It then
+runs the whole circuit's configuration beside two planted test bugs, each on
+a copy of the project, and repeats each configuration's last line at the end:
 
     make dead-trim   # the trim bench with Rm raised twentyfold must fail
     make weak-clock  # the clock row with Rm raised fourfold must fail
@@ -225,6 +227,7 @@ Longer records that CI does not run:
 
     make long            # one 3000-cycle run against the 300-cycle asymptote
     make crossings       # the short benches at the crossings of the ranges
+    make det-crossings   # the detector under 10 mismatch samples at each crossing
     make simple-mirrors  # saturation voltage of three simple-mirror DACs
     make untrimmed       # code 8 at the trim point and the four supply and temperature points
     make startup-record  # one whole-circuit start-up from rest at tt, beside the model's
@@ -237,8 +240,8 @@ the 300-cycle asymptote was 423.2 mV and the last 20 of 3000 cycles 423.7 mV,
 0.11% apart. It has not been run at ss_cold or ff_hot, nor on the present
 circuit. `make crossings` and `make simple-mirrors` are records whose results
 are in doc/crossings.rst and the design notes. `make simple-mirrors` fails
-only when a run gives no figure. `make crossings` fails when a row misses at
-a crossing, as the detector's mismatch row does now.
+only when a run gives no figure. `make crossings` and `make det-crossings`
+fail when a row misses at a crossing.
 
 Open items, with their reasons, are listed in `signoff/pending`, which
 `make check` prints.
