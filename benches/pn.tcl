@@ -6,8 +6,9 @@ source [file join $steady::root meas leeson.tcl]
 # ngspice has no periodic noise analysis, and its devices make no noise in a
 # transient. The noise here is therefore the .noise analysis at the DC
 # operating point, where the core's small-signal gain is several times its
-# gain at the carrier's amplitude, and the figure is Leeson's estimate from
-# it, not a periodic-noise result.
+# gain at the carrier's amplitude, and the figures are Leeson's estimates
+# from it, one at rest and one with the core's noise weighted over the
+# steady cycle, not periodic-noise results.
 namespace eval pn {
     variable offset 1e6
     # AC sweep around fs for the loop's resonance, which the load capacitance
@@ -18,6 +19,18 @@ namespace eval pn {
     variable check_frequency 2.4e9
     variable tolerance 0.1
     variable package "Xpkg bp bn xp xn 0 cultrim_package"
+    # core transistors, and the boost cells' resistors with the output device
+    # that carries their noise to the tank
+    variable transistors {
+        xtop.xcore.xm1p xtop.xcore.xm1n xtop.xcore.xbp.xma xtop.xcore.xbn.xma
+        xtop.xcore.xbp.xmb xtop.xcore.xbn.xmb
+    }
+    variable amplified {
+        xtop.xcore.xbp.xra xtop.xcore.xbp.xmb xtop.xcore.xbp.xrb xtop.xcore.xbp.xmb
+        xtop.xcore.xbp.xrs xtop.xcore.xbp.xmb xtop.xcore.xbp.xrsp xtop.xcore.xbp.xmb
+        xtop.xcore.xbn.xra xtop.xcore.xbn.xmb xtop.xcore.xbn.xrb xtop.xcore.xbn.xmb
+        xtop.xcore.xbn.xrs xtop.xcore.xbn.xmb xtop.xcore.xbn.xrsp xtop.xcore.xbn.xmb
+    }
 }
 
 # Write a deck under the run's folder and run it with the sparse solver
@@ -134,9 +147,10 @@ proc pn::network {code vdd temp motional} {
         "ac lin 1 \$frequency \$frequency" \
         "let rpass = real(v(bpass) - v(bnpass))" \
         "echo \"rpass = \$&rpass\"" \
-        "noise v(bp,bn) Iac lin 1 \$frequency \$frequency" \
+        "noise v(bp,bn) Iac lin 1 \$frequency \$frequency 1" \
         "let density = onoise_spectrum^2" \
-        "echo \"density = \$&density\""] \n]
+        "echo \"density = \$&density\"" \
+        "print all"] \n]
     set path [steady::deck pn-network $code $vdd $temp $body static]
 
     # Sense the circuit's current at XP and XN, and add the passive copy
@@ -167,7 +181,7 @@ proc pn::network {code vdd temp motional} {
     }
     set text [simulate pn-network [lindex $deck 0] [join [lrange $deck 1 end] \n]]
 
-    set result [dict create]
+    set result [dict create noise [leeson::contributions $text]]
     foreach name {carrier cload gload rext transfer cset rpass density} {
         set value [steady::value $text $name]
         if {abs($value) > 1e20} {
@@ -182,6 +196,60 @@ proc pn::network {code vdd temp motional} {
         error "the passive copy's load was not set to the circuit's capacitance"
     }
     return $result
+}
+
+# Weight of each core device's noise over the steady cycle
+# A device's channel noise follows its conductance, so it takes the mean of
+# gm over the cycle against gm at rest. A boost cell's resistors reach the
+# tank through its output device, so their noise takes the mean of that
+# device's gm squared. Every other device keeps its noise at rest.
+proc pn::cycle_weights {code vdd temp amplitude} {
+    variable transistors
+    variable amplified
+    set period $steady::period
+    set stop [expr {$steady::skip + 144 * $period}]
+    set from [expr {$stop - 40 * $period}]
+    set dir $::env(SIGNOFF_DIR)
+    set probes [dict create]
+    foreach device $transistors {
+        dict set probes $device "@n.$device.nsg13_lv_nmos\[gm\]"
+    }
+    set lines [list "save [join [dict values $probes] { }]" "op"]
+    set index 0
+    dict for {device probe} $probes {
+        incr index
+        lappend lines "let rest$index = $probe" "echo \"rest$index = \$&rest$index\""
+    }
+    lappend lines "tran 2p $stop $from 8p"
+    set index 0
+    dict for {device probe} $probes {
+        lappend lines "wrdata [file join $dir pn-gm[incr index]] $probe"
+    }
+    set text [steady::simulate [steady::deck pn-cycle $code $vdd $temp [join $lines \n] full $amplitude]]
+
+    # Mean gm and mean gm squared of each device over the record
+    set means [dict create]
+    set index 0
+    dict for {device probe} $probes {
+        set rest [steady::value $text rest[incr index]]
+        leeson::check "gm at rest of $device" $rest
+        lassign [envelope::load [steady::datafile $dir pn-gm$index] 0 1] times values
+        set squares [lmap value $values {expr {$value * $value}}]
+        dict set means $device [list \
+            [expr {[leeson::cycle_mean $times $values $period] / $rest}] \
+            [expr {[leeson::cycle_mean $times $squares $period] / ($rest * $rest)}]]
+    }
+
+    # Weight each device's noise
+    set weights [dict create]
+    dict for {device mean} $means {
+        dict set weights $device [lindex $mean 0]
+        puts [format "cycle: %s mean gm %.3f of rest, mean gm squared %.3f" $device {*}$mean]
+    }
+    dict for {device output} $amplified {
+        dict set weights $device [lindex [dict get $means $output] 1]
+    }
+    return $weights
 }
 
 proc pn::main {} {
@@ -236,6 +304,12 @@ proc pn::main {} {
     # point does not tell how much of it the core turns into phase noise.
     set level [leeson::phase_noise $factor $power $loaded $carrier $offset $kelvin]
 
+    # Weight the core's noise by its conductance over the steady cycle
+    set weights [cycle_weights $code $vdd $temp $amplitude]
+    set cycle_density [leeson::weighted_density [dict get $network noise] $weights]
+    set cycle_factor [leeson::noise_factor $cycle_density $rm $rloss $kelvin]
+    set cycle_level [leeson::phase_noise $cycle_factor $power $loaded $carrier $offset $kelvin]
+
     puts [format "circuit at the resonance: %.1f fF and %.3f mS across XP and XN, %.3f ohm in series with the motional branch" \
         [expr {[dict get $network cload] * 1e15}] [expr {[dict get $network gload] * 1e3}] [dict get $network rext]]
     puts [format "amplitude_mv = %.2f" [expr {$amplitude * 1e3}]]
@@ -248,8 +322,12 @@ proc pn::main {} {
     puts [format "loaded_q = %.1f" $loaded]
     puts [format "signal_power_uw = %.3f" [expr {$power * 1e6}]]
     puts [format "offset_mhz = %.3f" [expr {$offset / 1e6}]]
-    puts "pn: Leeson estimate from ngspice .noise at the DC operating point, flicker corner left out"
-    puts [format "l_1mhz_dbc = %.2f" $level]
+    puts [format "cycle_noise_factor_db = %.2f" [expr {10 * log10($cycle_factor)}]]
+    puts "pn: both figures are Leeson estimates from ngspice .noise, flicker corner left out, because ngspice has no periodic noise analysis"
+    puts "pn: l_1mhz_rest_dbc takes every device at the DC operating point and bounds the estimate from above"
+    puts [format "l_1mhz_rest_dbc = %.2f" $level]
+    puts "pn: l_1mhz_dbc weights the core's noise by its conductance over the steady cycle"
+    puts [format "l_1mhz_dbc = %.2f" $cycle_level]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

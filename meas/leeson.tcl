@@ -191,3 +191,86 @@ proc leeson::phase_noise {factor power loaded_q carrier offset kelvin {corner 0}
     set flicker [expr {1 + $corner / $offset}]
     return [expr {10 * log10($floor * $resonator * $flicker)}]
 }
+
+# Each device's output noise from ngspice's noise1 plot, printed with
+# pts-per-summary 1, in V/sqrt(Hz). Only whole-device lines are kept; the
+# lines of a device's single noise sources carry a suffix after its model.
+proc leeson::contributions {text} {
+    set devices [dict create]
+    set total {}
+    foreach line [split $text \n] {
+        if {![regexp {^onoise_(\S.*?)\s*=\s*(\S*)\s*$} [string trim $line] -> name value]} {
+            continue
+        }
+        check "noise of $name" $value nonnegative
+        if {$name eq "spectrum"} {
+            set total $value
+        } elseif {[regexp {^n\..*\.n(sg13_lv_[np]mos|r1)$} $name]} {
+            dict set devices [regsub {\.n(sg13_lv_[np]mos|r1)$} [string range $name 2 end] {}] $value
+        }
+    }
+    if {$total eq {}} {
+        error "the noise run printed no onoise_spectrum"
+    }
+    if {![dict size $devices]} {
+        error "the noise run printed no device's contribution"
+    }
+    return [dict create total $total devices $devices]
+}
+
+# Mean of a waveform over its whole periods, by the trapezoid rule, from the
+# first sample to the last whole period before the record ends
+proc leeson::cycle_mean {times values period} {
+    check period $period
+    if {[llength $times] != [llength $values] || [llength $times] < 3} {
+        error "a waveform needs at least three samples and a value for each time"
+    }
+    set start [lindex $times 0]
+    set periods [expr {int(([lindex $times end] - $start) / $period * (1 + 1e-9))}]
+    if {$periods < 1} {
+        error "the record holds no whole period"
+    }
+    set stop [expr {$start + $periods * $period}]
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            y0 [lrange $values 0 end-1] y1 [lrange $values 1 end] {
+        check time $t1 any
+        check value $y1 any
+        if {$t1 <= $t0} {
+            error "time $t1 does not increase"
+        }
+        if {$t0 >= $stop} {
+            break
+        }
+        if {$t1 > $stop} {
+            set y1 [expr {$y0 + ($y1 - $y0) * ($stop - $t0) / ($t1 - $t0)}]
+            set t1 $stop
+        }
+        set area [expr {$area + ($y0 + $y1) / 2.0 * ($t1 - $t0)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Output noise density (V^2/Hz) with each named device's power scaled by its
+# weight, and every other device's kept as at rest. The part that no device
+# line covers stays unweighted too.
+proc leeson::weighted_density {noise weights} {
+    set devices [dict get $noise devices]
+    set total [dict get $noise total]
+    set rest [expr {$total * $total}]
+    set density 0.0
+    dict for {name value} $devices {
+        set rest [expr {$rest - $value * $value}]
+    }
+    dict for {name weight} $weights {
+        if {![dict exists $devices $name]} {
+            error "no noise contribution of $name"
+        }
+        check "weight of $name" $weight nonnegative
+    }
+    dict for {name value} $devices {
+        set weight [expr {[dict exists $weights $name] ? [dict get $weights $name] : 1.0}]
+        set density [expr {$density + $weight * $value * $value}]
+    }
+    return [expr {$density + max($rest, 0.0)}]
+}

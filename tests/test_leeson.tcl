@@ -136,5 +136,95 @@ test input-10 {garbled SPICE number fails} -body {
     leeson::number 1.4.0
 } -returnCodes error -match glob -result {not a SPICE number*}
 
+# Noise over the steady cycle
+# A conductance g0 (1 + cos wt) has a mean of g0 and a mean square of
+# 1.5 g0^2; a half-wave rectified g0 cos wt has a mean of g0 / pi.
+proc waveform {shape periods {points 200}} {
+    set period 1e-9
+    set times {}
+    set values {}
+    for {set k 0} {$k <= $periods * $points} {incr k} {
+        set t [expr {$k * $period / $points}]
+        set phase [expr {2 * 3.14159265358979 * $t / $period}]
+        lappend times [expr {1e-7 + $t}]
+        switch -- $shape {
+            raised {lappend values [expr {2e-3 * (1 + cos($phase))}]}
+            square {lappend values [expr {pow(2e-3 * (1 + cos($phase)), 2)}]}
+            rectified {lappend values [expr {max(0.0, 2e-3 * cos($phase))}]}
+        }
+    }
+    return [list $times $values]
+}
+
+test cycle-1 {mean of a raised cosine over whole periods} -body {
+    lassign [waveform raised 5] times values
+    near [leeson::cycle_mean $times $values 1e-9] 2e-3 1e-7
+} -result 1
+
+test cycle-2 {mean square of a raised cosine is 1.5 g0 squared} -body {
+    lassign [waveform square 5] times values
+    near [expr {[leeson::cycle_mean $times $values 1e-9] / 4e-6}] 1.5 1e-4
+} -result 1
+
+test cycle-3 {a half-wave rectified cosine averages to g0 / pi} -body {
+    lassign [waveform rectified 4 400] times values
+    near [expr {[leeson::cycle_mean $times $values 1e-9] / 2e-3}] [expr {1 / 3.14159265358979}] 1e-4
+} -result 1
+
+test cycle-4 {a part period after the last whole one is left out} -body {
+    lassign [waveform raised 5] times values
+    set times [concat $times [list 1.051e-7 1.052e-7]]
+    set values [concat $values [list 1.0 1.0]]
+    near [leeson::cycle_mean $times $values 1e-9] 2e-3 1e-7
+} -result 1
+
+test cycle-5 {a record shorter than a period fails} -body {
+    leeson::cycle_mean {0 1e-10 2e-10} {1 2 3} 1e-9
+} -returnCodes error -result {the record holds no whole period}
+
+test cycle-6 {a garbled value fails} -body {
+    lassign [waveform raised 2] times values
+    leeson::cycle_mean $times [lreplace $values 5 5 x] 1e-9
+} -returnCodes error -match glob -result {value is not a number*}
+
+# Contributions of two devices and one single noise source line, as ngspice
+# prints them, and the rest of the total from devices not listed
+set noise_text {frequency = 2.442e+09
+inoise_spectrum = 1.0e-09
+onoise_n.xtop.xcore.xm1p.nsg13_lv_nmos = 3.000000e-10
+onoise_n.xtop.xcore.xm1p.nsg13_lv_nmos_rgate = 1.000000e-10
+onoise_n.xtop.xcore.xbp.xrb.nr1 = 4.000000e-10
+onoise_n.xtop.xcore.xbp.xrb.nr1_body thermal noise = 4.000000e-10
+onoise_spectrum = 6.000000e-10
+}
+
+test weight-1 {devices are read by their instance and the total kept} -body {
+    set noise [leeson::contributions $noise_text]
+    list [dict get $noise total] [lsort [dict keys [dict get $noise devices]]]
+} -result {6.000000e-10 {xtop.xcore.xbp.xrb xtop.xcore.xm1p}}
+
+test weight-2 {weights scale each device's power, and the rest stays} -body {
+    set noise [leeson::contributions $noise_text]
+    set density [leeson::weighted_density $noise {xtop.xcore.xm1p 0.5 xtop.xcore.xbp.xrb 0.25}]
+    near [expr {$density / 1e-20}] [expr {0.5 * 9 + 0.25 * 16 + 36 - 9 - 16}] 1e-9
+} -result 1
+
+test weight-3 {weights of 1 give back the total} -body {
+    set noise [leeson::contributions $noise_text]
+    near [expr {[leeson::weighted_density $noise {}] / 36e-20}] 1.0 1e-12
+} -result 1
+
+test weight-4 {a weight for a device that made no noise fails} -body {
+    leeson::weighted_density [leeson::contributions $noise_text] {xtop.xcore.xm9 0.5}
+} -returnCodes error -result {no noise contribution of xtop.xcore.xm9}
+
+test weight-5 {a noise run without its total fails} -body {
+    leeson::contributions [string map {onoise_spectrum onoise_missing} $noise_text]
+} -returnCodes error -result {the noise run printed no onoise_spectrum}
+
+test weight-6 {a garbled contribution fails} -body {
+    leeson::contributions [string map {4.000000e-10 4.0x0e-10} $noise_text]
+} -returnCodes error -match glob -result {noise of * is not a number*}
+
 # Report and clean up
 finish $scratch
