@@ -626,6 +626,44 @@ Undecided runs with the drawn core
    schematic, the carrier fell the same way. ``steady.tcl`` now presets
    11.25e-3 A/V.
 
+CI over its aim
+   The clean-clone CI run took 40.5 minutes against the 30 that CI aims at.
+   Three causes were found. First, most steady runs were repeated, because
+   their first presets came from a fixed amplitude per tail unit and missed
+   by 5 to 37% (code 0 at tt was preset at 234 mV and settled at 172 mV).
+   A preset more than about 4% off leaves over 2% of its error at the end of
+   the 125 ns record, which forces the repeat. Second, signoff starts the
+   benches in the order of the locked rows, so the codestep bench, whose row
+   is the project's own, started last and ran alone for its 10 minutes.
+   Third, the planted test bugs ran one after the other before the whole
+   circuit's sign-off. The first presets now come from each process's line
+   through codes 0 and 15, the trim search presets each code on the line
+   through the two nearest codes already run, and the steps bench extends the
+   line through its last two codes. Every search read at tt and all but one
+   code of the steps bench then took a single run (trim and steps benches,
+   tt, drawn core and DAC). The codestep bench runs its step up and its step
+   down as two records side by side, and the planted bugs run beside the
+   whole circuit's sign-off. With the detector's short bench as well, the
+   clean-clone CI run took 27.4 minutes before the codestep change (commit
+   3d72e97, empty HOME, the system's own PATH).
+
+Phase noise at the steady cycle
+   The rest-point estimate counts every device's noise at its DC operating
+   point. The estimate at the steady cycle weights each core transistor's
+   channel noise by its mean gm over the cycle against its gm at rest, and
+   each boost cell's resistors by the mean of their output device's gm
+   squared, from one 144-cycle run preset at the steady amplitude. At tt
+   the weights came out at 0.99 for the followers, 0.85 for the drivers Ma
+   and 0.98 for the output devices Mb (mean gm squared 1.03 for Mb), so the
+   estimate moved by only 0.2 dB, to -136.18 dBc/Hz (pn bench, tt, drawn
+   core). The core's Gm(A) at 400 mV is 2.5 to 4.3 times below its rest gm,
+   but the mean conductance of each device is not: each swings about its
+   rest value, and the loss of in-phase fundamental current that lowers
+   Gm(A) comes from the coupling's compression and the pair's headroom. A
+   weighting by Gm(A) over gm, as the review of the drawn circuit proposed,
+   would have counted that loss as a lower noise, which the devices' own
+   conductances do not show. The stretch row still misses -140 dBc/Hz.
+
 Divider (bench part)
 --------------------
 
