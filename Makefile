@@ -12,9 +12,10 @@ TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || e
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds build/layout/cultrim_buf.gds
+LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds build/layout/cultrim_buf.gds \
+	build/layout/cultrim_det.gds
 MERGED := build/extracted/cultrim_core.merged.spice build/extracted/cultrim_dac.merged.spice \
-	build/extracted/cultrim_buf.merged.spice
+	build/extracted/cultrim_buf.merged.spice build/extracted/cultrim_det.merged.spice
 
 .PHONY: all setup model layout extracted pictures plots startup-record untrimmed tt test dead-trim weak-clock long crossings det-crossings simple-mirrors check signoff pending clean
 
@@ -40,7 +41,7 @@ build/model/cultrim.osdi: model/cultrim.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Draw the core, the DAC and the buffer from their Magic scripts
+# Draw the core, the DAC, the buffer and the detector from their Magic scripts
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/markers.tcl
@@ -65,8 +66,13 @@ build/extracted/cultrim_buf.merged.spice: build/layout/cultrim_buf.gds cells/cul
 	signoff extract layout/extract.toml cultrim_buf
 	tclsh layout/merge_fingers.tcl build/extracted/cultrim_buf.spice $@ cells/cultrim_buf.spice
 
+build/extracted/cultrim_det.merged.spice: build/layout/cultrim_det.gds cells/cultrim_det.spice layout/merge_fingers.tcl
+	signoff extract layout/extract.toml cultrim_det
+	tclsh layout/merge_fingers.tcl build/extracted/cultrim_det.spice $@ cells/cultrim_det.spice
+
 # Draw the layout pictures of the datasheet under a virtual display
-PICTURES := doc/cultrim_core_layout.png doc/cultrim_dac_layout.png doc/cultrim_buf_layout.png
+PICTURES := doc/cultrim_core_layout.png doc/cultrim_dac_layout.png doc/cultrim_buf_layout.png \
+	doc/cultrim_det_layout.png
 pictures: $(PICTURES)
 
 doc/%_layout.png: build/layout/%.gds layout/picture.tcl

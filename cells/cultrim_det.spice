@@ -18,8 +18,10 @@ XCBIAS BIAS VSS cap_cmim w=10e-6 l=10e-6 m=1
 * Coupling to the tank
 * 384 fF against about 15 fF of follower gate, a 3.8% division that the
 * replica's centring takes up
-XCP GATEP XP cap_cmim w=16e-6 l=16e-6 m=1
-XCN GATEN XN cap_cmim w=16e-6 l=16e-6 m=1
+* XP and XN are on the top plates, so that the bottom plates' capacitance to
+* the substrate loads the gates and not the tank.
+XCP XP GATEP cap_cmim w=16e-6 l=16e-6 m=1
+XCN XN GATEN cap_cmim w=16e-6 l=16e-6 m=1
 * about 23 kohm, which with the coupling cap gives the gates 9 ns to recover
 * from charge pumped by the second harmonic
 XRP GATEP BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
@@ -31,8 +33,10 @@ XRN GATEN BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
 * reading is set by the replica's width.
 * 7 by 0.3 um for a threshold sigma near 1.5 mV from the kit's 2.2 mV um,
 * which loads each tank node with 15.2 fF at tt
-XMFP VSS GATEP HOLD HOLD sg13_lv_pmos w=7u l=0.3u ng=1
-XMFN VSS GATEN HOLD HOLD sg13_lv_pmos w=7u l=0.3u ng=1
+* Followers and replica are drawn as two fingers each in a common-centroid
+* row, each finger in its own well.
+XMFP VSS GATEP HOLD HOLD sg13_lv_pmos w=7u l=0.3u ng=2
+XMFN VSS GATEN HOLD HOLD sg13_lv_pmos w=7u l=0.3u ng=2
 * five 10 uA fingers in series for about 2 uA, which keeps the followers near
 * weak inversion, with the buffer gate as the hold capacitance
 XMHOLD1 HOLDUP1 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
@@ -46,7 +50,7 @@ XMHOLD5 HOLD VBP HOLDUP4 VDD sg13_lv_pmos w=8u l=1u ng=1
 XRR GATER BIAS VSS rhigh w=0.5e-6 l=8e-6 m=1 b=0
 * 12.1 um sets the centre of the reading, with 10 uA from its source and 6
 * to 9 uA from the steering pair. Each 0.1 um moves the reading by about 0.35%.
-XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=12.1u l=0.3u ng=1
+XMR VSS GATER REPLICA REPLICA sg13_lv_pmos w=12.1u l=0.3u ng=2
 * one 10 uA finger
 XMREPLICA REPLICA VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 
@@ -102,7 +106,9 @@ XMBUFR3 REPOUT VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * Test switches
 * minimum inverter, TEST is static
-XMTESTN TESTN TEST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 1 um, because the drawn contact strips of a 0.5 um device are too short
+* to take a Via2
+XMTESTN TESTN TEST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMTESTP TESTN TEST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * 16 um pairs, a few hundred ohms against the tester's 5 pF
 XMPASSDN HOLDOUT TEST ATD VSS sg13_lv_nmos w=16u l=0.13u ng=2
