@@ -589,6 +589,150 @@ Metal2 gate bar at 1 um length
    length. These devices now keep their gates on Metal1 (``viagate 0``),
    and their gate lines run on Metal1 to a via stack beside each row.
 
+Detector layout
+---------------
+
+The detector is drawn by a Magic Tcl script from the kit's PCells, and
+``make build/layout/cultrim_det.gds`` writes it in about 1.5 s. Every MOS
+device stands in a guard ring of its own, an n-well ring tied to its body
+for the PMOS devices and a substrate ring for the NMOS devices, so each
+follower, buffer and steering device keeps its own well tied to its source
+as the schematic asks. The devices stand in nine rows, each with a channel
+of Metal3 tracks below it. Diffusion and body terminals drop on Metal4 into
+the channel below their row, gates and upper resistor ends rise into the
+channel above, and every net that reaches more than one channel, and every
+port, joins on a vertical Metal4 trunk to the left of the rows. From the
+bottom, the rows are:
+
+==============  ==================================================================
+Row             Devices, left to right
+==============  ==================================================================
+1               XMBIASSINK, the TEST inverter, the ATD and ATR transmission gates
+2               XMBUFD1 to XMBUFD3, XMBUFC, XMBUFR1 to XMBUFR3
+3               test buffers, four devices of three 10 um fingers each, D R D R R D R D
+4               XMBIASTOP, XMBIASBOT, XMHOLD1 to XMHOLD5, XMREPLICA
+5               steering tails, pair and XMSTEERDEG, mirrored about the centre line
+6               XRP, dummy, XMFP XMR XMFN XMFN XMR XMFP, dummy, XRN, XRR
+7               XCP, XCBIAS, XCN
+8 and 9         XRSTEERH and XRSTEERR, each lying on its side
+==============  ==================================================================
+
+The followers and the replica share one common-centroid row, each split
+into two single-finger devices of 3.5 um (followers) and 6.05 um (replica)
+with a dummy at each end. The dummies have every terminal on VDD, which LVS
+drops as shorted devices. The two test buffers are interdigitated by
+device, and their centroids meet on the centre line. The block is 77.6 um
+wide and 154.8 um high, and signoff gives it an area of 11930 um2. LVS and
+the finger merge join the parallel pieces into the schematic's devices.
+
+========================================  =========  ==================================================
+Port                                      Layer      Place
+========================================  =========  ==================================================
+XP                                        TopMetal1  tab above the top plate of XCP, upper left
+XN                                        TopMetal1  tab above the top plate of XCN, upper right
+VDD, VSS, TEST, ATD, ATR, VBN, VBP        Metal4     lower end of each one's trunk, left of the rows
+========================================  =========  ==================================================
+
+Three changes to the schematic follow the layout. XMFP, XMFN and XMR have
+two fingers (ng=2), as drawn. XCP and XCN have XP and XN on their top
+plates, so that the bottom plates' capacitance to the substrate loads the
+gates and not the tank. XMTESTN is 1 um wide, because the contact strips of
+a 0.5 um device are too short to take a Via2. The det bench on the changed
+schematic reads 0.1 to 0.5% higher than the figures after the mismatch
+repair in the section Detector.
+
+The sign-off configuration of the detector runs DRC, LVS and the row
+``det_err`` (det.err_pct at most 10%, the specification's detector row) on
+the extracted netlist, and ``signoff run`` of it passes. The bias of VBN
+and VBP comes from the det bench's own diodes. The whole circuit still
+simulates the detector's schematic. The table gives the det bench on the
+schematic (``signoff sim`` with ``--schematic``) and on the joined
+extracted netlist (``signoff run``) at each corner. The reading errors are
+signed, in the order 400, 280 and 520 mV.
+
+===================================  ===========  =====================  =====================  =====================
+Figure                               Netlist      tt                     ss_cold                ff_hot
+===================================  ===========  =====================  =====================  =====================
+Reading error, clean source, %       schematic    +2.27, +2.48, +3.41    +2.75, +1.73, +3.94    +2.00, +4.78, +1.25
+Reading error, clean source, %       extracted    +0.03, +1.39, +0.95    +0.52, +0.42, +1.76    +0.10, +4.17, -0.70
+Reading error, 16 mV harmonic, %     schematic    +7.13, +7.61, +7.61    +8.06, +7.55, +8.29    +6.31, +9.16, +4.86
+Reading error, 16 mV harmonic, %     extracted    +4.41, +5.91, +4.99    +5.37, +5.57, +6.06    +3.91, +7.95, +2.75
+hold_ns                              schematic    14.49                  14.15                  14.46
+hold_ns                              extracted    14.54                  14.02                  14.54
+idet_ua                              schematic    86.3                   77.9                   90.9
+idet_ua                              extracted    86.3                   78.0                   90.9
+loop_gain                            both         0.206                  0.215                  0.217
+Tank load on XP, fF                  schematic    14.49                  14.58                  14.29
+Tank load on XP, fF                  extracted    25.01                  25.18                  24.74
+Tank load on XN, fF                  extracted    24.07                  24.23                  23.82
+===================================  ===========  =====================  =====================  =====================
+
+The tank load is the detector's AC load on each resonator node at 2.4 GHz
+with no signal, taken from a development deck that drives XP and XN in
+antiphase from VDD, with the det bench's bias and TEST low. It reads the
+schematic 0.7 fF lower than the deck of the section Detector (15.22 fF at
+tt), so compare the two netlists within one deck.
+
+The extracted reading lies 1.9 to 2.2% below the schematic's at 400 mV,
+because the drawn gate nodes carry about 11 fF more, which deepens the
+division of the 384 fF coupling capacitors from 3.8% to about 6%. The
+row keeps 5.8% of margin at ff_hot and 280 mV. Note that the replica was
+centred for the whole circuit on the schematic, so the whole circuit will
+read about 2% lower once it simulates the drawn detector.
+
+Tank load over its budget
+   The drawn detector adds about 10.5 fF to XP and 9.6 fF to XN, against a
+   budget of at most 10 fF a side above the old detector's 5.7 fF, that is
+   15.7 fF in all. The budget is not met. On XP, Magic puts 2.2 fF from
+   XCP's top plate to the substrate and 0.4 fF to BIAS. On GATEP it puts
+   7.7 fF to VSS (4.0 fF of it XCP's bottom plate, the rest the Metal3 track
+   from XRP to the far follower, the stubs and the resistor head), 1.6 fF to
+   HOLD within the followers, and 0.7 fF to BIAS. A lone 16 um cap_cmim
+   extracts with 2.2 fF on its top plate and 4.0 fF on its bottom plate, so
+   the coupling capacitor alone costs about 5.8 fF at XP, and with the
+   schematic's 15.2 fF the load cannot fall under about 21 fF whatever the
+   wiring. Meeting the budget needs a smaller coupling capacitor or
+   follower in the schematic. XP carries about 0.9 fF more than XN, because
+   the GATEP track runs from XRP at the left end to the far follower.
+
+Gate nets coupled across the resistor row
+   The first layout had the three rhigh resistors in a row of their own
+   with the two rppd resistors between the followers and the capacitors.
+   GATEP, GATEN and GATER then ran on adjacent trunks, 0.5 um apart, past
+   that 62 um row, and the extraction gave 13.6 fF between GATEP and GATEN
+   and 13.0 fF between GATEP and GATER. The rhigh resistors now stand in the
+   followers' row and the capacitors directly above it, so each gate net
+   lies on a single track of one channel, 2 um from any other track. The
+   couplings are now 0.4 fF and 0.1 fF. The rppd resistors lie on their
+   sides at the top, which took the block from 209.5 to 154.8 um high.
+
+Gate contact at one end
+   The kit's DRC deck found 72 pSD.i errors on the PMOS devices of 0.4 um
+   and longer, and 6 pSD.j errors on the NMOS devices, at the gate ends
+   away from the contact. With a gate contact on one end only, the PCell's
+   guard ring leaves 0.22 um of pSD beyond the gate there, against 0.30 um.
+   Every device now has gate contacts at both ends (``topc 1 botc 1``).
+
+Gate via on the PCell's Metal1 bar
+   The same run found 59 M2.b, 270 V1.c, 45 V1.c1, 2 M1.d and 4 M4.d errors.
+   Every gate was drawn with ``viagate 0`` and a Metal2 pad over the middle
+   of the Metal1 bar, which lies 0.145 um from the diffusion strips. The
+   PCell's Metal1 bar is only 0.16 um high, too small for a Via1, and
+   single-track trunks were only 0.3 um long. Devices shorter than 1 um now
+   keep the PCell's Metal2 gate bar, devices of 1 um and longer get a Metal1
+   pad of their own under the Via1, and the trunks reach 0.45 um beyond
+   their last track.
+
+Metal2 gate bars of the TEST inverter
+   The next run found 4 M2.d errors on the 0.13 um devices of the TEST
+   inverter, whose Metal2 gate bars are 0.51 by 0.2 um. Every Metal2 gate
+   bar is now widened to 0.33 um high.
+
+Picture over 100 kB
+   At the 600 pixels of the other pictures the detector's PNG was 210 kB,
+   because the block then stood three times as tall as it is wide.
+   ``make pictures`` draws it 300 pixels wide (57 kB).
+
 Benches
 -------
 

@@ -50,10 +50,27 @@ proc place {kind name x y args} {
     select clear
 }
 
+# Turn a placed device by 90 degrees about its centre
+proc turn {name x y} {
+    select cell $name
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {abs($dx) > 0.001} {
+        move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]]
+    }
+    if {abs($dy) > 0.001} {
+        move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]]
+    }
+    select clear
+}
+
 # Device table, one row a list from the bottom up
 # MOS: name kind w l nf even odd gate body, the even diffusions counted
-# from the left. Resistors: name kind w l upper lower. Capacitors: name
-# cap_cmim size top bottom.
+# from the left. Resistors: name kind w l upper lower, and "across" for one
+# that lies on its side (upper end on the left). Capacitors: name cap_cmim
+# size top bottom.
 set rows {
     {
         {XMBIASSINK nmos 4 1 1 BIAS VSS VBN VSS}
@@ -121,8 +138,10 @@ set rows {
         {XCN cap_cmim 16 XN GATEN}
     }
     {
-        {XRSTEERH rppd 1 59 STEERH DEGH}
-        {XRSTEERR rppd 1 59 STEERR DEGR}
+        {XRSTEERH rppd 1 59 STEERH DEGH across}
+    }
+    {
+        {XRSTEERR rppd 1 59 STEERR DEGR across}
     }
 }
 # Follower and replica gates, kept apart from each other
@@ -139,7 +158,10 @@ proc outline {device} {
             return [list [expr {$diffusion + 0.9}] [expr {$width / 2.0 + 1.1}]]
         }
         rhigh - rppd {
-            lassign $device name kind width length
+            lassign $device name kind width length upper lower turned
+            if {$turned eq "across"} {
+                return [list [expr {$length / 2.0 + 1.2}] [expr {$width / 2.0 + 1.0}]]
+            }
             return [list [expr {$width / 2.0 + 1.0}] [expr {$length / 2.0 + 1.2}]]
         }
         cap_cmim {
@@ -170,9 +192,14 @@ proc stubs {device x y} {
             lappend result [list $body [expr {$x + $span + 0.7}] $y down]
         }
         rhigh - rppd {
-            lassign $device name kind width length upper lower
-            lappend result [list $upper $x [expr {$y + $length / 2.0 + 0.24}] up]
-            lappend result [list $lower $x [expr {$y - $length / 2.0 - 0.24}] down]
+            lassign $device name kind width length upper lower turned
+            if {$turned eq "across"} {
+                lappend result [list $upper [expr {$x - $length / 2.0 - 0.24}] $y down]
+                lappend result [list $lower [expr {$x + $length / 2.0 + 0.24}] $y down]
+            } else {
+                lappend result [list $upper $x [expr {$y + $length / 2.0 + 0.24}] up]
+                lappend result [list $lower $x [expr {$y - $length / 2.0 - 0.24}] down]
+            }
         }
         cap_cmim {
             lassign $device name kind size top bottom
@@ -261,16 +288,21 @@ proc draw {device x y} {
             }
         }
         rhigh - rppd {
-            lassign $device name kind width length
+            lassign $device name kind width length upper lower turned
             place $kind $name $x $y w $width l $length bar 0
-            set shape [list [expr {$x - $width / 2.0 - 0.18}] [expr {$y - $length / 2.0 - 0.61}] \
-                [expr {$x + $width / 2.0 + 0.18}] [expr {$y + $length / 2.0 + 0.61}]]
+            set across [expr {$width / 2.0 + 0.18}]
+            set along [expr {$length / 2.0 + 0.61}]
+            if {$turned eq "across"} {
+                turn $name $x $y
+                lassign [list $along $across] across along
+            }
+            set shape [list [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]]
             lappend ::markers 111 $shape
             if {$kind eq "rhigh"} {
                 lappend ::markers 7 $shape
             }
-            foreach pad [list [expr {$y + $length / 2.0 + 0.24}] [expr {$y - $length / 2.0 - 0.24}]] {
-                stack $x $pad 2 4
+            foreach stub [stubs $device $x $y] {
+                stack [lindex $stub 1] [lindex $stub 2] 2 4
             }
         }
         cap_cmim {

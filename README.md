@@ -149,12 +149,13 @@ resonator, which reads its offset at every code).
 
 ## Layout
 
-The core, the tail DAC and the buffer are drawn by short Magic Tcl scripts
-from the kit's PCells (`layout/cultrim_core.tcl`, `layout/cultrim_dac.tcl`,
-`layout/cultrim_buf.tcl`), and every bench of the whole circuit simulates
-their extracted netlists, capacitance only. The detector is not drawn yet, so
-the whole circuit simulates its schematic, and signoff marks every
-whole-circuit row that its benches print "met on the schematic". The top
+The core, the tail DAC, the buffer and the detector are drawn by short Magic
+Tcl scripts from the kit's PCells (`layout/cultrim_core.tcl`,
+`layout/cultrim_dac.tcl`, `layout/cultrim_buf.tcl`, `layout/cultrim_det.tcl`),
+and every bench of the whole circuit simulates the extracted netlists of the
+first three, capacitance only. The whole circuit still simulates the
+detector's schematic, so signoff marks every whole-circuit row that its
+benches print "met on the schematic". The top
 level is not drawn either, and estimated wire loads stand in for its routes
 (`cells/cultrim.spice`). Each drawn block has its own sign-off configuration,
 whose DRC (the kit's KLayout deck), LVS and one row on that block alone must
@@ -165,6 +166,7 @@ pass:
 | core | signoff/core.toml | core_rneg, the core's Rneg ratio on a bench tail source | each boost cell driven from its own node (`tests/faults/boost_own_side.patch`), which core_rneg must catch |
 | DAC | signoff/dac.toml | dac_vsat, the sink's saturation voltage | one group's column tapped onto another group's middle line (`tests/faults/dac_wrong_cascode.patch`), which LVS must catch |
 | buffer | signoff/buf.toml | buf_swing, the swing of OUTP into the divider | none |
+| detector | signoff/det.toml | det_err, the reading error on the det bench's clean source | none |
 
 ![Core layout](doc/cultrim_core_layout.png)
 
@@ -190,6 +192,17 @@ biases VBN from the extracted DAC. Its drawn wiring adds about 1.3 fF to each
 resonator node and takes about 9% off the bandwidth (design notes, "Buffer
 layout").
 
+![Detector layout](doc/cultrim_det_layout.png)
+
+The detector's devices stand in rows, each in a guard ring of its own, so
+every PMOS that the schematic ties to its source has its own well. The
+followers and the replica share one common-centroid row between dummies,
+with the gate resistors at its ends and the coupling capacitors directly
+above it, and the two test buffers are interdigitated. XP and XN are on the
+capacitors' top plates. The drawn detector loads each resonator node with
+about 10 fF more than its schematic, which exceeds the tank-load budget
+(design notes, "Detector layout").
+
 Magic extracts every finger as a device of its own, which gives each finger
 the kit model's whole outer fringe capacitance and costs run time.
 `layout/merge_fingers.tcl` joins the fingers of each schematic device into one
@@ -197,9 +210,9 @@ device with ng fingers, keeps every extracted capacitor and gives devices and
 inner nets their schematic names. The joined netlists are the ones simulated
 (design notes, "Fingers extracted one by one").
 
-    make layout      # GDS of the three blocks under build/layout
+    make layout      # GDS of the four blocks under build/layout
     make extracted   # their joined extracted netlists under build/extracted
-    make pictures    # the three pictures above, under a virtual display
+    make pictures    # the four pictures above, under a virtual display
 
 ## Running it
 
@@ -251,7 +264,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block: core, boost cell, DAC, detector, buffer, top |
-| layout | Magic scripts of the core, the DAC and the buffer, the finger merge, the pictures |
+| layout | Magic scripts of the core, the DAC, the buffer and the detector, the finger merge, the pictures |
 | bench | bench parts: BAW model and package, divider |
 | benches | signoff benches (plain decks, and Tcl or Python command benches) |
 | meas | the envelope fit, the settling and carrier dip after a code step, the model's parameter fits, the start-up time and Leeson's formula |
