@@ -680,6 +680,17 @@ row keeps 5.8% of margin at ff_hot and 280 mV. Note that the replica was
 centred for the whole circuit on the schematic, so the whole circuit will
 read about 2% lower once it simulates the drawn detector.
 
+Mismatch samples with two fingers
+   On the changed schematic, ``signoff sim signoff/cultrim.toml det
+   --samples 10`` gives err_pct worst, mean and sigma of 5.22, 2.91 and
+   1.09% at tt, 4.97, 3.00 and 1.20% at ss_cold and 8.07, 2.84 and 1.98% at
+   ff_hot, with loop_gain at most 0.219. With ng=1 the worst at ff_hot was
+   5.57%. The kit scales each device's mismatch by its whole gate area, so
+   two fingers change which values the fixed seeds draw and not their
+   spread. With ``--seed 2`` at ff_hot, ng=1 gave a worst of 7.09% (sigma
+   1.71%) and ng=2 a worst of 6.67% (sigma 1.82%). The schematic keeps ng=2,
+   as drawn.
+
 Tank load over its budget
    The drawn detector adds about 10.5 fF to XP and 9.6 fF to XN, against a
    budget of at most 10 fF a side above the old detector's 5.7 fF, that is
