@@ -1089,21 +1089,21 @@ Planted fault for the model
    drawn in the layout and the schematic alike and run on the model bench
    (drawn core extracted, model bench, 2026-12-23):
 
-   ===========================  ====================================================
-   Slip                         Model bench
-   ===========================  ====================================================
-   Mb with 2 of its 20 fingers  code 0 settles near 1.0 V at tt and ss_cold, so the
-                                trim stops below code 0; G0 at code 0 is 0.52 mS,
-                                against 0.77 mS at the trimmed code 7 of the
-                                design, and Ilim rises threefold
-   Mb with 6 of its 20 fingers  code 0 settles at 975 mV at ff_hot, the trim stops
-                                below code 0
-   Mb with 10 of its 20 fingers code 0 settles at 648 mV at ff_hot, the trim stops
-                                below code 0
-   Rs of rppd in place of rhigh code 0 settles at 580 mV at ff_hot (Ma's current
-                                doubles, so the coupling compresses less), the trim
-                                stops below code 0
-   ===========================  ====================================================
+   ==============================  ====================================================
+   Slip                            Model bench
+   ==============================  ====================================================
+   Mb with 2 of its 20 fingers     code 0 settles near 1.0 V at tt and ss_cold, so the
+                                   trim stops below code 0; G0 at code 0 is 0.52 mS,
+                                   against 0.77 mS at the trimmed code 7 of the
+                                   design, and Ilim rises threefold
+   Mb with 6 of its 20 fingers     code 0 settles at 975 mV at ff_hot, the trim stops
+                                   below code 0
+   Mb with 10 of its 20 fingers    code 0 settles at 648 mV at ff_hot, the trim stops
+                                   below code 0
+   Rs of rppd in place of rhigh    code 0 settles at 580 mV at ff_hot (Ma's current
+                                   doubles, so the coupling compresses less), the trim
+                                   stops below code 0
+   ==============================  ====================================================
 
    The pair's compression at 400 mV comes mostly from its headroom and from
    the coupling's own compression, not from steering the whole tail. A
