@@ -95,8 +95,11 @@ Performance
 
 The table holds every row of the specification and the project's own rows at
 the three corners. The figures come from the ``signoff run`` of one
-``.ci/run`` on a clean clone of commit 24b9879 (CI run below), whose
-verdict for the whole circuit was SIGNOFF PASS (18 of 18 rows met, the stretch row printed).
+``.ci/run`` on a clean clone of commit 0ddcaf1 (CI run below), whose
+verdicts were SIGNOFF PASS for all five configurations, the whole circuit's
+with 20 of 20 rows met and the stretch row printed. "Extracted" in the
+Source column means the whole circuit with the core, the DAC and the buffer
+extracted and the detector as its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -112,49 +115,49 @@ verdict for the whole circuit was SIGNOFF PASS (18 of 18 rows met, the stretch r
      - small-signal Rneg over Rm at the trimmed code (trim bench)
      - at least 3
      - extracted
-     - 3.97
-     - 4.59
-     - 3.32
+     - 3.94
+     - 4.77
+     - 3.30
    * - amp_step
      - largest step between adjacent codes, mV (steps)
      - at most 60
      - extracted
-     - 34.8
-     - 26.8
-     - 46.9
+     - 35.1
+     - 27.5
+     - 46.3
    * - amp_step_mismatch
      - step across codes 7 and 8, 8 samples, mV (carry)
      - at most 60
      - extracted
-     - 32.4 (worst)
+     - 33.7 (worst)
      - \-
      - \-
    * - detector
      - reading against the true amplitude, worst of 280, 400, 520 mV, % (det)
      - at most 10
      - schematic
-     - 4.14
-     - 6.12
-     - 7.61
+     - 3.41
+     - 3.94
+     - 4.78
    * - detector_mismatch
      - the same, 10 samples, % (det)
      - at most 10
      - schematic
-     - 6.24 (worst)
-     - \-
-     - \-
+     - 5.22 (worst)
+     - 4.97 (worst)
+     - 8.07 (worst)
    * - amplitude
      - worst of the four supply and temperature points after trim, % (trim)
      - at most 30
      - extracted
-     - 10.97
-     - 14.05
-     - 7.43
+     - 10.84
+     - 8.87
+     - 7.24
    * - amp_trim_typical
      - at the trim point after trim, % (trim)
      - at most 20
      - extracted
-     - 2.37
+     - 1.80
      - \-
      - \-
    * - power
@@ -182,23 +185,23 @@ verdict for the whole circuit was SIGNOFF PASS (18 of 18 rows met, the stretch r
      - from 1 mV to 90% of the final amplitude, us (model)
      - at most 2
      - model
-     - 0.71
-     - 0.63
-     - 0.91
+     - 0.72
+     - 0.64
+     - 0.92
    * - model_agree
      - model against one transistor run, steady amplitude, % (model)
      - at most 10
      - model and extracted
-     - 0.76
-     - 0.15
-     - 0.85
+     - 0.58
+     - 0.09
+     - 0.80
    * - phase_noise (stretch)
-     - Leeson estimate at 1 MHz offset, dBc/Hz (pn)
+     - Leeson estimate at 1 MHz offset, core's noise weighted over the steady cycle, dBc/Hz (pn)
      - at most -140
      - estimate from .noise, extracted
+     - -136.2
+     - -135.9
      - -135.8
-     - -135.4
-     - -135.6
    * - kick_mode (own)
      - slowest mode after a kick, GHz (kick)
      - 2.3 to 2.5
@@ -210,37 +213,51 @@ verdict for the whole circuit was SIGNOFF PASS (18 of 18 rows met, the stretch r
      - reading against the fitted amplitude, trim runs, % (trim)
      - at most 10
      - extracted
-     - 1.71
-     - 2.59
-     - 1.16
+     - 1.62
+     - 1.58
+     - 2.38
    * - det_range (own)
      - reading against the fitted amplitude, codes in 280 to 520 mV, % (steps)
      - at most 10
      - extracted
-     - 0.96
-     - 3.96
-     - 3.76
+     - 0.57
+     - 0.46
+     - 2.05
    * - boost_compression (own)
      - log slope of the core's Gm at 400 mV (trim)
      - at most -0.7
      - extracted
-     - -1.50
-     - -1.79
-     - -1.27
+     - -1.49
+     - -1.68
+     - -1.26
    * - codestep_settle (own)
      - reading within 1% after a step across the major carry, ns (codestep)
      - at most 1000
      - extracted
-     - 702
-     - 597
-     - 752
+     - 713
+     - 613
+     - 830
    * - codestep_dip (own)
      - fall of the carrier at the step, % (codestep)
      - at most 20
      - extracted
-     - 0.83
-     - 0.00
-     - 1.31
+     - 0.87
+     - 0.16
+     - 0.77
+   * - det_loop_gain (own)
+     - loop gain of the detector's steering pair (det)
+     - at most 0.5
+     - schematic
+     - 0.206
+     - 0.215
+     - 0.217
+   * - det_loop_gain_mismatch (own)
+     - the same, 10 samples (det)
+     - at most 0.5
+     - schematic
+     - 0.208 (worst)
+     - 0.218 (worst)
+     - 0.219 (worst)
    * - core_rneg (own, core sign-off)
      - Rneg of the core alone on a bench tail, over Rm (core)
      - at least 3
@@ -248,9 +265,25 @@ verdict for the whole circuit was SIGNOFF PASS (18 of 18 rows met, the stretch r
      - 4.33
      - 5.07
      - 3.62
+   * - buf_swing (own, buffer sign-off)
+     - swing of OUTP into the divider, mV peak to peak (buf)
+     - at least 160
+     - extracted buffer and DAC
+     - 320.1
+     - 345.7
+     - 297.2
+   * - det_err (own, detector sign-off)
+     - reading against the true amplitude, worst of 280, 400, 520 mV, % (det)
+     - at most 10
+     - extracted detector
+     - 1.39
+     - 1.76
+     - 4.17
 
-The transistor trim chose code 7 at tt, 9 at ss_cold and 4 at ff_hot. The
-model's own trim chose 7, 9 and 3.
+The transistor trim chose code 7 at tt, 10 at ss_cold and 4 at ff_hot. The
+model's own trim chose 7, 9 and 3. The core's own sign-off in that run fed
+ss_cold with the tail of code 9. With code 10's tail (commit afd43ee) it
+gives 5.28.
 
 Amplitude before and after trim
 -------------------------------
@@ -261,23 +294,24 @@ steady peak differential amplitude at XP and XN, fitted to the envelope of a
 300-cycle transistor run (extracted).
 
 Code 8 comes from ``make untrimmed`` (the record ``build/untrimmed``, run
-once on the tree of commit add629b, extracted), and the trimmed code from the
-trim bench of the CI run of commit 24b9879.
+once on the tree of commit add629b, extracted, before the detector's repair
+and the buffer's layout, and not run again since), and the trimmed code from
+the trim bench of the CI run of commit 0ddcaf1.
 
 ==========  =====  ===========  ==========  =========  ==========  =========
 Corner      Code   1.2 V, 27 C  1.14 V,     1.14 V,    1.26 V,     1.26 V,
                                 -20 C       85 C       -20 C       85 C
 ==========  =====  ===========  ==========  =========  ==========  =========
 tt          8      419.2        401.4       384.3      447.4       428.7
-tt          7      390.5        373.9       356.1      412.0       398.6
+tt          7      392.8        374.5       356.6      412.6       399.2
 ss_cold     8      360.8        341.1       320.6      384.5       365.5
-ss_cold     9      388.1        363.2       343.8      409.8       391.9
+ss_cold     10     410.9        385.1       366.6      435.5       417.3
 ff_hot      8      563.7        544.9       524.4      602.1       584.1
-ff_hot      4      399.7        386.1       370.3      425.2       413.9
+ff_hot      4      403.3        386.9       371.0      426.2       415.0
 ==========  =====  ===========  ==========  =========  ==========  =========
 
 All figures are mV. Before trim the fast process runs 41% above 400 mV at the
-trim point, and after trim every point lies within 14.1% of 400 mV.
+trim point, and after trim every point lies within 10.9% of 400 mV.
 
 Oscillation frequency
 ---------------------
@@ -290,7 +324,7 @@ steady run. These are transient runs with an 8 ps largest step, so the
 absolute frequency carries the integration's own error, which is the same in
 every run of one corner. The pulling figures compare runs of one corner.
 
-From the trim bench of the CI run of commit 24b9879 (extracted). Pulling against supply and
+From the trim bench of the CI run of commit 0ddcaf1 (extracted). Pulling against supply and
 temperature is the spread of the four points over the trim point, and
 pulling against code the spread over all 16 codes of the steps bench at the
 corner's own supply and temperature.
@@ -299,13 +333,13 @@ corner's own supply and temperature.
 Corner      Code   Carrier at the trim   Supply and temperature  All 16 codes
                    point (MHz)           (ppm)                   (ppm)
 ==========  =====  ====================  ======================  =================
-tt          7      2442.124              -40 to +33              39
-ss_cold     9      2441.608              -61 to +48              16
-ff_hot      4      2442.809              -29 to +21              56
+tt          7      2441.876              -47 to +35              56
+ss_cold     10     2441.362              -66 to +54              33
+ff_hot      4      2442.555              -36 to +23              68
 ==========  =====  ====================  ======================  =================
 
 The carrier lies 42 MHz (1.7%) above the resonator's series frequency. The
-small-signal run of the pn bench puts it at 2444.5 MHz at tt.
+small-signal run of the pn bench puts it at 2444.1 MHz at tt.
 
 Start-up
 --------
@@ -315,19 +349,20 @@ judges the model, started from a 1 mV motional preset at the trimmed code and
 the corner's own supply and temperature, from rest to 90% of its final
 amplitude.
 
-From the model bench of the CI run of commit 24b9879. The model's parameters at the
+From the model bench of the CI run of commit 0ddcaf1. The model's parameters at the
 trimmed code and the corner's own supply and temperature are in the next
 section. One transistor run from rest at tt (``make startup-record``, the
 record ``build/startup``, run once on the tree of commit add629b, extracted)
-reached 90% in 0.59 us at code 7, and settled at 388.9 mV. The model, at
-0.71 us, starts about 20% slower than the transistors.
+reached 90% in 0.59 us at code 7, and settled at 388.9 mV, before the
+detector's repair and the buffer's layout. The model, at 0.72 us, starts
+about 20% slower than the transistors did then.
 
 ==========  =====  =============  ====================
 Corner      Code   Start-up (us)  Final amplitude (mV)
 ==========  =====  =============  ====================
-tt          7      0.71           397.3
-ss_cold     9      0.63           364.1
-ff_hot      3      0.91           380.9
+tt          7      0.72           396.5
+ss_cold     9      0.64           363.4
+ff_hot      3      0.92           380.8
 ==========  =====  =============  ====================
 
 .. image:: plot_startup.png
@@ -352,45 +387,52 @@ procedure at 27 C and 1.2 V, starts the model from rest at the trimmed code,
 and compares its steady amplitude with one transistor run at the same code
 and conditions.
 
-From the model bench of the CI run of commit 24b9879, at the trimmed code and the corner's
+From the model bench of the CI run of commit 0ddcaf1, at the trimmed code and the corner's
 own supply and temperature.
 
 ==========  =====  ========  =========  ========  ===========  ===============
 Corner      Code   G0 (mS)   Ilim (uA)  Cin (fF)  Model (mV)   Transistors (mV)
 ==========  =====  ========  =========  ========  ===========  ===============
-tt          7      0.773     77.5       172.1     397.3        394.3
-ss_cold     9      0.905     71.8       183.5     364.1        363.6
-ff_hot      3      0.589     74.3       157.9     380.9        377.7
+tt          7      0.775     78.1       177.2     396.5        394.1
+ss_cold     9      0.907     72.4       188.7     363.4        363.7
+ff_hot      3      0.591     75.0       163.1     380.8        377.8
 ==========  =====  ========  =========  ========  ===========  ===============
 
-The detector fit at the trim point gives nut of 55.7 to 57.2 mV, a gain of
-1.22 to 1.24 and an offset of 128.8 to 129.4 mV, with a hold time constant of
-14.3 to 14.9 ns. The fit leaves at most 1.1 mV of reading. One model bench
-takes 3.5 minutes a corner in CI.
+The detector fit at the trim point gives nut of 58.5 to 61.5 mV, a gain of
+1.24 to 1.27 and an offset of 126.7 to 130.1 mV, with a hold time constant of
+14.9 to 16.4 ns. The fit leaves at most 1.4 mV of reading. One model bench
+took 3.8 to 5.1 minutes a corner in that CI run.
 
 Phase noise
 -----------
 
 ngspice has no periodic noise analysis, and its devices make no noise in a
-transient. The pn bench therefore gives Leeson's estimate (D. B. Leeson, "A
-simple model of feedback oscillator noise spectrum", Proc. IEEE, 1966) from a
-``.noise`` run at the DC operating point at the trimmed code: the noise
-factor of everything that the motional branch sees, the loaded Q and the
-carrier power from a steady run. The flicker corner is left out. The
-transistors are linearised at rest, where their gain is several times that
-at the carrier's amplitude, so the estimate is likely pessimistic.
+transient. The pn bench therefore gives two Leeson estimates (D. B. Leeson,
+"A simple model of feedback oscillator noise spectrum", Proc. IEEE, 1966)
+from a ``.noise`` run at the DC operating point at the trimmed code: the
+noise factor of everything that the motional branch sees, the loaded Q and
+the carrier power from a steady run. The flicker corner is left out. The
+estimate at rest takes every device at its operating point, and bounds the
+other from above. The estimate at the steady cycle, which the stretch row
+judges, weights each core transistor's noise by its mean gm over the cycle
+against its gm at rest, and each boost cell's resistors by the mean of their
+output device's gm squared, from one run at the steady amplitude. Those
+weights come out near 1 (0.84 to 0.88 for the drivers, 0.97 to 1.0 for the
+followers and output devices), so the two estimates lie within 0.3 dB.
 
-From the pn bench of the CI run of commit 24b9879. The figure misses the stretch row by
-about 4.5 dB, which gates nothing.
+From the pn bench of the CI run of commit 0ddcaf1. The figure misses the
+stretch row by about 4 dB, which gates nothing.
 
-==========  =====  =====================  ========  ================  ============
-Corner      Code   Noise factor (dB)      Loaded Q  Carrier power     L(1 MHz)
-                                                    (uW)              (dBc/Hz)
-==========  =====  =====================  ========  ================  ============
-tt          7      14.36                  1185      17.9              -135.8
-ss_cold     9      14.99                  1187      15.9              -135.4
-ff_hot      3      13.42                  1182      16.3              -135.6
-==========  =====  =====================  ========  ================  ============
+==========  =====  =============  =============  ========  ========  ==========  ===========
+Corner      Code   F at rest      F over the     Loaded Q  Carrier   L(1 MHz)    L(1 MHz)
+                   (dB)           cycle (dB)               power     at rest     over the
+                                                           (uW)      (dBc/Hz)    cycle
+                                                                                 (dBc/Hz)
+==========  =====  =============  =============  ========  ========  ==========  ===========
+tt          7      14.33          14.11          1186      18.3      -136.0      -136.2
+ss_cold     9      14.96          14.66          1188      16.4      -135.6      -135.9
+ff_hot      3      13.40          13.25          1183      16.2      -135.6      -135.8
+==========  =====  =============  =============  ========  ========  ==========  ===========
 
 The bench first checks that rhigh and rppd make their thermal noise in
 ``.noise`` (both within 0.1% of 4kTR at every corner).
@@ -407,7 +449,7 @@ the outputs of the whole run named above and of ``make startup-record``.
 
 .. image:: plot_detector.png
 
-The core, the tail DAC and the buffer as drawn (``make pictures``):
+The core, the tail DAC, the buffer and the detector as drawn (``make pictures``):
 
 .. image:: cultrim_core_layout.png
 
@@ -415,25 +457,31 @@ The core, the tail DAC and the buffer as drawn (``make pictures``):
 
 .. image:: cultrim_buf_layout.png
 
+.. image:: cultrim_det_layout.png
+
 What was not run, and open items
 --------------------------------
 
 These were not run for this datasheet: ``make long`` on the present
-circuit, ``make crossings`` with the model and pn benches, the start-up
-record at ss_cold and ff_hot, and any mismatch run of the model. These items
-stay open in ``signoff/pending``:
+circuit, ``make crossings`` since the detector's repair (``make
+det-crossings`` was run, doc/crossings.rst), ``make untrimmed`` and ``make
+startup-record`` since the detector's repair and the buffer's layout, the
+start-up record at ss_cold and ff_hot, and any mismatch run of the model.
+Every whole-circuit bench simulates the detector's schematic, because the
+drawn detector must be centred again before it joins the whole circuit.
+These items stay open in ``signoff/pending``:
 
 - ``fault_circuit_model``: no planted circuit slip has yet been found that
   moves a model figure past its limit while the model's trim still finds a
-  code at every corner (six slips are recorded in the design notes).
-- ``phase_noise_stretch``: the Leeson estimate reads -135.4 to -135.8 dBc/Hz
-  against the stretch -140 dBc/Hz.
-- ``ci_time``: the whole CI run took 40.5 minutes on 8 cores, against the
-  30 minutes it aims at.
+  code at every corner (thirteen slips are recorded in the design notes).
+- ``phase_noise_stretch``: the Leeson estimate at the steady cycle reads
+  -135.8 to -136.2 dBc/Hz against the stretch -140 dBc/Hz.
+- ``det_layout`` and ``det_tank_load``: the drawn detector passes its own
+  sign-off, but the whole circuit still simulates its schematic, and its
+  drawn coupling capacitors load each resonator node with about 25 fF
+  against a budget of 15.7 fF.
+- ``det_bias_wells``: the detector's bias diodes have forward-biased wells.
 - ``dac_simple_mirrors``: each DAC unit is cascoded, because no simple mirror
   of the kit reaches 150 mV.
 - ``dac_vsat_margin``, ``rneg_margin`` and ``boost_compression_min``: margins
   that the drawn blocks leave short of the targets set before drawing.
-- ``det_loop_gain`` and ``det_mismatch_crossings``: the detector's steering
-  loop gain has no row, and its mismatch figure misses 10% at two
-  crossings.

@@ -24,8 +24,8 @@ marked open is also a row of ``signoff/pending``.
      - serious
      - Every core current comes from one TAIL, and the amplitude is limited by
        the pair of boost output devices. A large C1/C2 puts the trim point
-       well up the tail range, where the small-signal Rneg is 3.97 Rm at tt,
-       4.59 at ss_cold and 3.32 at ff_hot on the drawn core and DAC
+       well up the tail range, where the small-signal Rneg is 3.94 Rm at tt,
+       4.77 at ss_cold and 3.30 at ff_hot on the drawn core, DAC and buffer
        (extracted, README results). The drawn core needed a smaller C2 to
        keep that margin (design notes, Core layout). The ff_hot figure is
        under the 3.5 Rm targeted before drawing (open item ``rneg_margin``).
@@ -43,10 +43,10 @@ marked open is also a row of ``signoff/pending``.
        whole amplitude.
      - serious
      - The DAC has a base of 9 units that is always on, and the range is 9 to
-       24 units of 90 uA. Code 0 has an Rneg ratio of 2.11 at tt (199 mV),
-       2.22 at ss_cold (174 mV) and 2.25 at ff_hot (272 mV), and the largest
-       step is 46.1 mV at ff_hot (schematic, steps bench of the README's
-       run).
+       24 units of 90 uA. Code 0 has an Rneg ratio of 1.95 at tt (171 mV),
+       2.07 at ss_cold (149 mV) and 2.12 at ff_hot (243 mV), and the largest
+       step is 46.3 mV at ff_hot (core, DAC and buffer extracted, steps bench
+       of the README's run).
      - ``steps`` bench prints the AC Rneg ratio of every code and the largest
        step, at every corner.
    * - 4
@@ -123,8 +123,8 @@ marked open is also a row of ``signoff/pending``.
      - Confirmed at 280 mV on a clean source with 16 mV of second harmonic
        added (10 to 12% error). The trim bench compares each fitted reading
        with the fitted amplitude of the same whole-circuit run, which carries
-       the core's own harmonic, and the worst is 1.05 to 2.52% (schematic,
-       README results). Case 13 extends this to every code from 280 to
+       the core's own harmonic, and the worst is 1.58 to 2.38% (core, DAC and
+       buffer extracted, README results). Case 13 extends this to every code from 280 to
        520 mV.
      - ``det`` bench ``err_h2_pct``; own row ``det_in_circuit``
        (``trim.det_err_pct`` at most 10, every corner).
@@ -135,8 +135,8 @@ Review of the first whole circuit
 The first whole circuit, with every transistor row met on the schematic, was
 read again against the specification, the plan and the netlists, with hand
 analysis and a few simulations. Cases 10 to 18 are its findings. Every
-figure below is a schematic figure from the ``signoff run`` named in the
-README, unless the entry names another run.
+figure below comes from the ``signoff run`` named in the README, unless the
+entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,8 @@ README, unless the entry names another run.
      - serious
      - Every sink gate stays on GATE and every cascode gate on CASB. A clear
        bit opens its group's source switch instead. The reading now settles
-       in 762 ns at worst, with a carrier dip of 2.3% at most.
+       in 830 ns at worst, with a carrier dip of 0.9% at most (README
+       results).
        The tester's wait per read is 1 us (README, Trimming a part).
      - ``codestep`` bench at every corner, own rows ``codestep_settle``
        (at most 1000 ns) and ``codestep_dip`` (at most 20%).
@@ -187,7 +188,7 @@ README, unless the entry names another run.
        amplitude of the same run at every code from 280 to 520 mV. A
        steering pair between the hold and the replica lifts the reading's
        slope to about 1 (design notes), and the worst error is now
-       4.22% (ss_cold).
+       2.05% (ff_hot, README results).
      - Own row ``det_range`` (``steps.det_err_pct`` at most 10, every
        corner).
    * - 14
@@ -195,8 +196,8 @@ README, unless the entry names another run.
        slope of Gm at 400 mV of -2.63 at code 8).
      - moderate
      - Followers of 80 um, a lower TAIL and a smaller C2 give the pair
-       176 mV at least (ss_cold, trimmed code, drawn core). The slope at the
-       trimmed code is -1.50, -1.79 and -1.27 at tt, ss_cold and ff_hot on
+       169 mV at least (ss_cold, trimmed code, drawn core). The slope at the
+       trimmed code is -1.49, -1.68 and -1.26 at tt, ss_cold and ff_hot on
        the drawn core (-1.27, -1.41 and -1.19 on the schematic before
        drawing), so tt and ss_cold miss the -1.3 bound after seven recorded
        attempts on the schematic and eight changes on the drawn core (open
@@ -224,8 +225,8 @@ README, unless the entry names another run.
        circuit.
      - moderate
      - The steering pair and a recentred replica put the in-circuit reading
-       within 0.6% of the fitted amplitude at the trim point at every
-       corner.
+       within 0.8% of the fitted amplitude at the trim point at every
+       corner, with the detector repaired for mismatch (README results).
      - Own row ``det_in_circuit``; ``amp_trim_typical`` and ``amplitude``.
    * - 17
      - ``.ci/run`` stopped before any test with a PATH of the system's own
@@ -240,7 +241,93 @@ README, unless the entry names another run.
      - moderate
      - Withdrawn. The margin comes from C1/C2 and the tail at the trim
        point, and the coupling (0.29 to 0.31) and the boost factor
-       1 + (gm3/gm1)(1 + C1/C2) (2.55 to 2.59) are printed so that the
+       1 + (gm3/gm1)(1 + C1/C2) (7.89 to 8.05 with C2 as drawn, about 3.4
+       with its wiring) are printed so that the
        technique's share stays visible.
      - The trim bench prints ``coupling`` and ``boost_factor`` at its
        trimmed code at every corner.
+
+Review of the drawn circuit
+---------------------------
+
+The circuit with the core and the DAC drawn, the model and the datasheet was
+read again as a design, with a few runs (cases 19 to 23). The plan's
+start-up control, which the specification leaves to later work, was then
+reviewed on its own (cases 24 to 29), and case 30 came from the model's
+planted fault. Every figure comes from the ``signoff run`` named in the
+README unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 19
+     - The detector missed 10% under mismatch at ff_hot (14.12%, 3 of 30
+       values over 10%), because its followers and replica were near minimum
+       area and its centring rested on the threshold roll-off between two
+       lengths.
+     - serious
+     - Followers of 7 by 0.3 um and a replica of 12.1 by 0.3 um at one
+       length, with the steering pair degenerated by rppd around a PMOS. The
+       worst of 10 samples is 5.22, 4.97 and 8.07% at tt, ss_cold and
+       ff_hot, and 3.72 to 6.06% at the crossings (design notes, Detector).
+     - Locked row ``detector_mismatch`` at every corner; ``make
+       det-crossings`` (doc/crossings.rst).
+   * - 20
+     - Every whole-circuit row was signed off "met on the schematic", because
+       the detector and the buffer were schematics.
+     - serious
+     - Partly fixed. The buffer and the detector are drawn, each with its own
+       configuration that ends in SIGNOFF PASS, and the whole circuit
+       simulates the extracted buffer. The drawn detector loads each tank
+       node with about 25 fF against a budget of 15.7 fF and reads about 2%
+       below its schematic, so the whole circuit keeps its schematic until
+       it is re-centred (open items ``det_layout``, ``det_tank_load``).
+     - ``signoff/buf.toml``, ``signoff/det.toml``; signoff's table status
+       of the whole-circuit rows.
+   * - 21
+     - The detector's steering pair is a positive-feedback loop with no
+       stability figure.
+     - moderate
+     - The det bench measures its loop gain in an AC run at the operating
+       point: 0.206 to 0.217 at the corners and at most 0.219 under mismatch.
+     - Own rows ``det_loop_gain`` and ``det_loop_gain_mismatch`` (at most
+       0.5); ``tests/test_loop_gain.tcl`` on a pair of known gain.
+   * - 22
+     - The phase-noise estimate linearises the core at rest.
+     - moderate
+     - The pn bench prints an estimate with each core device's noise weighted
+       by its conductance over the steady cycle, beside the rest-point figure
+       as its upper bound. The devices' mean conductances stay within 16% of
+       their rest values, so the two lie within 0.3 dB (-135.8 to -136.2
+       dBc/Hz, design notes, Benches). The stretch row still misses.
+     - ``pn`` bench at every corner; ``tests/test_leeson.tcl`` (known
+       waveforms and contributions).
+   * - 23
+     - Figures in this table were stale against the README.
+     - moderate
+     - Cases 1, 3, 10, 13, 14, 16, 18 and R3 quote the run named in the
+       README.
+     - Reading this table against the README.
+   * - 24 to 29
+     - Start-up control: discharged sink gates at enable, an over-driven
+       handover, a threshold above good parts, power-down over 1 uA, a
+       comparator tap that moves the reading, CI time.
+     - serious and moderate
+     - Not built. The start-up control is later work of the specification,
+       and its plan carries these fixes.
+     - None yet.
+   * - 30
+     - No planted circuit slip moves a figure of the model past its limit.
+     - moderate
+     - Not found. Thirteen slips were drawn and run (Cb, C2, Ra, Mb, Rs and
+       the detector's replica buffer). Those that slow the start-up leave a
+       corner without a code, and code 0, the slowest, still starts in
+       1.41 us at ff_hot (design notes, Model). Open item
+       ``fault_circuit_model``.
+     - Model bench on each slip.

@@ -29,83 +29,95 @@ phase-noise estimate.
 ## Results
 
 The figures below come from the `signoff run` of one `.ci/run` on a clean
-clone of commit 24b9879 on 2026-12-23, with an empty HOME and a PATH of the
+clone of commit 0ddcaf1 on 2026-12-23, with an empty HOME and a PATH of the
 system's own folders (ngspice 45, IHP SG13G2 models, OpenVAF). In every
-bench of the whole circuit the core and the DAC are their extracted layouts
-(capacitance only, fingers joined), and the detector and the buffer are
-their schematics with estimated wire loads. The Netlist column says so for
-each row. All three configurations ended in SIGNOFF PASS, the whole
-circuit's with 18 of 18 rows met and the stretch phase-noise row printed.
-The rows marked own are the project's, added by the design reviews. A dash
-is a row that this corner does not judge.
+bench of the whole circuit the core, the DAC and the buffer are their
+extracted layouts (capacitance only, fingers joined), the detector is its
+schematic, and estimated wire loads stand in for the undrawn top level. The
+Netlist column says so for each row. Signoff marks every row whose bench
+simulates the whole circuit "met on the schematic", because the detector in
+it is still a schematic, and only the DAC's row "met". All five
+configurations (core, DAC, buffer, detector, whole circuit) ended in SIGNOFF
+PASS, the whole circuit's with 20 of 20 rows met and the stretch
+phase-noise row printed. The rows marked own are the project's, added by the
+design reviews. A dash is a row that this corner does not judge.
 
 | Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| rneg | trim.rneg_ratio (x Rm) | at least 3 | core, DAC extracted | 3.97 | 4.59 | 3.32 |
-| amp_step | steps.step_max_mv | at most 60 | core, DAC extracted | 34.8 | 26.8 | 46.9 |
-| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | core, DAC extracted | 32.4 (worst) | - | - |
-| detector | det.err_pct | at most 10 | schematic | 4.14 | 6.12 | 7.61 |
-| detector_mismatch | det.err_pct, 10 samples | at most 10 | schematic | 6.24 (worst) | - | - |
-| amplitude | trim.amp_err_pct (worst of four) | at most 30 | core, DAC extracted | 10.97 | 14.05 | 7.43 |
-| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | core, DAC extracted | 2.37 | - | - |
-| power | trim.power_mw | at most 4.5 | core, DAC extracted | 2.94 | - | - |
+| rneg | trim.rneg_ratio (x Rm) | at least 3 | core, DAC, buffer extracted | 3.94 | 4.77 | 3.30 |
+| amp_step | steps.step_max_mv | at most 60 | core, DAC, buffer extracted | 35.1 | 27.5 | 46.3 |
+| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | core, DAC, buffer extracted | 33.7 (worst) | - | - |
+| detector | det.err_pct | at most 10 | detector schematic | 3.41 | 3.94 | 4.78 |
+| detector_mismatch | det.err_pct, 10 samples | at most 10 | detector schematic | 5.22 (worst) | 4.97 (worst) | 8.07 (worst) |
+| amplitude | trim.amp_err_pct (worst of four) | at most 30 | core, DAC, buffer extracted | 10.84 | 8.87 | 7.24 |
+| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | core, DAC, buffer extracted | 1.80 | - | - |
+| power | trim.power_mw | at most 4.5 | core, DAC, buffer extracted | 2.94 | - | - |
 | dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
-| clock | top.div_ratio | 1.99 to 2.01 | core, DAC extracted | 2.000 | 2.000 | 2.000 |
-| startup | model.startup_us | at most 2 | model | 0.71 | 0.63 | 0.91 |
-| model_agree | model.amp_err_pct | at most 10 | model, core and DAC extracted | 0.76 | 0.15 | 0.85 |
-| phase_noise (stretch) | pn.l_1mhz_dbc, estimate from .noise | at most -140 | core, DAC extracted | -135.8 | -135.4 | -135.6 |
-| kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | core, DAC extracted | 2.44 | 2.44 | 2.44 |
-| det_in_circuit (own) | trim.det_err_pct | at most 10 | core, DAC extracted | 1.71 | 2.59 | 1.16 |
-| det_range (own) | steps.det_err_pct, worst code | at most 10 | core, DAC extracted | 0.96 | 3.96 | 3.76 |
-| boost_compression (own) | trim.log_slope_400 | at most -0.7 | core, DAC extracted | -1.50 | -1.79 | -1.27 |
-| codestep_settle (own) | codestep.settle_ns | at most 1000 | core, DAC extracted | 701.7 | 596.7 | 751.7 |
-| codestep_dip (own) | codestep.dip_pct | at most 20 | core, DAC extracted | 0.83 | 0.00 | 1.31 |
+| clock | top.div_ratio | 1.99 to 2.01 | core, DAC, buffer extracted | 2.000 | 2.000 | 2.000 |
+| startup | model.startup_us | at most 2 | model | 0.72 | 0.64 | 0.92 |
+| model_agree | model.amp_err_pct | at most 10 | model, core, DAC, buffer extracted | 0.58 | 0.09 | 0.80 |
+| phase_noise (stretch) | pn.l_1mhz_dbc, estimate at the steady cycle | at most -140 | core, DAC, buffer extracted | -136.2 | -135.9 | -135.8 |
+| kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | core, DAC, buffer extracted | 2.44 | 2.44 | 2.44 |
+| det_in_circuit (own) | trim.det_err_pct | at most 10 | core, DAC, buffer extracted | 1.62 | 1.58 | 2.38 |
+| det_range (own) | steps.det_err_pct, worst code | at most 10 | core, DAC, buffer extracted | 0.57 | 0.46 | 2.05 |
+| boost_compression (own) | trim.log_slope_400 | at most -0.7 | core, DAC, buffer extracted | -1.49 | -1.68 | -1.26 |
+| codestep_settle (own) | codestep.settle_ns | at most 1000 | core, DAC, buffer extracted | 713.3 | 613.3 | 830.0 |
+| codestep_dip (own) | codestep.dip_pct | at most 20 | core, DAC, buffer extracted | 0.87 | 0.16 | 0.77 |
+| det_loop_gain (own) | det.loop_gain | at most 0.5 | detector schematic | 0.206 | 0.215 | 0.217 |
+| det_loop_gain_mismatch (own) | det.loop_gain, 10 samples | at most 0.5 | detector schematic | 0.208 (worst) | 0.218 (worst) | 0.219 (worst) |
 | core_rneg (own, core sign-off) | core.rneg_ratio (x Rm) | at least 3 | core extracted | 4.33 | 5.07 | 3.62 |
 | dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
+| buf_swing (own, buffer sign-off) | buf.swing_mv | at least 160 | buffer and DAC extracted | 320.1 | 345.7 | 297.2 |
+| det_err (own, detector sign-off) | det.err_pct | at most 10 | detector extracted | 1.39 | 1.76 | 4.17 |
 
-The trim search chose code 7 at tt, 9 at ss_cold and 4 at ff_hot (at 27 C and
-1.2 V for each process), and the same search on the model chose 7, 9 and 3. The trim bench's other figures are taken at that
-code and the corner's own supply and temperature, in the same run:
+The trim search chose code 7 at tt, 10 at ss_cold and 4 at ff_hot (at 27 C
+and 1.2 V for each process), and the same search on the model chose 7, 9 and
+3. The trim bench's other figures are taken at that code and the corner's own
+supply and temperature, in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Reading against the fitted amplitude at the trim point, % | 0.0 | +0.6 | +0.7 |
-| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.07, 3.28, 5.15 | 2.54, 4.33, 7.73 | 1.73, 2.54, 3.71 |
+| Reading against the fitted amplitude at the trim point, % | -0.6 | -0.8 | -0.3 |
+| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.07, 3.26, 5.12 | 2.46, 4.09, 6.98 | 1.72, 2.52, 3.69 |
 | Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.305 | 0.296 | 0.309 |
 | Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 8.05 | 7.89 | 7.97 |
-| Least drain-source voltage of the pair while oscillating, mV | 275 | 177 | 381 |
-| Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct, schematic), % | 9.9, 8.3, 8.3 | 12.6, 9.7, 8.7 | 12.8, 9.6, 7.9 |
-| Detector hold time constant (det hold_ns, schematic), ns | 13.7 | 14.1 | 14.0 |
+| Least drain-source voltage of the pair while oscillating, mV | 275 | 169 | 381 |
+| Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct, schematic), % | 7.6, 7.1, 7.6 | 7.6, 8.1, 8.3 | 9.2, 6.3, 4.9 |
+| Detector hold time constant (det hold_ns, schematic), ns | 14.5 | 14.2 | 14.5 |
+| Phase-noise estimate at rest, the upper bound (pn l_1mhz_rest_dbc), dBc/Hz | -136.0 | -135.6 | -135.6 |
 
 The boost factor takes C1 and C2 from the drawn capacitors, and the drawn C2
 is only 41 fF, because the layout adds about 95 fF of wiring on SP. Counted
 with that wiring, C1/C2 is about 5.8 and the factor about 3.4 at tt.
 
+The core's own sign-off in that run still fed ss_cold with the tail of code
+9, where that corner trimmed before the detector's repair. It now takes code
+10's tail, and a `signoff run signoff/core.toml` on commit afd43ee gave
+core_rneg 4.33, 5.28 and 3.62 (SIGNOFF PASS).
+
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
 
-That `.ci/run` took 40.5 minutes on 8 cores, against the 30 minutes that CI
-aims at (open item `ci_time`), of which the whole circuit's signoff run took
-31. Each bench at one corner took, in the same run, with every corner and
-bench sharing the cores:
+That `.ci/run` took 19.3 minutes on 8 cores, within the 30 minutes that CI
+aims at, of which the whole circuit's sign-off took 16.4. Each bench at one
+corner took, in the same run, with every corner and bench sharing the cores:
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| trim | Python command, search, four points, AC and describing function | 13.6 to 14.3 |
-| steps | Tcl command, 16 codes with AC | 11.7 to 12.3 |
-| codestep | Tcl command, one run at code 7 and a 2.7 us step record | 10.7 to 11.4 |
-| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 3.5 to 3.6 |
-| pn | Tcl command, trim on the model, steady run, AC and .noise | 3.3 to 3.4 |
-| carry | Tcl command, codes 7 and 8, one sample | 2.8 |
-| det | deck, seven transients | 1.7 to 1.9 |
-| top | deck, with the whole divider | 0.5 to 0.6 |
-| kick | deck | 0.4 to 0.5 |
+| trim | Python command, search, four points, AC and describing function | 7.5 to 8.0 |
+| steps | Tcl command, 16 codes with AC | 7.3 to 7.6 |
+| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | 4.6 to 5.3 |
+| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 3.8 to 5.1 |
+| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 3.4 to 4.8 |
+| carry | Tcl command, codes 7 and 8, one sample | 0.8 to 1.3 |
+| det | deck, one staircase transient and an AC run | 0.2 to 0.3 |
+| top | deck, with the whole divider | 0.4 to 0.5 |
+| kick | deck | 0.3 to 0.4 |
 | dac | deck, DC | under 0.1 |
 
 The df and buf benches carry no row, so the signoff run leaves them out. The
 trim bench runs the df deck itself at its trimmed code, and `make crossings`
 runs both.
-
 
 ## Ports
 
@@ -129,10 +141,11 @@ You trim each part once, at 27 C and 1.2 V, on the running oscillator. Power
 the part with 10 uA into IREF and TEST high, and drive CODE0 to CODE3 from the
 tester. After every change of CODE, wait 1 us before you read ATD and ATR.
 The codestep bench steps the running circuit across the major carry (7 to 8
-and back) and finds the reading within 1% of its new value within 752 ns at
-every corner and 750 ns at every crossing, while the carrier dips by at most
-1.6% (drawn core and DAC, Results and doc/crossings.rst). The own row
-codestep_settle holds that time to 1 us.
+and back) and finds the reading within 1% of its new value within 830 ns at
+every corner, while the carrier dips by at most 0.9% (drawn core, DAC and
+buffer, Results). The crossings record, taken before the detector's repair,
+found 750 ns at most (doc/crossings.rst). The own row codestep_settle holds
+that time to 1 us.
 
 Read ATD and ATR at each code, write one line `CODE ATD ATR` a code, in
 volts, and run
