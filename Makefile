@@ -44,7 +44,7 @@ build/model/cultrim.osdi: model/cultrim.va
 # Draw the core, the DAC, the buffer and the detector from their Magic scripts
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/markers.tcl
+build/layout/%.gds: layout/%.tcl layout/markers.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || \

@@ -1,24 +1,11 @@
 # Cultrim clock buffer layout
 
 source [file join [file dirname [file normalize [info script]]] markers.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Every length below is in microns. XMP's half lies at negative x and XMN's
 # half is its mirror image, so each step of a half takes its side's sign
 # (-1 or 1) and distances from the centre line.
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc srect {side layer x1 y1 x2 y2} {
-    rect $layer [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
-}
 
 # Stack vias from metal lo to metal hi on a square centred at x, y
 proc stack {x y lo hi} {
@@ -35,17 +22,7 @@ proc place {kind name x y halfwidth halfheight args} {
     box values [um [expr {$x - $halfwidth}]] [um [expr {$y - $halfheight}]] \
         [um [expr {$x - $halfwidth}]] [um [expr {$y - $halfheight}]]
     magic::gencell sg13g2::$kind $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} {
-        move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]]
-    }
-    if {abs($dy) > 0.001} {
-        move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]]
-    }
-    select clear
+    centre $name $x $y
 }
 
 # NMOS with joined gates, gate bar on top or bottom, width per finger
@@ -124,13 +101,6 @@ proc ties {x1 x2 y {metal_end 0}} {
     rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.2}]
     set reach [expr {max($metal_end, $x2)}]
     rect metal1 [expr {-$reach}] [expr {$y - 0.35}] $reach [expr {$y + 0.35}]
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
 }
 
 set markers {}

@@ -1,25 +1,11 @@
 # Cultrim core layout
 
 source [file join [file dirname [file normalize [info script]]] markers.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Every length below is in microns. The P half lies at negative x and the N
 # half is its mirror image, so each drawing step of a half takes the sign of
 # its side.
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Draw a rectangle of one half, mirrored by the side's sign
-proc srect {side layer x1 y1 x2 y2} {
-    rect $layer [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
-}
 
 # Stack vias from metal lo to metal hi on a square centred at x, y
 proc stack {x y lo hi} {
@@ -46,18 +32,7 @@ proc place {kind name x y halfwidth halfheight args} {
     box values [um [expr {$x - $halfwidth}]] [um [expr {$y - $halfheight}]] \
         [um [expr {$x - $halfwidth}]] [um [expr {$y - $halfheight}]]
     magic::gencell sg13g2::$kind $name {*}$args
-    # Move the instance so its centre lands exactly on x, y
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} {
-        move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]]
-    }
-    if {abs($dy) > 0.001} {
-        move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]]
-    }
-    select clear
+    centre $name $x $y
 }
 
 # NMOS with joined gates, bar on top or bottom
@@ -120,13 +95,6 @@ proc resistor {kind name x y width length} {
 proc cap {name x y size} {
     set half [expr {$size / 2.0 + 0.6}]
     place cap_cmim $name $x $y $half $half w $size l $size
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
 }
 
 set markers {}

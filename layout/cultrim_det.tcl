@@ -1,22 +1,13 @@
 # Cultrim amplitude detector layout
 
 source [file join [file dirname [file normalize [info script]]] markers.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Every length below is in microns. The devices stand in rows, each with a
 # channel of Metal3 tracks below it. Diffusion and body terminals drop on
 # Metal4 into the channel below their row, gates and upper resistor ends rise
 # into the channel above, and nets that reach more than one channel, or leave
 # the block, join on a Metal4 trunk left of the rows.
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # Square cut of 0.2 um, which Magic writes as one via
 proc cut {layer x y} {
@@ -37,33 +28,14 @@ proc stack {x y lo hi} {
 proc place {kind name x y args} {
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$kind $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} {
-        move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]]
-    }
-    if {abs($dy) > 0.001} {
-        move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]]
-    }
-    select clear
+    centre $name $x $y
 }
 
 # Turn a placed device by 90 degrees about its centre
 proc turn {name x y} {
     select cell $name
     rotate 90
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} {
-        move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]]
-    }
-    if {abs($dy) > 0.001} {
-        move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]]
-    }
-    select clear
+    centre $name $x $y
 }
 
 # Device table, one row a list from the bottom up
@@ -326,13 +298,6 @@ proc draw {device x y} {
             }
         }
     }
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
 }
 
 set markers {}
