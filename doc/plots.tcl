@@ -233,46 +233,38 @@ proc plots::preamble {name title source} {
         "set key box opaque"] \n]
 }
 
-# Steady amplitude against code
-proc plots::amplitude_script {table source} {
+# One curve a corner against code, with a dashed reference line
+proc plots::code_script {name title key unit ylabel settings table reference reference_title source} {
     variable corners
     variable colors
-    variable target_mv
-    set lines [list [preamble plot_amplitude \
-        "Steady amplitude, extracted core and DAC with schematic detector and buffer" $source]]
-    lappend lines [block amplitude "code [join $corners { }] (mV)" [code_rows $table amp]]
-    lappend lines "set xlabel 'CODE'" "set ylabel 'Differential amplitude (mV)'" \
-        "set xrange \[-0.5:15.5\]" "set xtics 1" "set key top left"
+    set lines [list [preamble $name $title $source]]
+    lappend lines [block $key "code [join $corners { }] ($unit)" [code_rows $table $key]]
+    lappend lines "set xlabel 'CODE'" "set ylabel '$ylabel'" \
+        "set xrange \[-0.5:15.5\]" "set xtics 1" {*}$settings "set key top left"
     set series {}
     set column 2
     foreach corner $corners {
-        lappend series "\$amplitude using 1:$column with linespoints pt 7 ps 0.8 lc rgb '[dict get $colors $corner]' title '$corner'"
+        lappend series "\$$key using 1:$column with linespoints pt 7 ps 0.8 lc rgb '[dict get $colors $corner]' title '$corner'"
         incr column
     }
-    lappend series "$target_mv with lines dt 2 lw 1.5 lc rgb 'black' title 'target $target_mv mV'"
+    lappend series "$reference with lines dt 2 lw 1.5 lc rgb 'black' title '$reference_title'"
     lappend lines [plot $series] "unset output"
     return [join $lines \n]
 }
 
+# Steady amplitude against code
+proc plots::amplitude_script {table source} {
+    variable target_mv
+    return [code_script plot_amplitude \
+        "Steady amplitude, extracted core, DAC and buffer with schematic detector" \
+        amp mV "Differential amplitude (mV)" {} $table $target_mv "target $target_mv mV" $source]
+}
+
 # Small-signal Rneg over Rm against code
 proc plots::rneg_script {table source} {
-    variable corners
-    variable colors
     variable rneg_limit
-    set lines [list [preamble plot_rneg \
-        "Small-signal Rneg over Rm at 2.4 GHz, extracted core and DAC" $source]]
-    lappend lines [block rneg "code [join $corners { }] (Rneg/Rm)" [code_rows $table rneg]]
-    lappend lines "set xlabel 'CODE'" "set ylabel 'Rneg / Rm (ratio)'" \
-        "set xrange \[-0.5:15.5\]" "set xtics 1" "set yrange \[0:*\]" "set key top left"
-    set series {}
-    set column 2
-    foreach corner $corners {
-        lappend series "\$rneg using 1:$column with linespoints pt 7 ps 0.8 lc rgb '[dict get $colors $corner]' title '$corner'"
-        incr column
-    }
-    lappend series "$rneg_limit with lines dt 2 lw 1.5 lc rgb 'black' title 'minimum $rneg_limit'"
-    lappend lines [plot $series] "unset output"
-    return [join $lines \n]
+    return [code_script plot_rneg "Small-signal Rneg over Rm at 2.4 GHz, extracted core, DAC and buffer" \
+        rneg Rneg/Rm "Rneg / Rm (ratio)" {"set yrange \[0:*\]"} $table $rneg_limit "minimum $rneg_limit" $source]
 }
 
 # Detector reading against the true amplitude
@@ -332,7 +324,7 @@ proc plots::startup_script {table record source} {
             list [expr {$time * 1e6}] [expr {$amplitude * 1e3}]
         }]
         lappend lines [block transistor "time (us), amplitude (mV)" $rows]
-        lappend series "\$transistor using 1:2 with lines lw 1.5 dt 2 lc rgb 'black' title 'transistors (extracted core and DAC), tt'"
+        lappend series "\$transistor using 1:2 with lines lw 1.5 dt 2 lc rgb 'black' title 'transistors (extracted core, DAC and buffer), tt'"
         lappend marks [list $reach [expr {0.9 * $final}] black]
     }
 
