@@ -352,10 +352,10 @@ amplitude.
 From the model bench of the CI run of commit 0ddcaf1. The model's parameters at the
 trimmed code and the corner's own supply and temperature are in the next
 section. One transistor run from rest at tt (``make startup-record``, the
-record ``build/startup``, run once on the tree of commit add629b, extracted)
-reached 90% in 0.59 us at code 7, and settled at 388.9 mV, before the
-detector's repair and the buffer's layout. The model, at 0.72 us, starts
-about 20% slower than the transistors did then.
+record ``build/startup``, run once on the tree of commit afd43ee, core, DAC
+and buffer extracted, 13.6 minutes) reached 90% in 0.59 us at code 7, and
+settled at 389.5 mV. The model, at 0.72 us, starts about 20% slower than the
+transistors.
 
 ==========  =====  =============  ====================
 Corner      Code   Start-up (us)  Final amplitude (mV)
@@ -440,8 +440,9 @@ The bench first checks that rhigh and rppd make their thermal noise in
 Plots
 -----
 
-Every plot is drawn by ``make plots`` (``doc/plots.tcl`` with gnuplot) from
-the outputs of the whole run named above and of ``make startup-record``.
+Every plot is drawn by ``doc/plots.tcl`` with gnuplot (``make plots``) from
+the outputs of the CI run of commit 0ddcaf1 and of ``make startup-record``
+on commit afd43ee.
 
 .. image:: plot_amplitude.png
 
