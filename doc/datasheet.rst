@@ -20,9 +20,9 @@ divide-by-2.
                                            +--> buf: CML ------------------> OUTP, OUTN ----+--> divider input
 
 Every figure below names the run that made it and its source. "Extracted"
-means the whole circuit with the core and the DAC as their extracted layouts
-(capacitance only) and the detector and the buffer as their schematics with
-estimated wire loads. "Schematic" means a block bench on the block's
+means the whole circuit with the core, the DAC and the buffer as their
+extracted layouts (capacitance only), the detector as its schematic, and
+estimated wire loads for the undrawn top level. "Schematic" means a block bench on the block's
 schematic. "Model" means the Verilog-A model, whose parameters come from
 runs of the extracted netlists at the same corner.
 
@@ -69,7 +69,7 @@ Power the part with 10 uA into IREF and TEST high, and drive CODE0 to CODE3
 from the tester. After every change of CODE, wait 1 us before you read ATD
 and ATR. The codestep bench steps the running circuit across the major carry
 (7 to 8 and back) and finds the reading within 1% of its new value within
-752 ns at every corner, while the carrier dips by at most 1.3%.
+830 ns at every corner, while the carrier dips by at most 0.9% (Performance).
 
 Read ATD and ATR at each code, write one line ``CODE ATD ATR`` a code, in
 volts, and run::
@@ -97,9 +97,7 @@ The table holds every row of the specification and the project's own rows at
 the three corners. The figures come from the ``signoff run`` of one
 ``.ci/run`` on a clean clone of commit 0ddcaf1 (CI run below), whose
 verdicts were SIGNOFF PASS for all five configurations, the whole circuit's
-with 20 of 20 rows met and the stretch row printed. "Extracted" in the
-Source column means the whole circuit with the core, the DAC and the buffer
-extracted and the detector as its schematic.
+with 20 of 20 rows met and the stretch row printed.
 
 .. list-table::
    :header-rows: 1
@@ -465,9 +463,9 @@ What was not run, and open items
 
 These were not run for this datasheet: ``make long`` on the present
 circuit, ``make crossings`` since the detector's repair (``make
-det-crossings`` was run, doc/crossings.rst), ``make untrimmed`` and ``make
-startup-record`` since the detector's repair and the buffer's layout, the
-start-up record at ss_cold and ff_hot, and any mismatch run of the model.
+det-crossings`` was run, doc/crossings.rst), ``make untrimmed`` since the
+detector's repair and the buffer's layout, the start-up record at ss_cold
+and ff_hot, and any mismatch run of the model.
 Every whole-circuit bench simulates the detector's schematic, because the
 drawn detector must be centred again before it joins the whole circuit.
 These items stay open in ``signoff/pending``:
