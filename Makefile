@@ -117,6 +117,7 @@ test: setup
 	tclsh tests/test_plots.tcl
 	tclsh tests/test_leeson.tcl
 	tclsh tests/test_loop_gain.tcl
+	tclsh tests/test_tank_load.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
 dead-trim: setup model extracted

@@ -18,7 +18,7 @@ Amplitude detector bench
 .param tramp=1n
 .param tend1=50n tend2=110n tend3=155n tend4=215n tend5=260n tend6=305n
 .csparam tend1=tend1 tend2=tend2 tend3=tend3 tend4=tend4 tend5=tend5 tend6=tend6
-.csparam harmonic=h2 tramp=tramp
+.csparam harmonic=h2 tramp=tramp f0=f0
 
 * Supplies and bias
 VDD VDD 0 {vdd}
@@ -35,15 +35,21 @@ VENV ENV 0 pwl(0 0.4 {tend1} 0.4 {tend1+tramp} 0.28 {tend2} 0.28 {tend2+tramp} 0
 VHARM HARM 0 pwl(0 0 {tend3} 0 {tend3+tramp} {h2})
 BSP SP 0 V = v(VDD) + 0.5*gain1*v(ENV)*sin(2*3.14159265*f0*time) + gain2*v(HARM)*cos(4*3.14159265*f0*time + phase2)
 BSN SN 0 V = v(VDD) - 0.5*gain1*v(ENV)*sin(2*3.14159265*f0*time) + gain2*v(HARM)*cos(4*3.14159265*f0*time + phase2)
-RSP SP XP {rsrc}
-RSN SN XN {rsrc}
+* A source in each arm drives the tank nodes in antiphase for the tank load
+VACP SPA SP dc 0 ac 0
+VACN SNA SN dc 0 ac 0
+RSP SPA XP {rsrc}
+RSN SNA XN {rsrc}
 CPP XP 0 {cpad}
 CPN XN 0 {cpad}
+* The detector's input currents, for its load on the tank
+VIP XP XPD 0
+VIN XN XND 0
 
 * Test mode driver and tester
 VTEST TESTS 0 {vdd}
 RTEST TESTS TEST 1k
-XDET VDDD 0 XP XN TEST ATD ATR VBN VBP cultrim_det
+XDET VDDD 0 XPD XND TEST ATD ATR VBN VBP cultrim_det
 RLD ATD 0 10meg
 CLD ATD 0 5p
 RLR ATR 0 10meg
@@ -55,7 +61,7 @@ IPROBER 0 xdet.replica dc 0 ac 0
 
 .control
 set num_threads=1
-save v(xp) v(xn) v(atd) v(atr) i(vmeas) v(xdet.hold) v(xdet.replica)
+save v(xp) v(xn) v(atd) v(atr) i(vmeas) i(vip) i(vin) v(xdet.hold) v(xdet.replica)
 
 * Measure the steering loop's gain at the operating point
 * A test current into the hold, then one into the replica, gives the two-node
@@ -87,6 +93,30 @@ else
   echo "loop gain measurement failed"
 end
 echo "pair transconductance $&ghr and $&grh S, hold $&ghold S, replica $&greplica S"
+
+* Measure the detector's load on each tank node at the operating point
+* The capacitance is the imaginary part of the input admittance at f0, which
+* the core's tank capacitors must absorb.
+alter iprober acmag=0
+alter vacp acmag=1
+alter vacn acmag=1 acphase=180
+ac lin 1 $&f0 $&f0
+let yp = i(vip)/v(xp)
+let yn = i(vin)/v(xn)
+let tank_load_p_ff = 1e15*imag(yp)/(2*pi*f0)
+let tank_load_n_ff = 1e15*imag(yn)/(2*pi*f0)
+let tank_load_ff = tank_load_p_ff
+if tank_load_n_ff gt tank_load_ff
+  let tank_load_ff = tank_load_n_ff
+end
+if (tank_load_p_ff gt 0) and (tank_load_n_ff gt 0)
+  echo "tank_load_ff = $&tank_load_ff"
+else
+  echo "tank load measurement failed"
+end
+echo "tank load on XP $&tank_load_p_ff fF, on XN $&tank_load_n_ff fF"
+alter vacp acmag=0
+alter vacn acmag=0
 
 * Run the whole staircase at once
 * A 10 ps step reads every figure within 0.05% of a 5 ps step.

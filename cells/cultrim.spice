@@ -8,7 +8,8 @@ Xbuf VDD VSS XP XN OUTP OUTN VBN cultrim_buf
 
 * Estimated wire loads of the top level, which is not drawn
 * VBN runs from the DAC to the detector and the buffer, OUTP and OUTN from the
-* buffer to the divider. The detector's own wiring is not in any netlist yet.
+* buffer to the divider. The four blocks' own wiring is in their extracted
+* netlists, which the whole-circuit runs use.
 Cwvbn VBN VSS 10f
 Cwoutp OUTP VSS 10f
 Cwoutn OUTN VSS 10f

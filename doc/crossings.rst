@@ -170,11 +170,14 @@ where about 3.4 counts that wiring (README, Results).
 Detector under mismatch
 -----------------------
 
-The repaired detector (followers and replica at one length, design notes,
-Detector) was run with ``make det-crossings`` on commit 543d636: the det
-bench with 10 mismatch samples at each crossing, schematic detector, 2.2
-minutes on 8 cores. The aims are the design's own, tighter than the
-specification's 10%. Every figure meets them.
+The detector of its second drawing (followers of 6 by 0.15 um and a
+replica of 9.9 by 0.15 um, design notes, "Detector, second drawing") was
+run with ``make det-crossings`` on the tree of this record's commit: the
+det bench with 10 mismatch samples at each crossing, extracted detector,
+3.7 minutes on 8 cores (24.9 processor-minutes). The aims are the
+design's own, tighter than the specification's 10%. Every figure meets
+them; the worst, 7.95% at ff_hot_low and 280 mV (sample 2), keeps only
+0.05% of margin.
 
 .. list-table::
    :header-rows: 1
@@ -187,43 +190,47 @@ specification's 10%. Every figure meets them.
      - ff_slow_passives
    * - ``det.err_pct``, 10 samples, worst of 280, 400, 520 mV
      - at most 8
-     - 4.26
-     - 4.81
-     - 6.06
-     - 3.72
+     - 4.68
+     - 7.95
+     - 6.46
+     - 4.89
    * - ``det.err_280_pct``, mean of 10 samples
      - at most 5
-     - 1.18
-     - 3.39
-     - 4.45
-     - 1.02
+     - 2.43
+     - 3.91
+     - 2.98
+     - 2.09
    * - ``det.err_400_pct``, mean of 10 samples
      - at most 5
-     - 1.81
-     - 1.07
-     - 4.39
-     - 0.70
+     - 1.64
+     - 1.46
+     - 2.11
+     - 1.48
    * - ``det.err_520_pct``, mean of 10 samples
      - at most 5
-     - 3.36
-     - 0.51
-     - 4.95
-     - 0.97
+     - 1.10
+     - 1.59
+     - 1.19
+     - 1.07
    * - ``det.err_400_pct``, sigma of 10 samples
      - at most 2
-     - 0.80
-     - 0.44
-     - 1.20
-     - 0.95
+     - 0.82
+     - 0.75
+     - 1.68
+     - 0.73
    * - ``det.loop_gain``, nominal
      - at most 0.5
-     - 0.19
+     - 0.21
+     - 0.24
+     - 0.24
      - 0.22
-     - 0.23
-     - 0.19
 
-The error is taken as its size, so the mean is the mean of sizes.
-ss_fast_passives reads highest, 4.4 to 5.0% on average, and its steering
-loop gain is the highest of the four. The det bench is centred about 2% high
+The error is taken as its size, so the mean is the mean of sizes. The
+reading rises more slowly than the amplitude at the hot crossing, so
+ff_hot_low reads highest at 280 mV. The det bench is centred about 1% high
 at tt, because the whole circuit reads about 3% below it there (design
 notes, Detector).
+
+The record of the first repair, with 7 by 0.3 um followers and the
+detector's schematic (``make det-crossings`` on commit 543d636), had a
+worst of 6.06% at ss_fast_passives and means of at most 4.95%.

@@ -612,18 +612,23 @@ Row             Devices, left to right
 3               test buffers, four devices of three 10 um fingers each, D R D R R D R D
 4               XMBIASTOP, XMBIASBOT, XMHOLD1 to XMHOLD5, XMREPLICA
 5               steering tails, pair and XMSTEERDEG, mirrored about the centre line
-6               XRP, dummy, XMFP XMR XMFN XMFN XMR XMFP, dummy, XRN, XRR
+6               XRR, dummy, XMR, XRP, XMFP XMFN XMFN XMFP, XRN, XMR, dummy
 7               XCP, XCBIAS, XCN
 8 and 9         XRSTEERH and XRSTEERR, each lying on its side
 ==============  ==================================================================
 
 The followers and the replica share one common-centroid row, each split
-into two single-finger devices of 3.5 um (followers) and 6.05 um (replica)
-with a dummy at each end. The dummies have every terminal on VDD, which LVS
-drops as shorted devices. The two test buffers are interdigitated by
-device, and their centroids meet on the centre line. The block is 77.6 um
-wide and 154.8 um high, and signoff gives it an area of 11930 um2. LVS and
-the finger merge join the parallel pieces into the schematic's devices.
+into two single-finger devices of 3 um (followers) and 4.95 um (replica)
+with a dummy at each end. The replica's halves stand outermost, so that the
+two follower gate nets span only the middle of the row, each from its own
+rhigh resistor, and the replica's gate net, which carries no signal, spans
+the rest. The dummies have every terminal on VDD, which LVS drops as
+shorted devices. The two test buffers are interdigitated by device, and
+their centroids meet on the centre line. The block is 64.4 um wide and
+150.8 um high, and signoff gives it an area of 9684 um2. LVS and the finger
+merge join the parallel pieces into the schematic's devices. Stubs of one
+net that meet on a track within 0.45 um share one Via3, bridged on Metal4,
+because two vias would stand closer than V3.b allows.
 
 ========================================  =========  ==================================================
 Port                                      Layer      Place
@@ -644,8 +649,11 @@ repair in the section Detector.
 The sign-off configuration of the detector runs DRC, LVS and the row
 ``det_err`` (det.err_pct at most 10%, the specification's detector row) on
 the extracted netlist, and ``signoff run`` of it passes. The bias of VBN
-and VBP comes from the det bench's own diodes. The whole circuit still
-simulates the detector's schematic. The table gives the det bench on the
+and VBP comes from the det bench's own diodes. The first drawing, with
+followers of 7 by 0.3 um and 384 fF coupling capacitors, is described in
+this paragraph, the table and the three notes after it; the whole circuit
+then still simulated the detector's schematic. The section "Detector,
+second drawing" below replaces it. The table gives the det bench on the
 schematic (``signoff sim`` with ``--schematic``) and on the joined
 extracted netlist (``signoff run``) at each corner. The reading errors are
 signed, in the order 400, 280 and 520 mV.
@@ -743,6 +751,112 @@ Picture over 100 kB
    At the 600 pixels of the other pictures the detector's PNG was 210 kB,
    because the block then stood three times as tall as it is wide.
    ``make pictures`` draws it 300 pixels wide (57 kB).
+
+Detector, second drawing
+------------------------
+
+The first drawing loaded each resonator node with 23.4 fF on XP and 22.4
+fF on XN, in the tank-load measurement that the ``det`` bench now makes
+(the imaginary part of each node's input admittance at 2.4 GHz at the
+operating point, ``det.tank_load_ff``, the larger side). The same bench
+gives 13.3 fF for its schematic, and 5.63 fF for the detector before the
+mismatch repair (its schematic of commit 760eca6), so the budget of 10 fF
+above that is 15.6 fF a side, now the row ``det_tank_load`` of the
+detector's own configuration. The second drawing meets it, the whole
+circuit simulates all four blocks extracted, and the bias diodes have their
+wells on their sources. Each attempt below is a development copy of the
+tree with the ``det`` bench at one corner, unless a run is named.
+
+Follower in moderate inversion
+   With XMFP's gate tied to BIAS, the schematic's load on XP fell from 13.3
+   to 0.5 fF, and rhigh in place of an ideal resistor added only 0.4 fF, so
+   the follower is nearly all of it. A lone 7 by 0.3 um follower at 1 uA
+   and 0.1 V of gate bias shows 5.2 fF, but in the detector the pair adds
+   about 4 uA to the hold's 2 uA, the followers run in moderate inversion,
+   and their gate-source capacitance, to a hold node that the antiphase
+   drive leaves at AC ground, is 12.8 fF. The load on the schematic
+   against the followers' size (384 fF, replica 12.1 um at the followers'
+   length, tt): 7 by 0.3 um 13.3 fF, 3.5 by 0.3 um 8.0, 5 by 0.2 um 7.7,
+   7 by 0.15 um 8.3, 7 by 0.13 um 7.6, 4 by 0.15 um 5.3, 10 by 0.15 um 11.1.
+   A shorter follower loses gate area and moves deeper into weak inversion
+   at once, so 0.15 um halves the load at the same width.
+
+Smaller coupling capacitor, flat reading slope
+   Followers of 7 by 0.15 um behind 150 fF loaded XP with 14.05 fF when
+   drawn, but the extracted reading rose by only 0.93 of the amplitude at
+   tt and 0.87 at ff_hot from 280 to 520 mV, so no replica width held
+   280, 400 and 520 mV within 5% at ff_hot (a 9.2 um replica read +7.0% at
+   280 mV and -2.5% at 520 mV there). The drawn gate net carries about
+   6 fF of its own (Magic gives 5.2 fF from GATEP to VSS with the bottom
+   plate, 1.4 fF to HOLD and 0.6 fF to GATEN), which deepens the division
+   of the coupling capacitor from 5% to 9%. A larger coupling capacitor on
+   the same budget, 216 fF, with followers of 6 by 0.15 um, raises the slope
+   to 1.00 at tt and 0.94 at ff_hot (the detector as it stands) and loads XP
+   with 14.8 fF. 254 fF with the same followers loaded XP with 15.4 fF.
+
+Less degeneration, no more slope
+   Halving the pair's degeneration (two 30 um rppd halves and a 9 um PMOS)
+   with 7 by 0.15 um followers behind 150 fF and a 9.8 um replica raised
+   the loop gain from 0.20 to 0.29 at ff_hot, but moved the reading up by
+   10 to 15% and the slope only from 0.87 to 0.90; halving the hold current
+   as well raised the slope to 0.95 and the loop gain to 0.34, with the
+   reading 25% high. On a grid of replica widths (10.5, 11.5 and 12.5 um),
+   degeneration (59 and 42 um rppd halves) and hold current (sources of 1
+   and 2 um length), two 42 um rppd halves around a 6.3 um PMOS at the old
+   hold current gave the least spread: with an 11.5 um replica they read
+   -2.44, -1.70 and -2.46% at 400, 280 and 520 mV at tt and -2.65, +0.63
+   and -3.86% at ff_hot, where 59 um halves with a 10.5 um replica read
+   -0.51 and -6.50% at 280 and 520 mV at ff_hot. The detector keeps them.
+
+Centring for the whole circuit
+   The whole circuit reads about 3% below the ``det`` bench's clean source
+   (section Detector, "Core harmonic at the trim point"). With a 9.8 um
+   replica the ``det`` bench read +1.63, +2.56 and +1.18% at 400, 280 and
+   520 mV at tt and +1.71, +5.26 and +0.08% at ff_hot, and 10 mismatch
+   samples at ff_hot read up to 9.41%. With 10 um, ff_hot read up to 6.89%
+   under mismatch, but the trim bench at ss_cold with 9.8 um read its
+   trimmed code at -1.5%, and 10 um would take it past the 2% that the trim
+   point is held to. The replica is 9.9 um: the ``det`` bench reads
+   +1.24, +2.00 and +0.90% at tt, +1.16, +0.81 and +0.40% at ss_cold and
+   +1.27, +4.63 and -0.23% at ff_hot (``signoff run signoff/det.toml``),
+   and the trim bench (``signoff sim signoff/cultrim.toml trim``, all four
+   blocks extracted) trims codes 7, 10 and 4 as before and reads them
+   -1.35, -1.83 and -1.02% off the fitted amplitude at tt, ss_cold and
+   ff_hot, with det_err_pct 2.68, 2.77 and 3.45% over its five points.
+
+Bias diodes with forward-biased wells
+   XMBIASTOP and XMBIASBOT had their n-wells on their gates and drains, so
+   each source-to-well junction stood forward-biased by about 0.5 V. With
+   each well on its own source and the same 1 um diodes, BIAS fell from
+   57, 27 and 116 mV to 21, 8 and 45 mV at tt, ss_cold and ff_hot, the hold
+   at ff_hot fell to 0.32 V, and the reading at ff_hot and 520 mV fell by
+   3.3%. Diodes of 2.5 um, whose wider channel takes back the threshold
+   that the forward bias had lowered, put BIAS within 7 mV of its old value
+   at every corner (52, 20 and 123 mV in the detector as it stands), and the
+   reading within 0.3% of the old one.
+
+Vias of one net too close
+   The first run of the second drawing failed M4.b and V3.b in the channel
+   under the followers' row, where the VSS stub of a follower's diffusion
+   and the VSS gate stub of XMSTEERDEG met on one track 0.33 um apart. The
+   script's check passed them, because it compares only stubs of different
+   nets. Stubs of one net within 0.45 um on a track now share one via.
+
+Tank load and reading under mismatch, second drawing
+   From ``signoff run signoff/det.toml`` and ``signoff sim
+   signoff/det.toml det --samples 10`` at each corner, on the extracted
+   detector:
+
+   ===============================================  =====================  =====================  =====================
+   Figure                                           tt                     ss_cold                ff_hot
+   ===============================================  =====================  =====================  =====================
+   Reading error at 400, 280, 520 mV, %             +1.24, +2.00, +0.90    +1.16, +0.81, +0.40    +1.27, +4.63, -0.23
+   Same with the 16 mV harmonic, %                  +8.04, +6.47, +5.07    +7.63, +6.79, +4.63    +9.67, +5.84, +3.50
+   Tank load on XP and XN, fF                       14.77, 13.85           14.78, 13.85           14.80, 13.90
+   loop_gain                                        0.229                  0.232                  0.244
+   hold_ns                                          15.05                  14.64                  14.96
+   ===============================================  =====================  =====================  =====================
+
 
 Benches
 -------

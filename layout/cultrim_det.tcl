@@ -73,8 +73,8 @@ set rows {
         {XMBUFD_4 pmos 10 0.2 3 VSS HOLDOUT HOLD HOLDOUT}
     }
     {
-        {XMBIASTOP pmos 1 1 1 BIASMID VDD BIASMID BIASMID}
-        {XMBIASBOT pmos 1 1 1 BIAS BIASMID BIAS BIAS}
+        {XMBIASTOP pmos 2.5 1 1 BIASMID VDD BIASMID VDD}
+        {XMBIASBOT pmos 2.5 1 1 BIAS BIASMID BIAS BIASMID}
         {XMHOLD1 pmos 8 1 1 HOLDUP1 VDD VBP VDD}
         {XMHOLD2 pmos 8 1 1 HOLDUP2 HOLDUP1 VBP VDD}
         {XMHOLD3 pmos 8 1 1 HOLDUP3 HOLDUP2 VBP VDD}
@@ -86,34 +86,34 @@ set rows {
         {XMSTEERH1 pmos 8 1 1 STEERH1 VDD VBP VDD}
         {XMSTEERH2 pmos 8 1 1 STEERH STEERH1 VBP VDD}
         {XMSTEERH pmos 8 0.4 2 STEERH REPLICA HOLD STEERH}
-        {XMSTEERDEG pmos 4.5 1.5 1 DEGH DEGR VSS VDD}
+        {XMSTEERDEG pmos 6.3 1.5 1 DEGH DEGR VSS VDD}
         {XMSTEERR pmos 8 0.4 2 STEERR HOLD REPLICA STEERR}
         {XMSTEERR2 pmos 8 1 1 STEERR1 STEERR VBP VDD}
         {XMSTEERR1 pmos 8 1 1 VDD STEERR1 VBP VDD}
     }
     {
-        {XRP rhigh 0.5 8 GATEP BIAS}
-        {XMDUML pmos 3.5 0.3 1 VDD VDD VDD VDD}
-        {XMFP_1 pmos 3.5 0.3 1 VSS HOLD GATEP HOLD}
-        {XMR_1 pmos 6.05 0.3 1 VSS REPLICA GATER REPLICA}
-        {XMFN_1 pmos 3.5 0.3 1 VSS HOLD GATEN HOLD}
-        {XMFN_2 pmos 3.5 0.3 1 HOLD VSS GATEN HOLD}
-        {XMR_2 pmos 6.05 0.3 1 REPLICA VSS GATER REPLICA}
-        {XMFP_2 pmos 3.5 0.3 1 HOLD VSS GATEP HOLD}
-        {XMDUMR pmos 3.5 0.3 1 VDD VDD VDD VDD}
-        {XRN rhigh 0.5 8 GATEN BIAS}
         {XRR rhigh 0.5 8 GATER BIAS}
+        {XMDUML pmos 3 0.15 1 VDD VDD VDD VDD}
+        {XMR_1 pmos 4.95 0.15 1 VSS REPLICA GATER REPLICA}
+        {XRP rhigh 0.5 8 GATEP BIAS}
+        {XMFP_1 pmos 3 0.15 1 VSS HOLD GATEP HOLD}
+        {XMFN_1 pmos 3 0.15 1 VSS HOLD GATEN HOLD}
+        {XMFN_2 pmos 3 0.15 1 HOLD VSS GATEN HOLD}
+        {XMFP_2 pmos 3 0.15 1 HOLD VSS GATEP HOLD}
+        {XRN rhigh 0.5 8 GATEN BIAS}
+        {XMR_2 pmos 4.95 0.15 1 REPLICA VSS GATER REPLICA}
+        {XMDUMR pmos 3 0.15 1 VDD VDD VDD VDD}
     }
     {
-        {XCP cap_cmim 16 XP GATEP}
+        {XCP cap_cmim 12 XP GATEP}
         {XCBIAS cap_cmim 10 BIAS VSS}
-        {XCN cap_cmim 16 XN GATEN}
+        {XCN cap_cmim 12 XN GATEN}
     }
     {
-        {XRSTEERH rppd 1 59 STEERH DEGH across}
+        {XRSTEERH rppd 1 42 STEERH DEGH across}
     }
     {
-        {XRSTEERR rppd 1 59 STEERR DEGR across}
+        {XRSTEERR rppd 1 42 STEERR DEGR across}
     }
 }
 # Follower and replica gates, kept apart from each other
@@ -420,6 +420,7 @@ if {[catch {
 
     # Draw each row centred on the centre line, and its stubs
     array set span {}
+    array set vias {}
     for {set index 0} {$index < $count} {incr index} {
         set x [expr {$centre - [lindex $sizes $index 0] / 2.0}]
         set y [lindex $row_y $index]
@@ -440,7 +441,22 @@ if {[catch {
                     rect metal4 [expr {$sx - 0.1}] [expr {$ty - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.15}]
                     lappend falling([lindex [split $key ,] 0]) [list $sx $ty $net]
                 }
-                cut via3 $sx $ty
+                # Stubs of one net that meet on a track share one via,
+                # bridged on Metal4, because two vias would stand closer
+                # than V3.b allows
+                set near ""
+                if {[info exists vias($key)]} {
+                    foreach vx $vias($key) {
+                        if {abs($vx - $sx) < 0.45} {set near $vx}
+                    }
+                }
+                if {$near eq ""} {
+                    cut via3 $sx $ty
+                    lappend vias($key) $sx
+                } else {
+                    rect metal4 [expr {min($near, $sx) - 0.1}] [expr {$ty - 0.15}] \
+                        [expr {max($near, $sx) + 0.1}] [expr {$ty + 0.15}]
+                }
                 if {[info exists span($key)]} {
                     lassign $span($key) low high
                     set span($key) [list [expr {min($low, $sx)}] [expr {max($high, $sx)}]]

@@ -1,0 +1,84 @@
+# Tank load tests
+
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+set scratch [scratch_folder tank-load]
+
+# Take the tank-load lines of the det bench as they stand
+proc bench_lines {} {
+    global root
+    set handle [open [file join $root benches det.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set first [lsearch -glob $lines "\\* Measure the detector's load on each tank node*"]
+    set last [lsearch -glob $lines "echo \"tank load on XP*"]
+    if {$first < 0 || $last < $first} {
+        error "benches/det.sp has no tank-load lines"
+    }
+    return [lrange $lines $first $last]
+}
+
+# Run the bench's lines on a known load: on each side a capacitance in
+# femtofarads, with a resistance beside it whose current the measurement must
+# leave out; a negative capacitance is drawn as the inductance of the same
+# reactance at 2.4 GHz
+proc measure {cp cn {lines {}}} {
+    global scratch
+    if {$lines eq {}} {
+        set lines [bench_lines]
+    }
+    set path [file join $scratch load.sp]
+    set handle [open $path w]
+    puts $handle "Tank load of a known detector"
+    puts $handle ".param f0=2.4e9 rsrc=1k"
+    puts $handle ".csparam f0=f0"
+    puts $handle "VACP SPA 0 dc 0 ac 0"
+    puts $handle "VACN SNA 0 dc 0 ac 0"
+    puts $handle "RSP SPA XP {rsrc}"
+    puts $handle "RSN SNA XN {rsrc}"
+    puts $handle "VIP XP XPD 0"
+    puts $handle "VIN XN XND 0"
+    puts $handle "IPROBER 0 XPD dc 0 ac 0"
+    foreach {side c} [list XPD $cp XND $cn] {
+        puts $handle "R$side $side 0 20k"
+        if {$c >= 0} {
+            puts $handle "C$side $side 0 ${c}f"
+        } else {
+            set henry [expr {1.0 / (pow(2 * 3.14159265 * 2.4e9, 2) * (-$c) * 1e-15)}]
+            puts $handle "L$side $side 0 $henry"
+        }
+    }
+    puts $handle ".control"
+    puts $handle "set num_threads=1"
+    puts $handle [join $lines \n]
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    catch {exec ngspice -b $path 2>@1} text
+    if {![regexp -line {^tank_load_ff = (\S+)\s*$} $text -> load] || ![string is double -strict $load]} {
+        error "no tank load"
+    }
+    return $load
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test known-1 {a known capacitance gives its load, beside a resistance} -body {
+    near [measure 10 10] 10 0.05
+} -result 1
+
+test known-2 {the larger side is the figure, whichever side it is} -body {
+    list [near [measure 8 14] 14 0.05] [near [measure 14 8] 14 0.05]
+} -result {1 1}
+
+test sign-1 {an inductive side gives no figure} -body {
+    measure 10 -10
+} -returnCodes error -result {no tank load}
+
+test missing-1 {lines that leave one side undriven give no figure} -body {
+    set lines [lsearch -all -inline -not -glob [bench_lines] "alter vacn acmag=1*"]
+    measure 10 10 $lines
+} -returnCodes error -result {no tank load}
+
+finish $scratch
