@@ -1250,3 +1250,67 @@ Planted fault for the model
    leaves the trim without a code at some corner, and a bench that stops is
    no catch. The planted model fault stays open in ``signoff/pending``
    (``fault_circuit_model``).
+
+Controller
+----------
+
+The start-up controller (``rtl/cultrim_ctl.sv``) runs from CLK through the
+kit's integrated clock gate (sg13g2_lgcp_1), which EN closes. EN low clears
+every register at once and holds BOOST and READY low. Two flip-flops release
+the reset on the gated clock, and BOOST starts on the following edge, so it
+begins on the third CLK edge after EN rises (47 ns at 64 MHz, 188 ns at
+16 MHz). The comparator ends BOOST through the reset pin of its register, and
+256 cycles end it when the comparator never crosses.
+
+=========  =========  ========================================================
+Register   Bits       Function
+=========  =========  ========================================================
+sync       2          reset synchroniser, cleared by EN
+started    1          set on the first edge after reset, so BOOST starts once
+boost_q    1          BOOST, cleared at once by CMP
+count      8          BOOST cycles, the timeout at 256
+cmp_seen   1          CMP at the previous edge
+ready_q    1          READY, set on the second consecutive CMP sample
+=========  =========  ========================================================
+
+You run the logic bench with ``tclsh tests/ctl/run.tcl`` and the flow with
+``tclsh flow/run.tcl`` (run folder build/flow). ``signoff run
+signoff/ctl.toml`` runs both. The failures met while building it follow.
+
+Registers unknown with EN low from time zero. The first reset test found the
+synchroniser and the counter unknown, with the outputs masked by EN. An
+asynchronous clear in RTL acts only on an edge, and an EN that is low from
+time zero has none. The testbench now starts EN unknown and lowers it, as a
+power-up does.
+
+Clock-gate latch turned unknown. The kit's Verilog model of sg13g2_lgcp_1
+makes its latch unknown when GATE changes on a CLK edge, which one seeded
+phase of EN hit. EN is asynchronous, so in silicon this is a metastable gate
+latch, and the reset synchroniser behind it absorbs a late or runt first
+edge. The testbench now keeps EN at least 5% of a period away from each
+CLK edge.
+
+Unknown outputs not seen. Icarus 13 returns true for ``$isunknown`` of a
+concatenation whose bits are all known, which failed every check. The
+testbench tests the reduction XOR of the outputs for x instead.
+
+Bits of the d_cosim view reversed. The SPICE view (``rtl/cultrim_ctl.spice``)
+first gave dcode 8 for code 10 and half-rail outputs. d_cosim with Icarus
+maps the first node of a bridge to the top bit of the vector, so the wrapper
+``rtl/cultrim_ctl_cosim.sv`` now assigns the bits in that order, and the
+logic bench checks the view at five instants.
+
+Density rules unmet on the block. The kit's KLayout deck (minimal) reports
+its global density rules (Activ, GatPoly, Metal1 to Metal5 and their filler
+coverage) on the 100 um block, 15 items. The flow's metal fill
+(``USE_FILL``) removed the two TopMetal items, and the other 13 remain. They
+are judged on the whole chip, so the flow prints them as
+``density_violations`` apart from ``violations``.
+
+Handover above the carrier budget. In the testbench's envelope (growth by e
+in 20 ns towards 1 V in BOOST, a 14 ns detector and a 5 ns comparator), the
+handover at 70% of the reading lets the amplitude peak at 474 mV, 118% of
+400 mV, against the 110% budget of the plan. The threshold was set for an
+envelope that grows by e in 30 ns. This is not fixed yet. A lower threshold
+or a slower boost rate is needed, and the whole circuit's start-up from EN
+must decide it.
