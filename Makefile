@@ -11,6 +11,8 @@ TEST_PYTHON = $$($(PYTHON) -c "import pytest" 2>/dev/null && echo $(PYTHON) || e
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds build/layout/cultrim_buf.gds \
 	build/layout/cultrim_det.gds
@@ -23,15 +25,16 @@ all: tt
 
 # Install what the benches and tests use
 setup:
-	@for tool in ngspice signoff magic openvaf; do \
+	@for tool in ngspice signoff magic openvaf iverilog vvp yosys openroad klayout; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -f $(MAGICRC) || { echo "setup: no IHP SG13G2 kit under $(PDK_ROOT)" >&2; exit 1; }
+	@test -d $(FLOW_HOME)/platforms/ihp-sg13g2 || { echo "setup: no OpenROAD flow with ihp-sg13g2 under $(FLOW_HOME)" >&2; exit 1; }
 	@command -v tclsh >/dev/null || { apt-get update -q && apt-get install -y -q tcl; }
 	@command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(VENV)/bin/python -c "import pytest" 2>/dev/null || \
 		{ echo "setup: installing pytest into $(VENV)"; $(PYTHON) -m venv $(VENV) && $(VENV)/bin/python -m pip install -q pytest; }
-	@echo "setup: ngspice, signoff, magic, openvaf, tclsh, gnuplot and pytest are present"
+	@echo "setup: ngspice, signoff, magic, openvaf, Icarus, Yosys, OpenROAD, KLayout, tclsh, gnuplot and pytest are present"
 
 # Compile the Verilog-A model
 model: build/model/cultrim.osdi
@@ -118,6 +121,7 @@ test: setup
 	tclsh tests/test_leeson.tcl
 	tclsh tests/test_loop_gain.tcl
 	tclsh tests/test_tank_load.tcl
+	tclsh tests/ctl/test_figures.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
 dead-trim: setup model extracted

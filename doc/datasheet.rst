@@ -20,9 +20,9 @@ divide-by-2.
                                            +--> buf: CML ------------------> OUTP, OUTN ----+--> divider input
 
 Every figure below names the run that made it and its source. "Extracted"
-means the whole circuit with the core, the DAC and the buffer as their
-extracted layouts (capacitance only), the detector as its schematic, and
-estimated wire loads for the undrawn top level. "Schematic" means a block bench on the block's
+means the whole circuit with all four blocks (core, DAC, detector and
+buffer) as their extracted layouts (capacitance only), and estimated wire
+loads for the undrawn top level. "Schematic" means a block bench on the block's
 schematic. "Model" means the Verilog-A model, whose parameters come from
 runs of the extracted netlists at the same corner.
 
@@ -43,6 +43,35 @@ OUTP, OUTN    output      CML clock into the divider's input stage
 
 The reading is 2 (ATR - ATD) volts and equals the peak differential
 amplitude at XP and XN.
+
+Start-up control, in progress
+-----------------------------
+
+A start-up control will start the oscillator at a boost current and hand
+over to CODE once the detector sees the amplitude rise. Its controller is
+built and signed off on its own, but the enable, the boost group and the
+comparator are not in the macro yet, so you cannot use the mode today, and
+none of its figures below comes from the whole circuit. The controller adds
+these pins:
+
+============  ==========  =============================================================
+Pin           Direction   Description
+============  ==========  =============================================================
+EN            input       low powers the macro down and clears the controller at once
+FAST          input       high starts in BOOST (code 15 and the boost group), low goes straight to RUN
+CLK           input       16 to 64 MHz, gated off inside while EN is low
+READY         output      high once the comparator has been high on two consecutive CLK edges
+============  ==========  =============================================================
+
+BOOST ends at once when the comparator crosses, with no CLK edge in the
+path, or after 256 CLK cycles on a part that never crosses. In RUN the DAC
+follows CODE with no clock, so you trim with FAST low as described below.
+The mode's budgets are a start-up from EN in at most 0.5 us at every corner
+with FAST high, the carrier after the handover within 110% and 80% of its
+final value, and at most 1 uA with EN low. In the controller's logic
+testbench (a behavioural envelope, not a circuit) the handover lets the
+amplitude peak at 118% of 400 mV, so the comparator's threshold or the boost
+rate must still change before the mode meets its carrier budget.
 
 Operating conditions
 --------------------
@@ -95,7 +124,7 @@ Performance
 
 The table holds every row of the specification and the project's own rows at
 the three corners. The figures come from the ``signoff run`` of one
-``.ci/run`` on a clean clone of commit 0ddcaf1 (CI run below), whose
+``.ci/run`` on a clean clone of commit d6f13be (CI run below), whose
 verdicts were SIGNOFF PASS for all five configurations, the whole circuit's
 with 20 of 20 rows met and the stretch row printed.
 
@@ -115,7 +144,7 @@ with 20 of 20 rows met and the stretch row printed.
      - extracted
      - 3.94
      - 4.77
-     - 3.30
+     - 3.31
    * - amp_step
      - largest step between adjacent codes, mV (steps)
      - at most 60
@@ -127,35 +156,35 @@ with 20 of 20 rows met and the stretch row printed.
      - step across codes 7 and 8, 8 samples, mV (carry)
      - at most 60
      - extracted
-     - 33.7 (worst)
+     - 33.5 (worst)
      - \-
      - \-
    * - detector
      - reading against the true amplitude, worst of 280, 400, 520 mV, % (det)
      - at most 10
-     - schematic
-     - 3.41
-     - 3.94
-     - 4.78
+     - extracted detector
+     - 2.00
+     - 1.16
+     - 4.63
    * - detector_mismatch
      - the same, 10 samples, % (det)
      - at most 10
-     - schematic
-     - 5.22 (worst)
-     - 4.97 (worst)
-     - 8.07 (worst)
+     - extracted detector
+     - 5.08 (worst)
+     - 4.28 (worst)
+     - 8.77 (worst)
    * - amplitude
      - worst of the four supply and temperature points after trim, % (trim)
      - at most 30
      - extracted
-     - 10.84
-     - 8.87
-     - 7.24
+     - 10.79
+     - 8.66
+     - 7.05
    * - amp_trim_typical
      - at the trim point after trim, % (trim)
      - at most 20
      - extracted
-     - 1.80
+     - 1.90
      - \-
      - \-
    * - power
@@ -185,21 +214,21 @@ with 20 of 20 rows met and the stretch row printed.
      - model
      - 0.72
      - 0.64
-     - 0.92
+     - 0.85
    * - model_agree
      - model against one transistor run, steady amplitude, % (model)
      - at most 10
      - model and extracted
-     - 0.58
-     - 0.09
-     - 0.80
+     - 0.97
+     - 0.20
+     - 3.97
    * - phase_noise (stretch)
      - Leeson estimate at 1 MHz offset, core's noise weighted over the steady cycle, dBc/Hz (pn)
      - at most -140
      - estimate from .noise, extracted
      - -136.2
      - -135.9
-     - -135.8
+     - -136.5
    * - kick_mode (own)
      - slowest mode after a kick, GHz (kick)
      - 2.3 to 2.5
@@ -211,57 +240,57 @@ with 20 of 20 rows met and the stretch row printed.
      - reading against the fitted amplitude, trim runs, % (trim)
      - at most 10
      - extracted
-     - 1.62
-     - 1.58
-     - 2.38
+     - 2.68
+     - 2.77
+     - 3.45
    * - det_range (own)
      - reading against the fitted amplitude, codes in 280 to 520 mV, % (steps)
      - at most 10
      - extracted
-     - 0.57
-     - 0.46
-     - 2.05
+     - 1.34
+     - 1.68
+     - 3.36
    * - boost_compression (own)
      - log slope of the core's Gm at 400 mV (trim)
      - at most -0.7
      - extracted
-     - -1.49
+     - -1.48
      - -1.68
-     - -1.26
+     - -1.25
    * - codestep_settle (own)
      - reading within 1% after a step across the major carry, ns (codestep)
      - at most 1000
      - extracted
-     - 713
-     - 613
-     - 830
+     - 712
+     - 612
+     - 823
    * - codestep_dip (own)
      - fall of the carrier at the step, % (codestep)
      - at most 20
      - extracted
-     - 0.87
-     - 0.16
      - 0.77
+     - 0.08
+     - 0.65
    * - det_loop_gain (own)
      - loop gain of the detector's steering pair (det)
      - at most 0.5
-     - schematic
-     - 0.206
-     - 0.215
-     - 0.217
+     - extracted detector
+     - 0.229
+     - 0.232
+     - 0.244
    * - det_loop_gain_mismatch (own)
      - the same, 10 samples (det)
      - at most 0.5
-     - schematic
-     - 0.208 (worst)
-     - 0.218 (worst)
-     - 0.219 (worst)
+     - extracted detector
+     - 0.232 (worst)
+     - 0.236 (worst)
+     - 0.247 (worst)
    * - core_rneg (own, core sign-off)
      - Rneg of the core alone on a bench tail, over Rm (core)
      - at least 3
      - extracted core
      - 4.33
-     - 5.07
+     - 5.28
      - 3.62
    * - buf_swing (own, buffer sign-off)
      - swing of OUTP into the divider, mV peak to peak (buf)
@@ -274,14 +303,12 @@ with 20 of 20 rows met and the stretch row printed.
      - reading against the true amplitude, worst of 280, 400, 520 mV, % (det)
      - at most 10
      - extracted detector
-     - 1.39
-     - 1.76
-     - 4.17
+     - 2.00
+     - 1.16
+     - 4.63
 
 The transistor trim chose code 7 at tt, 10 at ss_cold and 4 at ff_hot. The
-model's own trim chose 7, 9 and 3. The core's own sign-off in that run fed
-ss_cold with the tail of code 9. With code 10's tail (commit afd43ee) it
-gives 5.28.
+model's own trim chose 7, 9 and 4.
 
 Amplitude before and after trim
 -------------------------------
@@ -294,22 +321,22 @@ steady peak differential amplitude at XP and XN, fitted to the envelope of a
 Code 8 comes from ``make untrimmed`` (the record ``build/untrimmed``, run
 once on the tree of commit add629b, extracted, before the detector's repair
 and the buffer's layout, and not run again since), and the trimmed code from
-the trim bench of the CI run of commit 0ddcaf1.
+the trim bench of the CI run of commit d6f13be.
 
 ==========  =====  ===========  ==========  =========  ==========  =========
 Corner      Code   1.2 V, 27 C  1.14 V,     1.14 V,    1.26 V,     1.26 V,
                                 -20 C       85 C       -20 C       85 C
 ==========  =====  ===========  ==========  =========  ==========  =========
 tt          8      419.2        401.4       384.3      447.4       428.7
-tt          7      392.8        374.5       356.6      412.6       399.2
+tt          7      392.4        374.2       356.8      412.2       399.3
 ss_cold     8      360.8        341.1       320.6      384.5       365.5
-ss_cold     10     410.9        385.1       366.6      435.5       417.3
+ss_cold     10     410.2        384.9       365.4      434.6       416.9
 ff_hot      8      563.7        544.9       524.4      602.1       584.1
-ff_hot      4      403.3        386.9       371.0      426.2       415.0
+ff_hot      4      403.5        387.1       371.8      426.4       415.9
 ==========  =====  ===========  ==========  =========  ==========  =========
 
 All figures are mV. Before trim the fast process runs 41% above 400 mV at the
-trim point, and after trim every point lies within 10.9% of 400 mV.
+trim point, and after trim every point lies within 10.8% of 400 mV.
 
 Oscillation frequency
 ---------------------
@@ -322,7 +349,7 @@ steady run. These are transient runs with an 8 ps largest step, so the
 absolute frequency carries the integration's own error, which is the same in
 every run of one corner. The pulling figures compare runs of one corner.
 
-From the trim bench of the CI run of commit 0ddcaf1 (extracted). Pulling against supply and
+From the trim bench of the CI run of commit d6f13be (extracted). Pulling against supply and
 temperature is the spread of the four points over the trim point, and
 pulling against code the spread over all 16 codes of the steps bench at the
 corner's own supply and temperature.
@@ -331,12 +358,12 @@ corner's own supply and temperature.
 Corner      Code   Carrier at the trim   Supply and temperature  All 16 codes
                    point (MHz)           (ppm)                   (ppm)
 ==========  =====  ====================  ======================  =================
-tt          7      2441.876              -47 to +35              56
-ss_cold     10     2441.362              -66 to +54              33
-ff_hot      4      2442.555              -36 to +23              68
+tt          7      2441.754              -41 to +32              28
+ss_cold     10     2441.232              -64 to +51              11
+ff_hot      4      2442.438              -31 to +20              47
 ==========  =====  ====================  ======================  =================
 
-The carrier lies 42 MHz (1.7%) above the resonator's series frequency. The
+The carrier lies 41 to 42 MHz (1.7%) above the resonator's series frequency. The
 small-signal run of the pn bench puts it at 2444.1 MHz at tt.
 
 Start-up
@@ -347,7 +374,7 @@ judges the model, started from a 1 mV motional preset at the trimmed code and
 the corner's own supply and temperature, from rest to 90% of its final
 amplitude.
 
-From the model bench of the CI run of commit 0ddcaf1. The model's parameters at the
+From the model bench of the CI run of commit d6f13be. The model's parameters at the
 trimmed code and the corner's own supply and temperature are in the next
 section. One transistor run from rest at tt (``make startup-record``, the
 record ``build/startup``, run once on the tree of commit afd43ee, core, DAC
@@ -358,9 +385,9 @@ transistors.
 ==========  =====  =============  ====================
 Corner      Code   Start-up (us)  Final amplitude (mV)
 ==========  =====  =============  ====================
-tt          7      0.72           396.5
-ss_cold     9      0.64           363.4
-ff_hot      3      0.92           380.8
+tt          7      0.72           398.3
+ss_cold     9      0.64           364.0
+ff_hot      4      0.85           430.3
 ==========  =====  =============  ====================
 
 .. image:: plot_startup.png
@@ -385,21 +412,22 @@ procedure at 27 C and 1.2 V, starts the model from rest at the trimmed code,
 and compares its steady amplitude with one transistor run at the same code
 and conditions.
 
-From the model bench of the CI run of commit 0ddcaf1, at the trimmed code and the corner's
+From the model bench of the CI run of commit d6f13be, at the trimmed code and the corner's
 own supply and temperature.
 
 ==========  =====  ========  =========  ========  ===========  ===============
 Corner      Code   G0 (mS)   Ilim (uA)  Cin (fF)  Model (mV)   Transistors (mV)
 ==========  =====  ========  =========  ========  ===========  ===============
-tt          7      0.775     78.1       177.2     396.5        394.1
-ss_cold     9      0.907     72.4       188.7     363.4        363.7
-ff_hot      3      0.591     75.0       163.1     380.8        377.8
+tt          7      0.776     78.5       177.7     398.3        394.4
+ss_cold     9      0.907     72.5       189.1     364.0        363.3
+ff_hot      4      0.641     84.0       163.3     430.3        413.8
 ==========  =====  ========  =========  ========  ===========  ===============
 
-The detector fit at the trim point gives nut of 58.5 to 61.5 mV, a gain of
-1.24 to 1.27 and an offset of 126.7 to 130.1 mV, with a hold time constant of
-14.9 to 16.4 ns. The fit leaves at most 1.4 mV of reading. One model bench
-took 3.8 to 5.1 minutes a corner in that CI run.
+The detector fit at the trim point gives nut of 47.6 to 48.7 mV, a gain of
+1.13 to 1.17 and an offset of 113.9 to 124.7 mV, with a hold time constant of
+15.2 to 16.6 ns. The fit leaves at most 2.5 mV of reading. At ff_hot the
+model runs 4.0% above the transistors at code 4, where the drive is larger
+than at code 3, which the previous detector trimmed.
 
 Phase noise
 -----------
@@ -418,8 +446,8 @@ output device's gm squared, from one run at the steady amplitude. Those
 weights come out near 1 (0.84 to 0.88 for the drivers, 0.97 to 1.0 for the
 followers and output devices), so the two estimates lie within 0.3 dB.
 
-From the pn bench of the CI run of commit 0ddcaf1. The figure misses the
-stretch row by about 4 dB, which gates nothing.
+From the pn bench of the CI run of commit d6f13be. The figure misses the
+stretch row by 3.5 to 4.1 dB, which gates nothing.
 
 ==========  =====  =============  =============  ========  ========  ==========  ===========
 Corner      Code   F at rest      F over the     Loaded Q  Carrier   L(1 MHz)    L(1 MHz)
@@ -427,9 +455,9 @@ Corner      Code   F at rest      F over the     Loaded Q  Carrier   L(1 MHz)   
                                                            (uW)      (dBc/Hz)    cycle
                                                                                  (dBc/Hz)
 ==========  =====  =============  =============  ========  ========  ==========  ===========
-tt          7      14.33          14.11          1186      18.3      -136.0      -136.2
-ss_cold     9      14.96          14.66          1188      16.4      -135.6      -135.9
-ff_hot      3      13.40          13.25          1183      16.2      -135.6      -135.8
+tt          7      14.31          14.10          1186      18.2      -136.0      -136.2
+ss_cold     9      14.94          14.64          1188      16.3      -135.6      -135.9
+ff_hot      4      13.59          13.43          1183      20.1      -136.4      -136.5
 ==========  =====  =============  =============  ========  ========  ==========  ===========
 
 The bench first checks that rhigh and rppd make their thermal noise in
@@ -439,7 +467,7 @@ Plots
 -----
 
 Every plot is drawn by ``doc/plots.tcl`` with gnuplot (``make plots``) from
-the outputs of the CI run of commit 0ddcaf1 and of ``make startup-record``
+the outputs of the CI run of commit d6f13be and of ``make startup-record``
 on commit afd43ee.
 
 .. image:: plot_amplitude.png
@@ -463,23 +491,18 @@ What was not run, and open items
 
 These were not run for this datasheet: ``make long`` on the present
 circuit, ``make crossings`` since the detector's repair (``make
-det-crossings`` was run, doc/crossings.rst), ``make untrimmed`` since the
-detector's repair and the buffer's layout, the start-up record at ss_cold
-and ff_hot, and any mismatch run of the model.
-Every whole-circuit bench simulates the detector's schematic, because the
-drawn detector must be centred again before it joins the whole circuit.
-These items stay open in ``signoff/pending``:
+det-crossings`` was run on the detector's second drawing,
+doc/crossings.rst), ``make untrimmed`` since the detector's repair and the
+buffer's layout, ``make startup-record`` since the detector's second
+drawing (its record below is of commit afd43ee, with the detector's
+schematic), the start-up record at ss_cold and ff_hot, and any mismatch run
+of the model. These items stay open in ``signoff/pending``:
 
 - ``fault_circuit_model``: no planted circuit slip has yet been found that
   moves a model figure past its limit while the model's trim still finds a
   code at every corner (thirteen slips are recorded in the design notes).
 - ``phase_noise_stretch``: the Leeson estimate at the steady cycle reads
   -135.8 to -136.2 dBc/Hz against the stretch -140 dBc/Hz.
-- ``det_layout`` and ``det_tank_load``: the drawn detector passes its own
-  sign-off, but the whole circuit still simulates its schematic, and its
-  drawn coupling capacitors load each resonator node with about 25 fF
-  against a budget of 15.7 fF.
-- ``det_bias_wells``: the detector's bias diodes have forward-biased wells.
 - ``dac_simple_mirrors``: each DAC unit is cascoded, because no simple mirror
   of the kit reaches 150 mV.
 - ``dac_vsat_margin``, ``rneg_margin`` and ``boost_compression_min``: margins

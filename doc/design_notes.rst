@@ -1310,7 +1310,7 @@ are judged on the whole chip, so the flow prints them as
 Handover above the carrier budget. In the testbench's envelope (growth by e
 in 20 ns towards 1 V in BOOST, a 14 ns detector and a 5 ns comparator), the
 handover at 70% of the reading lets the amplitude peak at 474 mV, 118% of
-400 mV, against the 110% budget of the plan. The threshold was set for an
+400 mV, against the 110% budget of the architecture (Start-up control). The threshold was set for an
 envelope that grows by e in 30 ns. This is not fixed yet. A lower threshold
 or a slower boost rate is needed, and the whole circuit's start-up from EN
 must decide it.

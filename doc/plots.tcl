@@ -256,14 +256,14 @@ proc plots::code_script {name title key unit ylabel settings table reference ref
 proc plots::amplitude_script {table source} {
     variable target_mv
     return [code_script plot_amplitude \
-        "Steady amplitude, extracted core, DAC and buffer with schematic detector" \
+        "Steady amplitude, all four blocks extracted" \
         amp mV "Differential amplitude (mV)" {} $table $target_mv "target $target_mv mV" $source]
 }
 
 # Small-signal Rneg over Rm against code
 proc plots::rneg_script {table source} {
     variable rneg_limit
-    return [code_script plot_rneg "Small-signal Rneg over Rm at 2.4 GHz, extracted core, DAC and buffer" \
+    return [code_script plot_rneg "Small-signal Rneg over Rm at 2.4 GHz, all four blocks extracted" \
         rneg Rneg/Rm "Rneg / Rm (ratio)" {"set yrange \[0:*\]"} $table $rneg_limit "minimum $rneg_limit" $source]
 }
 
@@ -272,7 +272,7 @@ proc plots::detector_script {table source} {
     variable corners
     variable colors
     variable band
-    set lines [list [preamble plot_detector "Detector reading 2 (ATR - ATD), detector schematic" $source]]
+    set lines [list [preamble plot_detector "Detector reading 2 (ATR - ATD), detector extracted" $source]]
     set series {}
     foreach corner $corners {
         foreach set {plain harmonic} {
@@ -324,7 +324,7 @@ proc plots::startup_script {table record source} {
             list [expr {$time * 1e6}] [expr {$amplitude * 1e3}]
         }]
         lappend lines [block transistor "time (us), amplitude (mV)" $rows]
-        lappend series "\$transistor using 1:2 with lines lw 1.5 dt 2 lc rgb 'black' title 'transistors (extracted core, DAC and buffer), tt'"
+        lappend series "\$transistor using 1:2 with lines lw 1.5 dt 2 lc rgb 'black' title 'transistors (all four blocks extracted), tt'"
         lappend marks [list $reach [expr {0.9 * $final}] black]
     }
 

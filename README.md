@@ -29,71 +29,65 @@ phase-noise estimate.
 ## Results
 
 The figures below come from the `signoff run` of one `.ci/run` on a clean
-clone of commit 0ddcaf1 on 2026-12-23, with an empty HOME and a PATH of the
+clone of commit d6f13be on 2026-12-24, with an empty HOME and a PATH of the
 system's own folders (ngspice 45, IHP SG13G2 models, OpenVAF). In every
-bench of the whole circuit the core, the DAC and the buffer are their
-extracted layouts (capacitance only, fingers joined), the detector is its
-schematic, and estimated wire loads stand in for the undrawn top level. The
-Netlist column says so for each row. Signoff marks every row whose bench
-simulates the whole circuit "met on the schematic", because the detector in
-it is still a schematic, and only the DAC's row "met". All five
-configurations (core, DAC, buffer, detector, whole circuit) ended in SIGNOFF
-PASS, the whole circuit's with 20 of 20 rows met and the stretch
-phase-noise row printed. The rows marked own are the project's, added by the
-design reviews. A dash is a row that this corner does not judge.
+bench of the whole circuit all four blocks (core, DAC, detector and buffer)
+are their extracted layouts (capacitance only, fingers joined), and
+estimated wire loads stand in for the undrawn top level, so signoff marks
+every row "met", none "met on the schematic". All five configurations
+(core, DAC, buffer, detector, whole circuit) ended in SIGNOFF PASS, the
+whole circuit's with 20 of 20 rows met and the stretch phase-noise row
+printed. The rows marked own are the project's, added by the design
+reviews. A dash is a row that this corner does not judge.
 
 | Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| rneg | trim.rneg_ratio (x Rm) | at least 3 | core, DAC, buffer extracted | 3.94 | 4.77 | 3.30 |
-| amp_step | steps.step_max_mv | at most 60 | core, DAC, buffer extracted | 35.1 | 27.5 | 46.3 |
-| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | core, DAC, buffer extracted | 33.7 (worst) | - | - |
-| detector | det.err_pct | at most 10 | detector schematic | 3.41 | 3.94 | 4.78 |
-| detector_mismatch | det.err_pct, 10 samples | at most 10 | detector schematic | 5.22 (worst) | 4.97 (worst) | 8.07 (worst) |
-| amplitude | trim.amp_err_pct (worst of four) | at most 30 | core, DAC, buffer extracted | 10.84 | 8.87 | 7.24 |
-| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | core, DAC, buffer extracted | 1.80 | - | - |
-| power | trim.power_mw | at most 4.5 | core, DAC, buffer extracted | 2.94 | - | - |
+| rneg | trim.rneg_ratio (x Rm) | at least 3 | all four blocks extracted | 3.94 | 4.77 | 3.31 |
+| amp_step | steps.step_max_mv | at most 60 | all four blocks extracted | 35.1 | 27.5 | 46.3 |
+| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | all four blocks extracted | 33.5 (worst) | - | - |
+| detector | det.err_pct | at most 10 | detector extracted | 2.00 | 1.16 | 4.63 |
+| detector_mismatch | det.err_pct, 10 samples | at most 10 | detector extracted | 5.08 (worst) | 4.28 (worst) | 8.77 (worst) |
+| amplitude | trim.amp_err_pct (worst of four) | at most 30 | all four blocks extracted | 10.79 | 8.66 | 7.05 |
+| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | all four blocks extracted | 1.90 | - | - |
+| power | trim.power_mw | at most 4.5 | all four blocks extracted | 2.94 | - | - |
 | dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
-| clock | top.div_ratio | 1.99 to 2.01 | core, DAC, buffer extracted | 2.000 | 2.000 | 2.000 |
-| startup | model.startup_us | at most 2 | model | 0.72 | 0.64 | 0.92 |
-| model_agree | model.amp_err_pct | at most 10 | model, core, DAC, buffer extracted | 0.58 | 0.09 | 0.80 |
-| phase_noise (stretch) | pn.l_1mhz_dbc, estimate at the steady cycle | at most -140 | core, DAC, buffer extracted | -136.2 | -135.9 | -135.8 |
-| kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | core, DAC, buffer extracted | 2.44 | 2.44 | 2.44 |
-| det_in_circuit (own) | trim.det_err_pct | at most 10 | core, DAC, buffer extracted | 1.62 | 1.58 | 2.38 |
-| det_range (own) | steps.det_err_pct, worst code | at most 10 | core, DAC, buffer extracted | 0.57 | 0.46 | 2.05 |
-| boost_compression (own) | trim.log_slope_400 | at most -0.7 | core, DAC, buffer extracted | -1.49 | -1.68 | -1.26 |
-| codestep_settle (own) | codestep.settle_ns | at most 1000 | core, DAC, buffer extracted | 713.3 | 613.3 | 830.0 |
-| codestep_dip (own) | codestep.dip_pct | at most 20 | core, DAC, buffer extracted | 0.87 | 0.16 | 0.77 |
-| det_loop_gain (own) | det.loop_gain | at most 0.5 | detector schematic | 0.206 | 0.215 | 0.217 |
-| det_loop_gain_mismatch (own) | det.loop_gain, 10 samples | at most 0.5 | detector schematic | 0.208 (worst) | 0.218 (worst) | 0.219 (worst) |
-| core_rneg (own, core sign-off) | core.rneg_ratio (x Rm) | at least 3 | core extracted | 4.33 | 5.07 | 3.62 |
+| clock | top.div_ratio | 1.99 to 2.01 | all four blocks extracted | 2.000 | 2.000 | 2.000 |
+| startup | model.startup_us | at most 2 | model | 0.72 | 0.64 | 0.85 |
+| model_agree | model.amp_err_pct | at most 10 | model, all four blocks extracted | 0.97 | 0.20 | 3.97 |
+| phase_noise (stretch) | pn.l_1mhz_dbc, estimate at the steady cycle | at most -140 | all four blocks extracted | -136.2 | -135.9 | -136.5 |
+| kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | all four blocks extracted | 2.44 | 2.44 | 2.44 |
+| det_in_circuit (own) | trim.det_err_pct | at most 10 | all four blocks extracted | 2.68 | 2.77 | 3.45 |
+| det_range (own) | steps.det_err_pct, worst code | at most 10 | all four blocks extracted | 1.34 | 1.68 | 3.36 |
+| boost_compression (own) | trim.log_slope_400 | at most -0.7 | all four blocks extracted | -1.48 | -1.68 | -1.25 |
+| codestep_settle (own) | codestep.settle_ns | at most 1000 | all four blocks extracted | 711.7 | 611.7 | 823.3 |
+| codestep_dip (own) | codestep.dip_pct | at most 20 | all four blocks extracted | 0.77 | 0.08 | 0.65 |
+| det_loop_gain (own) | det.loop_gain | at most 0.5 | detector extracted | 0.229 | 0.232 | 0.244 |
+| det_loop_gain_mismatch (own) | det.loop_gain, 10 samples | at most 0.5 | detector extracted | 0.232 (worst) | 0.236 (worst) | 0.247 (worst) |
+| core_rneg (own, core sign-off) | core.rneg_ratio (x Rm) | at least 3 | core extracted | 4.33 | 5.28 | 3.62 |
 | dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
 | buf_swing (own, buffer sign-off) | buf.swing_mv | at least 160 | buffer and DAC extracted | 320.1 | 345.7 | 297.2 |
-| det_err (own, detector sign-off) | det.err_pct | at most 10 | detector extracted | 1.39 | 1.76 | 4.17 |
+| det_err (own, detector sign-off) | det.err_pct | at most 10 | detector extracted | 2.00 | 1.16 | 4.63 |
+| det_tank_load (own, detector sign-off) | det.tank_load_ff | at most 15.6 | detector extracted | 14.77 | 14.78 | 14.80 |
 
 The trim search chose code 7 at tt, 10 at ss_cold and 4 at ff_hot (at 27 C
 and 1.2 V for each process), and the same search on the model chose 7, 9 and
-3. The trim bench's other figures are taken at that code and the corner's own
+4. The trim bench's other figures are taken at that code and the corner's own
 supply and temperature, in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Reading against the fitted amplitude at the trim point, % | -0.6 | -0.8 | -0.3 |
-| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.07, 3.26, 5.12 | 2.46, 4.09, 6.98 | 1.72, 2.52, 3.69 |
+| Reading against the fitted amplitude at the trim point, % | -1.35 | -1.83 | -1.02 |
+| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.07, 3.25, 5.08 | 2.46, 4.08, 6.94 | 1.72, 2.51, 3.66 |
 | Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.305 | 0.296 | 0.309 |
 | Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 8.05 | 7.89 | 7.97 |
 | Least drain-source voltage of the pair while oscillating, mV | 275 | 169 | 381 |
-| Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct, schematic), % | 7.6, 7.1, 7.6 | 7.6, 8.1, 8.3 | 9.2, 6.3, 4.9 |
-| Detector hold time constant (det hold_ns, schematic), ns | 14.5 | 14.2 | 14.5 |
-| Phase-noise estimate at rest, the upper bound (pn l_1mhz_rest_dbc), dBc/Hz | -136.0 | -135.6 | -135.6 |
+| Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct, extracted), % | 8.0, 6.5, 5.1 | 7.6, 6.8, 4.6 | 9.7, 5.8, 3.5 |
+| Detector hold time constant (det hold_ns, extracted), ns | 15.1 | 14.6 | 15.0 |
+| Phase-noise estimate at rest, the upper bound (pn l_1mhz_rest_dbc), dBc/Hz | -136.0 | -135.6 | -136.4 |
 
 The boost factor takes C1 and C2 from the drawn capacitors, and the drawn C2
 is only 41 fF, because the layout adds about 95 fF of wiring on SP. Counted
 with that wiring, C1/C2 is about 5.8 and the factor about 3.4 at tt.
-
-The core's own sign-off in that run still fed ss_cold with the tail of code
-9, where that corner trimmed before the detector's repair. It now takes code
-10's tail, and a `signoff run signoff/core.toml` on commit afd43ee gave
-core_rneg 4.33, 5.28 and 3.62 (SIGNOFF PASS).
 
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
@@ -135,6 +129,54 @@ The reading is 2 (ATR - ATD) volts and equals the peak differential amplitude.
 The hold node is below the replica, because the PMOS followers track the
 negative peaks.
 
+## Start-up control
+
+The start-up control starts the oscillator at a boost current and hands
+over to CODE as soon as the detector sees the amplitude rise, so that a part
+starts in at most 0.5 us, tells the radio when its clock is ready, and
+powers down to at most 1 uA. Of its parts, the controller's logic is built
+and signed off on its own (`signoff/ctl.toml`). The enable, the boost group
+and the comparator are not in the macro yet, so the macro's pins above are
+those of today's circuit, and none of the mode's whole-circuit rows has run.
+Each missing part and row stands in `signoff/pending`.
+
+The controller (`rtl/cultrim_ctl.sv`) adds these pins to the macro:
+
+| Pin | Direction | Description |
+|---|---|---|
+| EN | input | low powers the macro down and clears the controller at once |
+| FAST | input | high starts in BOOST, low goes straight to RUN |
+| CLK | input | 16 to 64 MHz from the chip, gated off while EN is low |
+| READY | output | high once the comparator has been high on two consecutive CLK edges, until EN falls |
+
+| State | Entered when | DAC code | Boost group |
+|---|---|---|---|
+| OFF | EN low | CODE | off |
+| BOOST | EN high and FAST high, from the third CLK edge after EN rises | 15 | on |
+| RUN | the comparator crosses (at once, with no clock edge), 256 CLK cycles in BOOST, or FAST low | CODE, through a multiplexer with no clock in the path | off |
+
+In RUN the DAC follows CODE without CLK, so a tester trims the part as
+before, with FAST low. The logic testbench (`tclsh tests/ctl/run.tcl`)
+checks the states around a behavioural envelope at 16 and 64 MHz and with
+CLK stopped, and fails on any unknown output after reset. The stock
+OpenROAD flow (`tclsh flow/run.tcl`) routes the controller at 64 MHz, and
+`signoff run signoff/ctl.toml` gave, on commit 85e76b8:
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| ctl_logic (own) | ctl.failures | at most 0 | 0 |
+| ctl_slack (own) | flow.slack_ns, worst setup, hold, recovery and removal at the slow and fast corners, 5% derate | at least 0 | 0.104 (hold, fast corner) |
+| ctl_violations (own) | flow.violations, routing, the kit's deck without its chip-level density rules, and ports | at most 0 | 0 |
+| planted fault | a handover that waits for a CLK edge (`tests/faults/ctl_clocked_handover.patch`) | must fail ctl_logic | caught, 8 failures |
+
+The budgets of the mode, which the whole circuit must meet once its parts
+are in: start-up from EN with FAST high in at most 0.5 us at every corner,
+the carrier after the handover within 110% and 80% of its final value,
+READY within two CLK periods of the comparator's crossing and never on a
+part whose carrier stays under 60% of 400 mV, and at most 1 uA with EN low.
+In the testbench's envelope the handover lets the amplitude peak at 118% of
+400 mV, so the comparator's threshold or the boost rate must still change.
+
 ## Trimming a part
 
 You trim each part once, at 27 C and 1.2 V, on the running oscillator. Power
@@ -165,11 +207,8 @@ resonator, which reads its offset at every code).
 The core, the tail DAC, the buffer and the detector are drawn by short Magic
 Tcl scripts from the kit's PCells (`layout/cultrim_core.tcl`,
 `layout/cultrim_dac.tcl`, `layout/cultrim_buf.tcl`, `layout/cultrim_det.tcl`),
-and every bench of the whole circuit simulates the extracted netlists of the
-first three, capacitance only. The whole circuit still simulates the
-detector's schematic, so signoff marks every whole-circuit row that its
-benches print "met on the schematic". The top
-level is not drawn either, and estimated wire loads stand in for its routes
+and every bench of the whole circuit simulates the extracted netlists of all
+four, capacitance only. The top level is not drawn, and estimated wire loads stand in for its routes
 (`cells/cultrim.spice`). Each drawn block has its own sign-off configuration,
 whose DRC (the kit's KLayout deck), LVS and one row on that block alone must
 pass:
@@ -179,7 +218,7 @@ pass:
 | core | signoff/core.toml | core_rneg, the core's Rneg ratio on a bench tail source | each boost cell driven from its own node (`tests/faults/boost_own_side.patch`), which core_rneg must catch |
 | DAC | signoff/dac.toml | dac_vsat, the sink's saturation voltage | one group's column tapped onto another group's middle line (`tests/faults/dac_wrong_cascode.patch`), which LVS must catch |
 | buffer | signoff/buf.toml | buf_swing, the swing of OUTP into the divider | none |
-| detector | signoff/det.toml | det_err, the reading error on the det bench's clean source | none |
+| detector | signoff/det.toml | det_err, the reading error on the det bench's clean source, and det_tank_load, the capacitance that it adds to each resonator node | none |
 
 ![Core layout](doc/cultrim_core_layout.png)
 
@@ -210,11 +249,11 @@ layout").
 The detector's devices stand in rows, each in a guard ring of its own, so
 every PMOS that the schematic ties to its source has its own well. The
 followers and the replica share one common-centroid row between dummies,
-with the gate resistors at its ends and the coupling capacitors directly
-above it, and the two test buffers are interdigitated. XP and XN are on the
-capacitors' top plates. The drawn detector loads each resonator node with
-about 10 fF more than its schematic, which exceeds the tank-load budget
-(design notes, "Detector layout").
+the replica outermost so that the follower gate nets stay short, with the
+coupling capacitors directly above it, and the two test buffers are
+interdigitated. XP and XN are on the capacitors' top plates. The drawn
+detector loads each resonator node with at most 14.8 fF, within the budget
+of 15.6 fF (design notes, "Detector, second drawing").
 
 Magic extracts every finger as a device of its own, which gives each finger
 the kit model's whole outer fringe capacitance and costs run time.
@@ -241,7 +280,7 @@ off.
 Both install Tcl, gnuplot and pytest where they are missing (pytest into a
 virtual environment under build/ where the Python on PATH has none). `make
 check` is what CI runs. It runs the unit tests, compiles the model, draws and
-extracts the core, the DAC and the buffer, and runs `signoff run` on each
+extracts the core, the DAC, the buffer and the detector, and runs `signoff run` on each
 drawn block's configuration, with its planted fault where it has one. It then
 runs the whole circuit's configuration beside two planted test bugs, each on
 a copy of the project, and repeats each configuration's last line at the end:
