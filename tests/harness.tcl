@@ -23,3 +23,23 @@ proc finish {scratch} {
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }
+
+# Take the lines of a bench deck from the first that matches one pattern to
+# the first after it that matches another
+proc deck_lines {deck first_pattern last_pattern} {
+    global root
+    set handle [open [file join $root benches $deck]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set first [lsearch -glob $lines $first_pattern]
+    set last [lsearch -start [expr {max($first, 0)}] -glob $lines $last_pattern]
+    if {$first < 0 || $last < $first} {
+        error "benches/$deck has no lines from '$first_pattern' to '$last_pattern'"
+    }
+    return [lrange $lines $first $last]
+}
+
+# Tell whether a value lies within a tolerance of what is expected
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}

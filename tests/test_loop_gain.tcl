@@ -3,18 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set scratch [scratch_folder loop-gain]
 
-# Take the loop-gain lines of the det bench as they stand
+# Take the loop gain lines of the det bench as they stand
 proc bench_lines {} {
-    global root
-    set handle [open [file join $root benches det.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set first [lsearch -glob $lines "\\* Measure the steering loop's gain*"]
-    set last [lsearch -glob $lines "echo \"pair transconductance*"]
-    if {$first < 0 || $last < $first} {
-        error "benches/det.sp has no loop-gain lines"
-    }
-    return [lrange $lines $first $last]
+    deck_lines det.sp "\\* Measure the steering loop's gain*" "echo \"pair transconductance*"
 }
 
 # Run the bench's lines on two nodes of known conductances and cross terms
@@ -49,10 +40,6 @@ proc measure {gh a gb b {lines {}}} {
         error "no loop gain"
     }
     return $gain
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
 }
 
 test known-1 {a known pair gives its loop gain} -body {

@@ -3,18 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set scratch [scratch_folder tank-load]
 
-# Take the tank-load lines of the det bench as they stand
+# Take the tank load lines of the det bench as they stand
 proc bench_lines {} {
-    global root
-    set handle [open [file join $root benches det.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set first [lsearch -glob $lines "\\* Measure the detector's load on each tank node*"]
-    set last [lsearch -glob $lines "echo \"tank load on XP*"]
-    if {$first < 0 || $last < $first} {
-        error "benches/det.sp has no tank-load lines"
-    }
-    return [lrange $lines $first $last]
+    deck_lines det.sp "\\* Measure the detector's load on each tank node*" "echo \"tank load on XP*"
 }
 
 # Run the bench's lines on a known load: on each side a capacitance in
@@ -58,10 +49,6 @@ proc measure {cp cn {lines {}}} {
         error "no tank load"
     }
     return $load
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
 }
 
 test known-1 {a known capacitance gives its load, beside a resistance} -body {
