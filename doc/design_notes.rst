@@ -1250,3 +1250,42 @@ Planted fault for the model
    leaves the trim without a code at some corner, and a bench that stops is
    no catch. The planted model fault stays open in ``signoff/pending``
    (``fault_circuit_model``).
+
+Comparator
+----------
+
+The start-up comparator (``cultrim_cmp``) reads the detector's buffered hold
+and replica nodes through the gates of two NMOS followers. The replica side
+drops a further I R across an rppd resistor, and a PMOS pair trips where the
+hold side falls under it, so the rising threshold is a reading near 280 mV.
+OUT high shorts part of the resistor, which gives about 20 mV of hysteresis.
+A gain stage and an inverter drive OUT. The ``cmp`` bench (``signoff/cmp.toml``)
+drives both nodes through the buffers' output impedance and judges the
+threshold against the lowest trimmed reading of each corner.
+
+The threshold rests on rppd, and only ss_cold simulates it at wcs. With
+rppd at wcs, the ``cmp`` bench read a threshold of 305.6 mV with tt devices
+at 1.14 V and 85 C (margin 45.8 mV against 351.4 mV) and 309.1 mV with ff
+devices at 1.26 V and 85 C (margin 51.8 mV against 360.9 mV), so the margin
+covers wcs at every corner. The delay in the first of these runs was 4.74 ns.
+
+Delay of 6.1 to 6.5 ns
+   With a 20 uA tail, the first stage's output had to climb about 0.3 V on
+   about 2 uA at 10 mV of input, which took 4 ns at tt, and the gain stage's
+   4 by 1 um device on one 10 uA load added 2 ns. The tail now has four
+   fingers, the gain device is 2 by 0.5 um on two load fingers, and the delay
+   was 3.4 to 3.6 ns.
+
+Threshold spread from the sinks
+   The threshold's sigma over 10 samples at tt was 11.9 mV with one sink
+   finger a side and 11.5 mV with two, against 10 mV. One sigma of threshold
+   offset on one sink finger's gate moved the threshold by 4.9 mV, because a
+   sink in weak inversion moves the replica side's I R by several percent.
+   The mirror gave 3.3 mV, and each follower and pair device about 1.8 mV.
+   Each side now has four sink fingers, the resistor carries a quarter of
+   the first resistance, the pair is 1 um long and the mirror 2 um, and the
+   sigma is 7.7 mV.
+
+Mirror too slow at 4 um
+   A 4 by 4 um mirror took the delay to 5.4 ns at tt. At 4 by 2 um it is
+   4.4 ns.
