@@ -134,11 +134,13 @@ negative peaks.
 The start-up control starts the oscillator at a boost current and hands
 over to CODE as soon as the detector sees the amplitude rise, so that a part
 starts in at most 0.5 us, tells the radio when its clock is ready, and
-powers down to at most 1 uA. Of its parts, the controller's logic is built
-and signed off on its own (`signoff/ctl.toml`). The enable, the boost group
-and the comparator are not in the macro yet, so the macro's pins above are
-those of today's circuit, and none of the mode's whole-circuit rows has run.
-Each missing part and row stands in `signoff/pending`.
+powers down to at most 1 uA. Of its parts, the controller's logic
+(`signoff/ctl.toml`, SIGNOFF PASS) and the comparator's schematic
+(`signoff/cmp.toml`, SIGNOFF OPEN until it is drawn) are built and judged
+on their own. The enable and the boost group are not built, and neither
+the comparator nor the controller is in the macro yet, so the macro's pins
+above are those of today's circuit, and none of the mode's whole-circuit
+rows has run. Each missing part and row stands in `signoff/pending`.
 
 The controller (`rtl/cultrim_ctl.sv`) adds these pins to the macro:
 
@@ -160,7 +162,7 @@ before, with FAST low. The logic testbench (`tclsh tests/ctl/run.tcl`)
 checks the states around a behavioural envelope at 16 and 64 MHz and with
 CLK stopped, and fails on any unknown output after reset. The stock
 OpenROAD flow (`tclsh flow/run.tcl`) routes the controller at 64 MHz, and
-`signoff run signoff/ctl.toml` gave, on commit 85e76b8:
+`signoff run signoff/ctl.toml` gave, in the final CI run below:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -168,6 +170,26 @@ OpenROAD flow (`tclsh flow/run.tcl`) routes the controller at 64 MHz, and
 | ctl_slack (own) | flow.slack_ns, worst setup, hold, recovery and removal at the slow and fast corners, 5% derate | at least 0 | 0.104 (hold, fast corner) |
 | ctl_violations (own) | flow.violations, routing, the kit's deck without its chip-level density rules, and ports | at most 0 | 0 |
 | planted fault | a handover that waits for a CLK edge (`tests/faults/ctl_clocked_handover.patch`) | must fail ctl_logic | caught, 8 failures |
+
+The comparator (`cells/cultrim_cmp.spice`) reads the detector's buffered
+hold and replica nodes on the gates of two NMOS followers, so it draws no DC
+from them, and trips where the reading rises through about 280 mV, 70% of
+the 400 mV target. An rppd resistor sets the threshold, and OUT high shorts
+part of it for the hysteresis. Its `cmp` bench drives both nodes through the
+detector buffers' output impedance. On the schematic, in the same `signoff
+run` as the controller's:
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cmp.threshold_mv, as a reading | 250 to 320 | 282.0 | 308.1 | 256.6 |
+| cmp.hysteresis_mv | 10 to 40 | 20.4 | 14.1 | 21.0 |
+| cmp.delay_ns, at 20 mV of overdrive | at most 5 | 4.41 | 4.37 | 4.50 |
+| cmp.idc_na, from HOLDOUT and REPOUT | at most 2 | 0.016 | 0.007 | 0.032 |
+| cmp.margin_mv, lowest trimmed reading less the threshold, four points | at least 0 | 67.2 | 46.6 | 101.0 |
+| threshold sigma, 10 samples | at most 10 | 7.5 | - | - |
+
+The lowest trimmed readings (351.4, 356.4 and 360.9 mV) come from the trim
+bench's four supply and temperature points in the CI run of commit d6f13be.
 
 The budgets of the mode, which the whole circuit must meet once its parts
 are in: start-up from EN with FAST high in at most 0.5 us at every corner,
