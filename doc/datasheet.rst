@@ -377,10 +377,10 @@ amplitude.
 From the model bench of the CI run of commit d6f13be. The model's parameters at the
 trimmed code and the corner's own supply and temperature are in the next
 section. One transistor run from rest at tt (``make startup-record``, the
-record ``build/startup``, run once on the tree of commit afd43ee, core, DAC
-and buffer extracted, 13.6 minutes) reached 90% in 0.59 us at code 7, and
-settled at 389.5 mV. The model, at 0.72 us, starts about 20% slower than the
-transistors.
+record ``build/startup``, run once on the tree of commit d6f13be, all four
+blocks extracted, 28.5 minutes on a shared machine) reached 90% in 0.59 us
+at code 7, and settled at 389.5 mV. The model, at 0.72 us, starts about 20%
+slower than the transistors.
 
 ==========  =====  =============  ====================
 Corner      Code   Start-up (us)  Final amplitude (mV)
@@ -468,7 +468,7 @@ Plots
 
 Every plot is drawn by ``doc/plots.tcl`` with gnuplot (``make plots``) from
 the outputs of the CI run of commit d6f13be and of ``make startup-record``
-on commit afd43ee.
+on commit d6f13be.
 
 .. image:: plot_amplitude.png
 
@@ -493,10 +493,8 @@ These were not run for this datasheet: ``make long`` on the present
 circuit, ``make crossings`` since the detector's repair (``make
 det-crossings`` was run on the detector's second drawing,
 doc/crossings.rst), ``make untrimmed`` since the detector's repair and the
-buffer's layout, ``make startup-record`` since the detector's second
-drawing (its record below is of commit afd43ee, with the detector's
-schematic), the start-up record at ss_cold and ff_hot, and any mismatch run
-of the model. These items stay open in ``signoff/pending``:
+buffer's layout, the start-up record at ss_cold and ff_hot, and any
+mismatch run of the model. These items stay open in ``signoff/pending``:
 
 - ``fault_circuit_model``: no planted circuit slip has yet been found that
   moves a model figure past its limit while the model's trim still finds a
