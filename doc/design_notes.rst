@@ -1315,6 +1315,15 @@ envelope that grows by e in 30 ns. This is not fixed yet. A lower threshold
 or a slower boost rate is needed, and the whole circuit's start-up from EN
 must decide it.
 
+Flow steps raced under make check
+   The first ``.ci/run`` with the controller failed its flow bench at once,
+   with no rule for ``2_1_floorplan.sdc``. ``make check`` runs the
+   configurations with -j, and the flow script's own make inherited
+   MAKEFLAGS with the jobserver, so the stock flow ran its steps side by
+   side. ``make -j2 signoff-ctl signoff-buf`` repeats the failure on that
+   tree. The flow script now drops the calling make's flags and runs the
+   stock flow with -j1, and the same command passes.
+
 Comparator
 ----------
 
@@ -1353,3 +1362,4 @@ Threshold spread from the sinks
 Mirror too slow at 4 um
    A 4 by 4 um mirror took the delay to 5.4 ns at tt. At 4 by 2 um it is
    4.4 ns.
+

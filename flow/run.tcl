@@ -13,10 +13,16 @@ set started [clock seconds]
 file delete -force $work
 file mkdir $work
 
+# Drop the make flags of a calling make, because its jobserver runs the
+# stock flow's steps side by side, and they race on their results
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
+
 # Run the stock flow and the kit's DRC deck on one thread
 puts "flow: synthesis to routed GDS and DRC, log in build/flow/make.log"
 set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-    WORK_HOME=$work CTL_ROOT=$root NUM_CORES=1 finish drc]
+    WORK_HOME=$work CTL_ROOT=$root NUM_CORES=1 -j1 finish drc]
 if {[catch {exec {*}$make >& [file join $work make.log]}]} {
     puts stderr "flow: make failed, see build/flow/make.log"
     exit 1
