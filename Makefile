@@ -104,10 +104,14 @@ untrimmed: setup model extracted
 	signoff sim tests/untrimmed/untrimmed.toml untrimmed --corner tt,ss_cold,ff_hot --out build/untrimmed
 
 # Run the whole circuit at tt and print the results table
+# The trim and the clock bench run side by side, each in its own folder
 tt: setup model extracted
-	signoff sim $(CONFIG) trim --corner tt
-	signoff sim $(CONFIG) top --corner tt
-	@cat build/signoff/cultrim.sim.top/spec/table.md 2>/dev/null || true
+	@rm -rf build/tt
+	@signoff sim $(CONFIG) top --corner tt --out build/tt/top > build/tt-top.log 2>&1 & top=$$!; \
+		signoff sim $(CONFIG) trim --corner tt --out build/tt/trim; trim=$$?; \
+		wait $$top; clock=$$?; cat build/tt-top.log; \
+		cat build/tt/trim/spec/table.md build/tt/top/spec/table.md 2>/dev/null; \
+		test $$trim -eq 0 -a $$clock -eq 0
 
 # Unit tests of the trim procedure, the measurements and the model's parameter fits
 test: setup
