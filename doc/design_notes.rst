@@ -916,6 +916,20 @@ CI over its aim
    clean-clone CI run took 27.4 minutes before the codestep change (commit
    3d72e97, empty HOME, the system's own PATH).
 
+CI time with four blocks extracted
+   The clean-clone CI run of commit d6f13be, the first with the detector
+   extracted in every whole-circuit bench, took 36.9 minutes (218
+   processor-minutes), with two other jobs sharing the machine. The
+   extracted detector itself costs little: the top bench at tt took 1.47
+   minutes with it and 1.39 with its schematic, side by side. The run of
+   commit fe0039b, whose trim bench runs its four points, the AC and the
+   describing function side by side after the search, took over an hour on
+   an otherwise idle machine, because three trim benches at six jobs each
+   put about 20 ngspice runs on 8 cores beside the other benches, and every
+   bench slowed (steps 39 minutes against 13). The parallel points shorten
+   ``make tt``, which runs one corner, from 17.7 to 13.5 minutes, but not
+   CI. The open item ``ci_time`` holds this.
+
 Phase noise at the steady cycle
    The rest-point estimate counts every device's noise at its DC operating
    point. The estimate at the steady cycle weights each core transistor's

@@ -92,21 +92,25 @@ with that wiring, C1/C2 is about 5.8 and the factor about 3.4 at tt.
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
 
-That `.ci/run` took 19.3 minutes on 8 cores, within the 30 minutes that CI
-aims at, of which the whole circuit's sign-off took 16.4. Each bench at one
-corner took, in the same run, with every corner and bench sharing the cores:
+That `.ci/run` took 36.9 minutes on 8 cores, with two other jobs sharing
+the machine, against the 30 minutes that CI aims at. The final `.ci/run`,
+on a clean clone of commit fe0039b with the same empty HOME and PATH, runs
+the trim bench's points side by side, and took over an hour on an otherwise
+idle machine, because three trim benches then put about 20 ngspice runs on
+8 cores; the open item `ci_time` holds this. Each bench at one corner took,
+in that final run, with every corner and bench sharing the cores:
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| trim | Python command, search, four points, AC and describing function | 7.5 to 8.0 |
-| steps | Tcl command, 16 codes with AC | 7.3 to 7.6 |
-| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | 4.6 to 5.3 |
-| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 3.8 to 5.1 |
-| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 3.4 to 4.8 |
-| carry | Tcl command, codes 7 and 8, one sample | 0.8 to 1.3 |
-| det | deck, one staircase transient and an AC run | 0.2 to 0.3 |
-| top | deck, with the whole divider | 0.4 to 0.5 |
-| kick | deck | 0.3 to 0.4 |
+| trim | Python command, search, then four points, AC and describing function side by side | 25.5 to 25.8 |
+| steps | Tcl command, 16 codes with AC | 38.8 to 39.8 |
+| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 13.5 to 14.5 |
+| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 9.1 to 13.3 |
+| carry | Tcl command, codes 7 and 8, one sample | 3.9 to 7.2 |
+| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | started last |
+| top | deck, with the whole divider | 2.1 to 2.4 |
+| det | deck, one staircase transient and an AC run | 0.9 to 1.6 |
+| kick | deck | 0.9 to 1.1 |
 | dac | deck, DC | under 0.1 |
 
 The df and buf benches carry no row, so the signoff run leaves them out. The
@@ -298,6 +302,16 @@ off.
 
     make tt       # the whole circuit at tt: trim search, trim point and clock
     make check    # unit tests, signoff run on every configuration, open items
+
+`make tt` runs the trim bench and, beside it, the clock bench. The trim
+bench's search runs its codes one after another, because each code depends
+on the readings before it, and then runs the four supply and temperature
+points, the AC run and the describing function side by side, one ngspice
+thread each. On the tree of commit fe0039b, with the model and the extracted
+blocks already built and no other load on the 8 cores, `make tt` took 13.5
+minutes (18.7 processor-minutes). One 300-cycle steady run with all four
+blocks extracted took 57 seconds alone there, and 110 to 124 seconds with
+six side by side.
 
 Both install Tcl, gnuplot and pytest where they are missing (pytest into a
 virtual environment under build/ where the Python on PATH has none). `make
