@@ -4,7 +4,6 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "trim"))
 import cultrim_trim  # noqa: E402
@@ -16,19 +15,12 @@ TARGET = 0.400
 POINTS = [(1.14, -20), (1.14, 85), (1.26, -20), (1.26, 85)]
 
 
-def steady(command, code, vdd, temp, preset=0.0, prefix=None, echo=True):
-    """Run one steady-amplitude simulation and return its results.
-
-    A run beside others takes its own file prefix, and leaves its log lines
-    to the caller in "log", so that the bench prints them in a fixed order.
-    """
-    arguments = ["tclsh", STEADY, command, str(code), str(vdd), str(temp), str(preset)]
-    if prefix is not None:
-        arguments.append(prefix)
-    done = subprocess.run(arguments, capture_output=True, text=True)
-    log = [line for line in done.stdout.splitlines() if not line.startswith("result ")]
-    if echo:
-        for line in log:
+def steady(command, code, vdd, temp, preset=0.0):
+    """Run one steady-amplitude simulation and return its results."""
+    done = subprocess.run(["tclsh", STEADY, command, str(code), str(vdd), str(temp), str(preset)],
+                          capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if not line.startswith("result "):
             print(line, flush=True)
     if done.returncode != 0:
         raise RuntimeError(f"steady {command} at code {code}, {vdd} V, {temp} C failed: {done.stderr.strip()}")
@@ -37,16 +29,7 @@ def steady(command, code, vdd, temp, preset=0.0, prefix=None, echo=True):
         fields = line.split()
         if fields and fields[0] == "result":
             results[fields[1]] = float(fields[2])
-    if not echo:
-        results["log"] = log
     return results
-
-
-def side_by_side(jobs):
-    """Run independent steady jobs at once, one ngspice thread each."""
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(steady, *arguments, echo=False) for name, arguments in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
 
 
 def preset_for(code, known):
@@ -102,21 +85,10 @@ def main():
     print(f"power_mw = {trimmed['power_mw']:.3f}")
     detector_errors = [abs(reading - amplitude) / amplitude * 100]
 
-    # Run the four points, the AC and the describing function at once
-    jobs = {}
-    for index, (vdd, temp) in enumerate(POINTS, start=1):
-        jobs[(vdd, temp)] = ("run", code, vdd, temp, amplitude, f"point{index}_")
-    jobs["rneg"] = ("rneg", code, corner_vdd, corner_temp)
-    jobs["df"] = ("df", code, corner_vdd, corner_temp)
-    done = side_by_side(jobs)
-    for name in list(jobs):
-        for line in done[name].pop("log"):
-            print(line, flush=True)
-
     # Hold the code over supply and temperature
     point_runs = {(TRIM_VDD, TRIM_TEMP): trimmed}
     for vdd, temp in POINTS:
-        result = done[(vdd, temp)]
+        result = steady("run", code, vdd, temp, amplitude)
         point_runs[(vdd, temp)] = result
         point = amplitude_of(result, f"at code {code}, {vdd} V and {temp} C")
         print(f"at {vdd} V and {temp} C: {point * 1e3:.1f} mV")
@@ -130,7 +102,7 @@ def main():
     print(f"det_err_pct = {max(detector_errors):.2f}")
 
     # Small-signal margin at the run's own conditions
-    ratio = done["rneg"]["rneg_ratio"]
+    ratio = steady("rneg", code, corner_vdd, corner_temp)["rneg_ratio"]
     print(f"rneg_ratio = {ratio:.3f}")
 
     # Headroom of the pair at the run's own conditions
@@ -140,7 +112,7 @@ def main():
     print(f"pair_vds_min_mv = {own['pair_vds_min_mv']:.1f}")
 
     # Compression, coupling and boost of the core at the trimmed code
-    describing = done["df"]
+    describing = steady("df", code, corner_vdd, corner_temp)
     for name in ("log_slope_400", "gm_ratio_280", "gm_ratio_400", "gm_ratio_520", "coupling", "boost_factor"):
         print(f"{name} = {describing[name]:.4g}")
     return 0

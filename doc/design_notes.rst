@@ -926,9 +926,11 @@ CI time with four blocks extracted
    describing function side by side after the search, took over an hour on
    an otherwise idle machine, because three trim benches at six jobs each
    put about 20 ngspice runs on 8 cores beside the other benches, and every
-   bench slowed (steps 39 minutes against 13). The parallel points shorten
-   ``make tt``, which runs one corner, from 17.7 to 13.5 minutes, but not
-   CI. The open item ``ci_time`` holds this.
+   bench slowed (steps 39 minutes against 13), and the steps bench at two
+   corners ran past its 40-minute time-out, so the run failed. The parallel
+   points shortened ``make tt``, which runs one corner, from 17.7 to 13.5
+   minutes, but the change was taken back, and the trim bench again runs
+   its steps one after another. The open item ``ci_time`` holds this.
 
 Phase noise at the steady cycle
    The rest-point estimate counts every device's noise at its DC operating

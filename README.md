@@ -93,25 +93,28 @@ The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
 
 That `.ci/run` took 36.9 minutes on 8 cores, with two other jobs sharing
-the machine, against the 30 minutes that CI aims at. The final `.ci/run`,
-on a clean clone of commit fe0039b with the same empty HOME and PATH, runs
-the trim bench's points side by side, and took over an hour on an otherwise
-idle machine, because three trim benches then put about 20 ngspice runs on
-8 cores; the open item `ci_time` holds this. Each bench at one corner took,
-in that final run, with every corner and bench sharing the cores:
+the machine, against the 30 minutes that CI aims at (open item `ci_time`).
+Each bench at one corner took, in the same run, with every corner and bench
+sharing the cores:
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| trim | Python command, search, then four points, AC and describing function side by side | 25.5 to 25.8 |
-| steps | Tcl command, 16 codes with AC | 38.8 to 39.8 |
-| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 13.5 to 14.5 |
-| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 9.1 to 13.3 |
-| carry | Tcl command, codes 7 and 8, one sample | 3.9 to 7.2 |
-| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | started last |
-| top | deck, with the whole divider | 2.1 to 2.4 |
-| det | deck, one staircase transient and an AC run | 0.9 to 1.6 |
-| kick | deck | 0.9 to 1.1 |
+| trim | Python command, search, four points, AC and describing function | 12.8 to 13.5 |
+| steps | Tcl command, 16 codes with AC | 13.3 to 14.0 |
+| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | 10.0 to 12.2 |
+| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 9.6 to 10.5 |
+| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 6.2 to 10.0 |
+| carry | Tcl command, codes 7 and 8, one sample | 1.3 to 2.7 |
+| top | deck, with the whole divider | 0.8 to 0.9 |
+| kick | deck | 0.6 to 0.7 |
+| det | deck, one staircase transient and an AC run | 0.4 to 0.6 |
 | dac | deck, DC | under 0.1 |
+
+The controller's and the comparator's configurations were added after that
+run. In the later clean-clone run of commit fe0039b, `signoff run` gave
+SIGNOFF PASS for the controller and SIGNOFF OPEN for the comparator (its
+rows met on its schematic, open until it is drawn), and the whole circuit
+failed only on that commit's parallel trim bench (above).
 
 The df and buf benches carry no row, so the signoff run leaves them out. The
 trim bench runs the df deck itself at its trimmed code, and `make crossings`
@@ -166,7 +169,7 @@ before, with FAST low. The logic testbench (`tclsh tests/ctl/run.tcl`)
 checks the states around a behavioural envelope at 16 and 64 MHz and with
 CLK stopped, and fails on any unknown output after reset. The stock
 OpenROAD flow (`tclsh flow/run.tcl`) routes the controller at 64 MHz, and
-`signoff run signoff/ctl.toml` gave, in the final CI run below:
+`signoff run signoff/ctl.toml` gave, in the clean-clone run of commit fe0039b:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -303,15 +306,14 @@ off.
     make tt       # the whole circuit at tt: trim search, trim point and clock
     make check    # unit tests, signoff run on every configuration, open items
 
-`make tt` runs the trim bench and, beside it, the clock bench. The trim
-bench's search runs its codes one after another, because each code depends
-on the readings before it, and then runs the four supply and temperature
-points, the AC run and the describing function side by side, one ngspice
-thread each. On the tree of commit fe0039b, with the model and the extracted
-blocks already built and no other load on the 8 cores, `make tt` took 13.5
-minutes (18.7 processor-minutes). One 300-cycle steady run with all four
-blocks extracted took 57 seconds alone there, and 110 to 124 seconds with
-six side by side.
+`make tt` runs the trim bench and, beside it, the clock bench, each in its
+own folder under build/tt. The trim bench runs its search, its four supply
+and temperature points, its AC run and its describing function one after
+another. Run side by side, they shortened `make tt` from 17.7 to 13.5
+minutes (commit fe0039b), but put about 20 ngspice runs on 8 cores in CI,
+where the steps bench then ran past its time-out, so that change was taken
+back. One 300-cycle steady run with all four blocks extracted took 57
+seconds alone at tt.
 
 Both install Tcl, gnuplot and pytest where they are missing (pytest into a
 virtual environment under build/ where the Python on PATH has none). `make
