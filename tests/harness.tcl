@@ -43,3 +43,21 @@ proc deck_lines {deck first_pattern last_pattern} {
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
+
+# Write a netlist with bench lines as its control block, run it, and return
+# one printed figure, failing with the given message when it is missing
+proc run_figure {path netlist lines figure message} {
+    set handle [open $path w]
+    puts $handle $netlist
+    puts $handle ".control"
+    puts $handle "set num_threads=1"
+    puts $handle [join $lines \n]
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    catch {exec ngspice -b $path 2>@1} text
+    if {![regexp -line "^$figure = (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+        error $message
+    }
+    return $value
+}

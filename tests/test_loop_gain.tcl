@@ -18,28 +18,18 @@ proc measure {gh a gb b {lines {}}} {
         set lines [bench_lines]
     }
     set path [file join $scratch loop.sp]
-    set handle [open $path w]
-    puts $handle "Loop gain of a known pair"
-    puts $handle ".subckt pair"
-    puts $handle "Ghh hold 0 hold 0 [expr {$gh - $a}]"
-    puts $handle "Ghr hold 0 replica 0 $a"
-    puts $handle "Grr replica 0 replica 0 [expr {$gb - $b}]"
-    puts $handle "Grh replica 0 hold 0 $b"
-    puts $handle ".ends pair"
-    puts $handle "XDET pair"
-    puts $handle "IPROBEH 0 xdet.hold dc 0 ac 0"
-    puts $handle "IPROBER 0 xdet.replica dc 0 ac 0"
-    puts $handle ".control"
-    puts $handle "set num_threads=1"
-    puts $handle [join $lines \n]
-    puts $handle ".endc"
-    puts $handle ".end"
-    close $handle
-    catch {exec ngspice -b $path 2>@1} text
-    if {![regexp -line {^loop_gain = (\S+)\s*$} $text -> gain] || ![string is double -strict $gain]} {
-        error "no loop gain"
-    }
-    return $gain
+    set netlist {}
+    lappend netlist "Loop gain of a known pair"
+    lappend netlist ".subckt pair"
+    lappend netlist "Ghh hold 0 hold 0 [expr {$gh - $a}]"
+    lappend netlist "Ghr hold 0 replica 0 $a"
+    lappend netlist "Grr replica 0 replica 0 [expr {$gb - $b}]"
+    lappend netlist "Grh replica 0 hold 0 $b"
+    lappend netlist ".ends pair"
+    lappend netlist "XDET pair"
+    lappend netlist "IPROBEH 0 xdet.hold dc 0 ac 0"
+    lappend netlist "IPROBER 0 xdet.replica dc 0 ac 0"
+    return [run_figure $path [join $netlist \n] $lines loop_gain {no loop gain}]
 }
 
 test known-1 {a known pair gives its loop gain} -body {

@@ -18,37 +18,27 @@ proc measure {cp cn {lines {}}} {
         set lines [bench_lines]
     }
     set path [file join $scratch load.sp]
-    set handle [open $path w]
-    puts $handle "Tank load of a known detector"
-    puts $handle ".param f0=2.4e9 rsrc=1k"
-    puts $handle ".csparam f0=f0"
-    puts $handle "VACP SPA 0 dc 0 ac 0"
-    puts $handle "VACN SNA 0 dc 0 ac 0"
-    puts $handle "RSP SPA XP {rsrc}"
-    puts $handle "RSN SNA XN {rsrc}"
-    puts $handle "VIP XP XPD 0"
-    puts $handle "VIN XN XND 0"
-    puts $handle "IPROBER 0 XPD dc 0 ac 0"
+    set netlist {}
+    lappend netlist "Tank load of a known detector"
+    lappend netlist ".param f0=2.4e9 rsrc=1k"
+    lappend netlist ".csparam f0=f0"
+    lappend netlist "VACP SPA 0 dc 0 ac 0"
+    lappend netlist "VACN SNA 0 dc 0 ac 0"
+    lappend netlist "RSP SPA XP {rsrc}"
+    lappend netlist "RSN SNA XN {rsrc}"
+    lappend netlist "VIP XP XPD 0"
+    lappend netlist "VIN XN XND 0"
+    lappend netlist "IPROBER 0 XPD dc 0 ac 0"
     foreach {side c} [list XPD $cp XND $cn] {
-        puts $handle "R$side $side 0 20k"
+        lappend netlist "R$side $side 0 20k"
         if {$c >= 0} {
-            puts $handle "C$side $side 0 ${c}f"
+            lappend netlist "C$side $side 0 ${c}f"
         } else {
             set henry [expr {1.0 / (pow(2 * 3.14159265 * 2.4e9, 2) * (-$c) * 1e-15)}]
-            puts $handle "L$side $side 0 $henry"
+            lappend netlist "L$side $side 0 $henry"
         }
     }
-    puts $handle ".control"
-    puts $handle "set num_threads=1"
-    puts $handle [join $lines \n]
-    puts $handle ".endc"
-    puts $handle ".end"
-    close $handle
-    catch {exec ngspice -b $path 2>@1} text
-    if {![regexp -line {^tank_load_ff = (\S+)\s*$} $text -> load] || ![string is double -strict $load]} {
-        error "no tank load"
-    }
-    return $load
+    return [run_figure $path [join $netlist \n] $lines tank_load_ff {no tank load}]
 }
 
 test known-1 {a known capacitance gives its load, beside a resistance} -body {
