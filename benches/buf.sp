@@ -13,9 +13,13 @@ RCODE0 0 code0 1k
 RCODE1 0 code1 1k
 RCODE2 0 code2 1k
 RCODE3 0 code3 1k
+* EN high, BOOST low, each through 1 kohm
+Ven drve 0 {vdd}
+Ren drve en 1k
+Rboost 0 boost 1k
 VTAIL tail 0 0.3
 VIBC ibc 0 0.6
-XDAC vddb 0 iref code0 code1 code2 code3 tail vbn vbp ibc cultrim_dac
+XDAC vddb 0 iref en boost code0 code1 code2 code3 tail vbn vbp ibc cultrim_dac
 
 * Drive the resonator nodes, 400 mV peak differential at 2.4 GHz
 * Each side comes through a bond wire of Q 40 onto a pad of Q 30.
@@ -32,7 +36,7 @@ RPADN padlossn 0 27.6
 VIXP padp xp 0
 VIXN padn xn 0
 
-XBUF vddbuf 0 xp xn outp outn vbn cultrim_buf
+XBUF vddbuf 0 xp xn outp outn vbn en cultrim_buf
 
 * Load the buffer with the divider and 10 fF of wire a side
 CWIREP outp 0 10f

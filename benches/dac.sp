@@ -19,6 +19,10 @@ RCODE0 c0 code0 1k
 RCODE1 c1 code1 1k
 RCODE2 c2 code2 1k
 RCODE3 c3 code3 1k
+* EN high, BOOST low, each through 1 kohm
+Ven drve 0 {vdd}
+Ren drve en 1k
+Rboost 0 boost 1k
 
 * Hold TAIL
 VTAIL tail 0 0.6
@@ -27,7 +31,7 @@ VTAIL tail 0 0.6
 VIBC ibc ibcload 0
 XIBCLOAD ibcload ibcload 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
-XDAC vdd 0 iref code0 code1 code2 code3 tail vbn vbp ibc cultrim_dac
+XDAC vdd 0 iref en boost code0 code1 code2 code3 tail vbn vbp ibc cultrim_dac
 
 .control
 set num_threads=1

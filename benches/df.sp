@@ -21,12 +21,16 @@ Rcode2 drv2 code2 1k
 Rcode3 drv3 code3 1k
 Vtest drvt 0 {vdd}
 Rtest drvt test 1k
+* EN high, BOOST low, each through 1 kohm
+Ven drve 0 {vdd}
+Ren drve en 1k
+Rboost 0 boost 1k
 
 * Drive the resonator nodes hard at 2.4 GHz, half the amplitude a side
 * The AC terms put 1 V across XP - XN for the coupling.
 Vxp xp vddb dc 0 ac 0.5 sin(0 {amp/2} 2.4g)
 Vxn xn vddb dc 0 ac 0.5 180 sin(0 {-amp/2} 2.4g)
-Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn cultrim
+Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn en boost cultrim
 Xdiv outp outn vddb 0 div_input
 Rtatd atd 0 10meg
 Ctatd atd 0 5p

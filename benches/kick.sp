@@ -20,9 +20,13 @@ Rcode2 drv2 code2 1k
 Rcode3 drv3 code3 1k
 Vtest drvt 0 {vdd}
 Rtest drvt test 1k
+* EN high, BOOST low, each through 1 kohm
+Ven drve 0 {vdd}
+Ren drve en 1k
+Rboost 0 boost 1k
 
 * macro on the resonator at rest, 10 fC kick across the pads
-Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn cultrim
+Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn en boost cultrim
 Xpkg bp bn xp xn 0 cultrim_package
 Xbaw bp bn cultrim_bvd ipre=0
 Ikick xn xp pwl(0 0 10p 1m 20p 0)

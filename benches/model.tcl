@@ -59,9 +59,10 @@ proc model::core {code vdd temp level} {
         lappend lines "Vcode$bit drv$bit 0 $level_bit" "Rcode$bit drv$bit code$bit 1k"
     }
     lappend lines "Vtest drvt 0 $vdd" "Rtest drvt test 1k"
+    lappend lines "Ven drve 0 $vdd" "Ren drve en 1k" "Rboost 0 boost 1k"
     lappend lines "Vxp xp vddb dc 0 ac 0.5 sin(0 [expr {$level / 2}] $carrier)"
     lappend lines "Vxn xn vddb dc 0 ac 0.5 180 sin(0 [expr {-$level / 2}] $carrier)"
-    lappend lines "Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn cultrim"
+    lappend lines "Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn en boost cultrim"
     lappend lines "Xdiv outp outn vddb 0 div_input"
     foreach pin {atd atr} {
         lappend lines "Rt$pin $pin 0 10meg" "Ct$pin $pin 0 5p"

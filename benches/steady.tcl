@@ -27,6 +27,13 @@ namespace eval steady {
     # Name stem of the transient decks, so that runs side by side in one
     # folder keep apart
     variable prefix tran
+    # BOOST pin of the next decks, low but in the boost state's AC run
+    variable boost 0
+    # EN pin of the next decks, high unless a bench gives a waveform
+    variable en {}
+    # Top cell of the next decks, and files to include before it
+    variable top cultrim
+    variable includes {}
 }
 source [file join $steady::root meas envelope.tcl]
 
@@ -96,6 +103,9 @@ proc steady::deck {name code vdd temp body {resonator full} {preset 0} {schedule
     foreach part {cells/cultrim.spice bench/resonator.spice bench/divider.spice} {
         puts $f ".include [file join $root $part]"
     }
+    foreach part $steady::includes {
+        puts $f ".include $part"
+    }
     puts $f "VDD vdd 0 $vdd"
     puts $f "VDDB vddb 0 $vdd"
     puts $f "Iref vddb iref 10u"
@@ -107,7 +117,11 @@ proc steady::deck {name code vdd temp body {resonator full} {preset 0} {schedule
     }
     puts $f "Vtest drvt 0 $vdd"
     puts $f "Rtest drvt test 1k"
-    puts $f "Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn cultrim"
+    puts $f "Ven drve 0 [expr {$steady::en eq {} ? $vdd : $steady::en}]"
+    puts $f "Ren drve en 1k"
+    puts $f "Vboost drvb 0 [expr {$steady::boost ? $vdd : 0}]"
+    puts $f "Rboost drvb boost 1k"
+    puts $f "Xtop vdd 0 xp xn iref code0 code1 code2 code3 test atd atr outp outn en boost $steady::top"
     foreach pin {atd atr} {
         puts $f "Rt$pin $pin 0 10meg"
         puts $f "Ct$pin $pin 0 5p"
