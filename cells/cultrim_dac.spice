@@ -166,8 +166,8 @@ XBSTU13 MIDBST GATEB SRCBST VSS sg13_lv_nmos w=288u l=2u ng=9
 XBSTU14 MIDBST GATEB SRCBST VSS sg13_lv_nmos w=288u l=2u ng=9
 XBSTU15 MIDBST GATEB SRCBST VSS sg13_lv_nmos w=288u l=2u ng=9
 XBSTU16 MIDBST GATEB SRCBST VSS sg13_lv_nmos w=288u l=2u ng=9
-* A quarter of the code groups' switch width a unit: the boost current need
+* Three of a code unit's ten switch fingers a unit: the boost current need
 * not be exact, and the switches leak in power-down
-XBSTSW SRCBST ONB VSS VSS sg13_lv_nmos w=160u l=0.13u ng=40
+XBSTSW SRCBST ONB VSS VSS sg13_lv_nmos w=192u l=0.13u ng=48
 XBSTTOP TAIL CASB MIDBST VSS sg13_lv_nmos w=4608u l=0.3u ng=288
 .ends cultrim_dac
