@@ -127,6 +127,7 @@ test: setup
 	tclsh tests/test_tank_load.tcl
 	tclsh tests/ctl/test_figures.tcl
 	tclsh tests/test_cmp.tcl
+	tclsh tests/test_enable.tcl
 
 # The trim bench on a resonator with twenty times its motional resistance
 dead-trim: setup model extracted

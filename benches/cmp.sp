@@ -18,15 +18,15 @@ IBN VDD VBN 10u
 XMBN VBN VBN 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
 * Detector at rest for the replica level
-XDET VDD 0 VDD VDD 0 ATD ATR VBN VBP cultrim_det
+XDET VDD 0 VDD VDD 0 ATD ATR VBN VBP DETHOLD DETREP cultrim_det
 
 * Reading as a source
 * The replica level is taken from the detector, and the hold node lies half
 * the reading below it. Both arrive through the buffer impedance.
 * The sweep moves 0.1 mV/ns, so a 5 ns delay reads 0.5 mV late at most.
 VREAD READING 0 pwl(0 0.2 0.1u 0.2 1.7u 0.36 1.8u 0.36 3.4u 0.2 3.5u 0.2)
-BREP REPSRC 0 V = v(xdet.repout)
-BHOLD HOLDSRC 0 V = v(xdet.repout) - 0.5*v(READING)
+BREP REPSRC 0 V = v(DETREP)
+BHOLD HOLDSRC 0 V = v(DETREP) - 0.5*v(READING)
 RREP REPSRC REPIN {rbuf}
 RHOLD HOLDSRC HOLDIN {rbuf}
 VIREP REPIN REPOUT 0

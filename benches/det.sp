@@ -49,7 +49,7 @@ VIN XN XND 0
 * Test mode driver and tester
 VTEST TESTS 0 {vdd}
 RTEST TESTS TEST 1k
-XDET VDDD 0 XPD XND TEST ATD ATR VBN VBP cultrim_det
+XDET VDDD 0 XPD XND TEST ATD ATR VBN VBP DETHOLD DETREP cultrim_det
 RLD ATD 0 10meg
 CLD ATD 0 5p
 RLR ATR 0 10meg

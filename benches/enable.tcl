@@ -24,23 +24,6 @@ namespace eval enable {
     variable code 8
 }
 
-# Write a copy of the top whose DAC drives TAIL through a 0 V source
-proc enable::probed_top {source target} {
-    set f [open $source]
-    set text [read $f]
-    close $f
-    set count [regsub -line {^\.subckt cultrim } $text {.subckt cultrim_probed } text]
-    incr count [regsub -line {^(Xdac .*) TAIL (.* cultrim_dac)$} $text {\1 TAILDAC \2} text]
-    incr count [regsub -line {^\.ends cultrim$} $text "Vtailprobe TAIL TAILDAC 0\n.ends cultrim_probed" text]
-    if {$count != 3} {
-        error "the top in $source has no subcircuit, DAC line or end to probe ($count of 3 found)"
-    }
-    set f [open $target w]
-    puts $f "* Written by benches/enable.tcl from $source, with a probe on the DAC's TAIL"
-    puts -nonewline $f $text
-    close $f
-}
-
 proc enable::run {vdd temp} {
     variable rise
     variable stop
@@ -49,10 +32,8 @@ proc enable::run {vdd temp} {
     variable window
     variable code
     set dir $::env(SIGNOFF_DIR)
-    set probed [file join $dir cultrim_probed.spice]
-    probed_top [file join $steady::root cells cultrim.spice] $probed
-    set steady::includes [list $probed]
-    set steady::top cultrim_probed
+    steady::variant cultrim_probed {{^(Xdac .*) TAIL (.* cultrim_dac)$} {\1 TAILDAC \2}} \
+        {"Vtailprobe TAIL TAILDAC 0"}
     set steady::en [format "pwl(0 0 %.6g 0 %.6g %s)" $rise [expr {$rise + 100e-12}] $vdd]
     set body [join [list \
         "save vdd#branch v.xtop.vtailprobe#branch" \

@@ -143,6 +143,34 @@ proc steady::deck {name code vdd temp body {resonator full} {preset 0} {schedule
     return $path
 }
 
+# Write a copy of the top under another name, with each substitution made
+# exactly once and the extra lines added before its end, for a bench that
+# probes or loads the top. The decks then take it as their top.
+proc steady::variant {name substitutions extra} {
+    variable root
+    set source [file join $root cells cultrim.spice]
+    set f [open $source]
+    set text [read $f]
+    close $f
+    set found [regsub -line {^\.subckt cultrim } $text ".subckt $name " text]
+    incr found [regsub -line {^\.ends cultrim$} $text "[join $extra \n]\n.ends $name" text]
+    foreach {pattern replacement} $substitutions {
+        incr found [regsub -line $pattern $text $replacement text]
+    }
+    set wanted [expr {2 + [llength $substitutions] / 2}]
+    if {$found != $wanted} {
+        error "the top in $source gave $found of the $wanted lines that its $name copy changes"
+    }
+    set target [file join $::env(SIGNOFF_DIR) $name.spice]
+    set f [open $target w]
+    puts $f "* Written by the bench from cells/cultrim.spice"
+    puts -nonewline $f $text
+    close $f
+    set steady::includes [list $target]
+    set steady::top $name
+    return $target
+}
+
 # Run ngspice on a deck and fail on any error it reports
 proc steady::simulate {path} {
     return [lindex [simulate_together [list $path]] 0]

@@ -8,12 +8,14 @@ puts "steps at $env(SIGNOFF_CORNER): all 16 codes, $vdd V, $temp C"
 
 # Preset each code on the line through the last two live codes
 set amplitudes {}
+set ratios {}
 set undecided {}
 set range_low 0.280
 set range_high 0.520
 set preset [steady::guess 0]
 for {set code 0} {$code < 16} {incr code} {
     set ratio [steady::rneg_ratio $code $vdd $temp]
+    dict set ratios $code $ratio
     puts [format "rneg_ratio_code%d = %.3f" $code $ratio]
     set result [steady::run $code $vdd $temp $preset amplitude]
     if {[dict exists $result amplitude]} {
@@ -68,6 +70,13 @@ foreach low [lrange $amplitudes 0 end-1] high [lrange $amplitudes 1 end] {
     }
 }
 puts [format "step_max_mv = %.2f" [expr {$largest * 1e3}]]
+
+# Compare the boost state's Rneg with code 15's
+set steady::boost 1
+set boosted [steady::rneg_ratio 15 $vdd $temp]
+set steady::boost 0
+puts [format "rneg_ratio_boost = %.3f" $boosted]
+puts [format "boost_rneg_gain = %.3f" [expr {$boosted / [dict get $ratios 15]}]]
 
 # Fail the bench when a reading in range was left without a figure
 if {[llength $undecided]} {

@@ -5,7 +5,7 @@
 * until the start-up controller drives it
 Xcore XP XN TAIL IBC VDD VSS cultrim_core
 Xdac VDD VSS IREF EN BOOST CODE0 CODE1 CODE2 CODE3 TAIL VBN VBP IBC cultrim_dac
-Xdet VDD VSS XP XN TEST ATD ATR VBN VBP cultrim_det
+Xdet VDD VSS XP XN TEST ATD ATR VBN VBP HOLDOUT REPOUT cultrim_det
 Xbuf VDD VSS XP XN OUTP OUTN VBN EN cultrim_buf
 
 * Estimated wire loads of the top level, which is not drawn

@@ -1,6 +1,6 @@
 * Amplitude detector
 
-.subckt cultrim_det VDD VSS XP XN TEST ATD ATR VBN VBP
+.subckt cultrim_det VDD VSS XP XN TEST ATD ATR VBN VBP HOLDOUT REPOUT
 
 * Gate bias
 * The bias is VDD less two PMOS diodes, so it rests near VSS at the slow cold

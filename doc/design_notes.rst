@@ -296,6 +296,50 @@ Saturation voltage margin
    drawn DAC together may have at most 1.7 ohm. Size them by hand for that,
    and check the drawn DAC on the dac bench with the strap resistance added.
 
+Power-down leakage through the buffer
+   The first power-down cut the buffer's feed below its replica diodes. BIAS
+   then rose to VDD, the pair stayed on, and the 240 um tail leaked 3.0 uA
+   at ff_hot with VBN at VSS (operating point with EN low, whole circuit,
+   schematic, each block on its own supply). A PMOS switch above the feed
+   left BIAS at 196 mV on the switch's leakage and the buffer still drew
+   1.1 uA. An NMOS on BIAS, on while EN is low, holds the pair's gates at
+   VSS, and the pair and the tail now leak as a stack: 47 nA. The boost
+   group's switch was also cut from 40 to 12 um a unit, because its
+   leakage at 85 C flows through the core's output devices. The macro then
+   draws 0.67 uA with EN low at ff_hot (enable bench, schematic), of which
+   0.44 uA is the core's path through Mb into the DAC's open switches.
+
+Slow bias after EN rises
+   With EN low the source switches are open and TAIL and the group nodes
+   fall to about 40 mV. When EN rises the sinks pull TAIL to VSS until the
+   core's own bias (VBP, then IBC into VBA and VBB) has come up, about
+   200 ns, and TAIL and the middle nodes then climb to about 0.2 V. The
+   cascodes' channel charge lifts CASB by up to 0.15 V, and through RCAS
+   it lifts IREF and GATE, which the 10 uA reference brings back only over
+   microseconds. The tail current first overshoots to 3.2 mA at code 8
+   against 1.65 mA, and the enable bench gives about 3.7 us at tt and 3.0 us
+   at ff_hot for the tail to stay within 1% (schematic), against the 100 ns
+   target. Three attempts (enable bench at tt, schematic, tail current at
+   code 8):
+
+   * A follower from CASB that holds TAIL near 0.24 V while EN is low. CASB
+     and GATE then dip instead, because the sinks pull TAIL to VSS before
+     the core's bias is up, and the tail was still 8% high 1.2 us after EN.
+     The follower also feeds the open switches' leakage from VDD, 1.27 uA
+     for the DAC alone at ff_hot, so it was removed.
+   * The sink switches delayed by an RC of about 200 ns behind the taps.
+     TAIL rose to 0.58 V before the sinks closed and lifted CASB to
+     0.85 V; the tail was 11% high 1 us after EN.
+   * The same delay at about 70 ns. TAIL moved only from 50 to 220 mV, but
+     CASB still rose to 0.55 V and the tail peaked at 2.45 mA.
+
+   Every attempt moves TAIL and the middle nodes from their power-down
+   level to their operating level, and CASB and GATE take the charge on
+   lines that only the 10 uA reference restores. A fast bias-ready time
+   needs CASB and GATE driven from a low impedance, for example a buffer
+   with its own current while EN has just risen, or TAIL held at its
+   operating level by a keeper that does not feed the switches' leakage.
+   The row stays open in ``signoff/pending`` (``enable_ready``).
 Core layout
 -----------
 

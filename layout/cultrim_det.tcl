@@ -118,7 +118,7 @@ set rows {
 }
 # Follower and replica gates, kept apart from each other
 set quiet {GATEP GATEN GATER}
-set ports {VDD VSS TEST ATD ATR VBN VBP}
+set ports {VDD VSS TEST ATD ATR VBN VBP HOLDOUT REPOUT}
 
 # Outline half width and half height of a device
 proc outline {device} {

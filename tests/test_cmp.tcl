@@ -26,7 +26,7 @@ proc measure {threshold hysteresis tau {high 1}} {
     puts $handle ".lib [file join $models cornerMOSlv.lib] mos_tt"
     puts $handle ".temp 27"
     puts $handle ".param vdd=1.2 trimmed_mv=351.4"
-    puts $handle ".subckt cultrim_det VDD VSS XP XN TEST ATD ATR VBN VBP"
+    puts $handle ".subckt cultrim_det VDD VSS XP XN TEST ATD ATR VBN VBP HOLDOUT REPOUT"
     puts $handle "VREPOUT REPOUT 0 0.85"
     puts $handle ".ends cultrim_det"
     puts $handle ".subckt cultrim_cmp VDD VSS HOLDOUT REPOUT VBN VBP OUT"

@@ -1,6 +1,6 @@
 * Cultrim tail DAC, simple mirror of 16 um
 
-.subckt cultrim_dac VDD VSS IREF CODE0 CODE1 CODE2 CODE3 TAIL VBN VBP IBC
+.subckt cultrim_dac VDD VSS IREF EN BOOST CODE0 CODE1 CODE2 CODE3 TAIL VBN VBP IBC
 
 * Build the sink reference
 * one 10 uA finger as a diode, at the units' density
