@@ -500,7 +500,7 @@ Buffer layout
 -------------
 
 The buffer is drawn by a Magic Tcl script from the kit's PCells, and
-``make build/layout/cultrim_buf.gds`` writes it in under 1 s. It is
+``make build/layout/cultrim_buf.gds`` writes it in about 2 s. It is
 mirror-symmetric about its vertical centre line, with XMP's half at negative
 x. Each half holds one pair device (four 2 um fingers), its load above its
 own drains, and its coupling capacitor and gate resistor at the outer side,
@@ -510,7 +510,10 @@ rows below the pair, mirrored about the centre line. The sources of both
 rows meet in one Metal3 fill over the substrate tie row between them, and
 the drains of the lower row reach SRC through Metal4 straps. The feed
 resistor XRFEED stands on the centre line below the tail, with XREP and
-XREPTAIL to its right. The block is 57.0 um wide and 45.85 um high
+XREPTAIL to its right. To its left, XFEEDSW and XENINVP share an n-well
+that is tapped to VDD along its bottom. XENINVN and XBIASOFF stand in a row
+below the well, with their sources on the lowest tie row and the drain of
+XBIASOFF on the BIAS line. The block is 57.0 um wide and 45.85 um high
 (2615 um2). LVS merges the four tail devices into XTAIL, and the finger merge
 joins them into one device with ng of 60, so the schematic is unchanged.
 
@@ -524,23 +527,34 @@ XN      TopMetal1  tab on the top plate of XCCN, upper right
 OUTP    Metal3     line from XMN's drains up to XRLP, right half
 OUTN    Metal3     line from XMP's drains up to XRLN, left half
 VBN     Metal4     line that joins the tail gate bars, left side
+EN      Metal3     left end of the line to the enable inverter's gates
 ======  =========  ==================================================
 
-The buf bench was run with ``signoff sim`` on both netlists, the schematic
-through the whole circuit's configuration and the extracted buffer through
-the buffer's own. Both use the extracted DAC for VBN.
+The feed switch XFEEDSW (4 um PMOS, gate ENB) stands between VDD and the
+upper end of XRFEED (FEED). VDD comes down the centre line on Metal5 to a
+via stack on the switch's source, and FEED runs on Metal2 from its drain to
+XRFEED's upper pad. On the extracted buffer at tt, FEED sits 3.4 mV below
+VDD with EN high. With EN low (the DAC's EN low as well), an operating
+point of the buf bench's circuit gives 0.7 nA from the buffer's supply and
+BIAS within 1 uV of VSS.
+
+The buf bench was run with ``signoff sim`` on the buffer's configuration,
+once with ``--schematic`` and once on the extracted buffer. The DAC's
+drawn layout does not carry EN and BOOST yet, so both runs take VBN from the
+DAC's schematic, the second through a copy of the configuration that gives
+the DAC no layout.
 
 =======================  ===========  =======  =======  =======
 Figure                   Netlist      tt       ss_cold  ff_hot
 =======================  ===========  =======  =======  =======
 cin_ff, fF               schematic    12.38    12.76    12.04
-cin_ff, fF               extracted    13.70    14.06    13.35
-swing_mv, mV             schematic    319.5    344.6    297.4
-swing_mv, mV             extracted    320.1    345.7    297.2
-bw_ghz, GHz              schematic    8.14     7.27     9.22
+cin_ff, fF               extracted    13.70    14.06    13.34
+swing_mv, mV             schematic    319.4    344.5    297.2
+swing_mv, mV             extracted    319.9    345.6    297.1
+bw_ghz, GHz              schematic    8.14     7.26     9.22
 bw_ghz, GHz              extracted    7.44     6.67     8.40
-ibuf_ma, mA              schematic    0.668    0.612    0.758
-ibuf_ma, mA              extracted    0.668    0.611    0.758
+ibuf_ma, mA              schematic    0.668    0.611    0.757
+ibuf_ma, mA              extracted    0.667    0.611    0.757
 div_ratio                both         2.000    2.000    2.000
 =======================  ===========  =======  =======  =======
 

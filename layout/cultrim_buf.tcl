@@ -120,6 +120,15 @@ set bias_y -32.0
 set feed_y -26.5
 set vbn_x 22.6
 set rail_x 23.3
+set switch_x -3.0
+set switch_y -23.5
+set inverter_x -6.5
+set inverter_y -22.84
+set supply_y -20.5
+set pull_y -29.3
+set tap_y -27.0
+set en_x -7.85
+set en_y -25.5
 
 if {[catch {
 
@@ -205,12 +214,11 @@ if {[catch {
         ties -21.6 21.6 $y [expr {$rail_x + 0.2}]
     }
 
-    # VDD bus over the loads, down the centre line to the feed resistor
+    # VDD bus over the loads, down the centre line to the feed switch
     rect metal3 -3.7 [expr {$load_y + 1.85}] 3.7 [expr {$load_y + 2.5}]
     stack 0.0 [expr {$load_y + 2.165}] 3 5
+    rect metal5 -0.3 [expr {$supply_y - 0.3}] 0.3 [expr {$load_y + 2.165}]
     lassign [resistor rhigh XRFEED 0.0 $feed_y 0.5 9] feed_high feed_low
-    stack 0.0 $feed_high 2 5
-    rect metal5 -0.3 $feed_high 0.3 [expr {$load_y + 2.165}]
 
     # BIAS line under the replica
     rect metal3 [expr {-$cap_x - 0.3}] [expr {$bias_y - 0.25}] [expr {$cap_x + 0.3}] [expr {$bias_y + 0.25}]
@@ -256,6 +264,65 @@ if {[catch {
     rect metal2 [expr {$diode_x + 0.59}] [expr {$tie_low - 0.25}] [expr {$diode_x + 0.79}] [expr {$rep_y - 2.0}]
     rect via1 [expr {$diode_x + 0.59}] [expr {$tie_low - 0.1}] [expr {$diode_x + 0.79}] [expr {$tie_low + 0.1}]
 
+    # Place the feed switch and the inverter's PMOS in one well, tapped below
+    place sg13_lv_pmos XFEEDSW $switch_x $switch_y 0.715 2.34 \
+        w 4 l 0.13 nf 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+    place sg13_lv_pmos XENINVP $inverter_x $inverter_y 0.715 0.84 \
+        w 1 l 0.13 nf 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+    rect nwell [expr {$inverter_x - 1.1}] [expr {$tap_y - 0.7}] [expr {$switch_x + 1.1}] [expr {$switch_y + 2.65}]
+    rect nsd [expr {$inverter_x - 0.7}] $tap_y [expr {$switch_x + 0.4}] [expr {$tap_y + 0.6}]
+    rect nsc [expr {$inverter_x - 0.5}] [expr {$tap_y + 0.2}] [expr {$switch_x + 0.2}] [expr {$tap_y + 0.4}]
+    rect metal1 [expr {$inverter_x - 0.7}] $tap_y [expr {$switch_x + 0.4}] [expr {$tap_y + 0.6}]
+
+    # Join both PMOS sources to the well tap
+    rect metal1 [expr {$switch_x - 0.405}] $tap_y [expr {$switch_x - 0.105}] [expr {$switch_y - 1.96}]
+    rect metal1 [expr {$inverter_x - 0.405}] $tap_y [expr {$inverter_x - 0.105}] [expr {$inverter_y - 0.46}]
+
+    # Bring VDD from the centre line to the switch's source
+    rect metal2 [expr {$switch_x - 0.355}] [expr {$switch_y + 1.9}] [expr {$switch_x - 0.155}] $supply_y
+    stack [expr {$switch_x - 0.255}] $supply_y 2 5
+    rect metal5 [expr {$switch_x - 0.555}] [expr {$supply_y - 0.3}] 0.3 [expr {$supply_y + 0.3}]
+
+    # Run FEED from the switch's drain to the feed resistor's upper pad
+    rect metal2 [expr {$switch_x + 0.155}] [expr {$feed_high - 0.185}] 0.18 [expr {$feed_high + 0.185}]
+
+    # Place the inverter's NMOS and the BIAS pull-down below the well
+    # A 0.5 um device's Metal2 strip is under the least area (M2.d), so each
+    # source strip is lengthened.
+    foreach name {XENINVN XBIASOFF} x [list $inverter_x $switch_x] {
+        place sg13_lv_nmos $name $x $pull_y 0.405 0.525 \
+            w 0.5 l 0.13 nf 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+        rect metal1 [expr {$x - 0.405}] $tie_low [expr {$x - 0.105}] [expr {$pull_y - 0.275}]
+        rect metal2 [expr {$x - 0.355}] [expr {$pull_y - 1.0}] [expr {$x - 0.155}] [expr {$pull_y + 0.125}]
+    }
+
+    # Drop the pull-down's drain onto the BIAS line
+    rect metal2 [expr {$switch_x + 0.155}] $bias_y [expr {$switch_x + 0.355}] [expr {$pull_y + 0.125}]
+    rect metal2 [expr {$switch_x + 0.075}] [expr {$bias_y - 0.2}] [expr {$switch_x + 0.435}] [expr {$bias_y + 0.3}]
+    rect via2 [expr {$switch_x + 0.155}] [expr {$bias_y - 0.1}] [expr {$switch_x + 0.355}] [expr {$bias_y + 0.1}]
+
+    # Join ENB from the inverter's drains to both gates it drives
+    set enb_x [expr {$inverter_x + 0.255}]
+    set enb_top [expr {$switch_y + 2.19}]
+    set enb_low [expr {$pull_y + 0.375}]
+    set enb_tap [expr {$enb_x + 0.7}]
+    rect metal2 [expr {$enb_x - 0.1}] [expr {$pull_y - 0.315}] [expr {$enb_x + 0.1}] [expr {$enb_top + 0.2}]
+    foreach x [list $enb_x $enb_tap] y [list $enb_top $enb_low] {
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    rect metal1 $enb_x [expr {$switch_y + 2.11}] $switch_x [expr {$switch_y + 2.27}]
+    rect metal2 $enb_x [expr {$enb_low - 0.2}] $enb_tap [expr {$enb_low + 0.2}]
+    rect metal1 $enb_tap [expr {$pull_y + 0.295}] $switch_x [expr {$pull_y + 0.455}]
+
+    # Take EN from both inverter gates to the left side on Metal3
+    rect metal1 [expr {$en_x - 0.15}] [expr {$pull_y + 0.295}] [expr {$en_x + 0.15}] [expr {$inverter_y + 0.77}]
+    rect metal1 $en_x [expr {$pull_y + 0.295}] $inverter_x [expr {$pull_y + 0.455}]
+    rect metal1 $en_x [expr {$inverter_y + 0.61}] $inverter_x [expr {$inverter_y + 0.77}]
+    stack $en_x $en_y 1 3
+    rect metal3 -22.9 [expr {$en_y - 0.3}] $en_x [expr {$en_y + 0.3}]
+
     # Ports
     port_label VDD metal3 -1.0 [expr {$load_y + 1.85}] 1.0 [expr {$load_y + 2.5}] 1
     port_label VSS metal1 [expr {-$rail_x - 0.2}] [expr {[lindex $tie_y 1] - 0.35}] -21.0 [expr {[lindex $tie_y 1] + 0.35}] 2
@@ -264,6 +331,7 @@ if {[catch {
     port_label OUTP metal3 [expr {$pair_x - 0.7}] 2.0 [expr {$pair_x + 0.7}] 3.0 5
     port_label OUTN metal3 [expr {-$pair_x - 0.7}] 2.0 [expr {-$pair_x + 0.7}] 3.0 6
     port_label VBN metal4 [expr {-$vbn_x - 0.3}] -13.5 [expr {-$vbn_x + 0.3}] -12.5 7
+    port_label EN metal3 -22.9 [expr {$en_y - 0.3}] -21.9 [expr {$en_y + 0.3}] 8
 
     # Place the resistor markers
     place_markers cultrim_buf
