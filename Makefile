@@ -126,6 +126,7 @@ test: setup
 	tclsh tests/test_loop_gain.tcl
 	tclsh tests/test_tank_load.tcl
 	tclsh tests/ctl/test_figures.tcl
+	tclsh tests/ctl/test_offcurrent.tcl
 	tclsh tests/test_cmp.tcl
 	tclsh tests/test_enable.tcl
 

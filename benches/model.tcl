@@ -183,7 +183,7 @@ proc model::detector {vdd temp} {
         "BSN sn 0 V = v(vdd) - 0.5 * $gain * v(env) * sin(2 * 3.14159265 * $carrier * time)" \
         "RSP sp xp 1k" "RSN sn xn 1k" "CPP xp 0 80f" "CPN xn 0 80f" \
         "VTEST tests 0 $vdd" "RTEST tests test 1k" \
-        "XDET vddd 0 xp xn test atd atr vbn vbp cultrim_det" \
+        "XDET vddd 0 xp xn test atd atr vbn vbp holdout repout cultrim_det" \
         "RLD atd 0 10meg" "CLD atd 0 5p" "RLR atr 0 10meg" "CLR atr 0 5p" \
         ".control" "set num_threads=1" "save xp xn atd atr" \
         "tran 5p $stop 0 5p" \

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow figures.tcl]
+source [file join $root flow offcurrent.tcl]
 
 set work [file join $root build flow]
 set results [file join $work results ihp-sg13g2 cultrim_ctl base]
@@ -67,6 +68,16 @@ if {[catch {port_mismatches [subckt_ports [slurp $view] cultrim_ctl] [routed_por
     exit 1
 }
 
+# Run the routed netlist on the kit's cells with EN low
+puts "flow: current with EN low and CLK at 64 MHz, ff, 1.26 V, 85 C"
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+set library [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+if {[catch {offcurrent::run [file join $results 6_final.v] $library \
+        [file join $kit libs.tech ngspice] $work} off]} {
+    puts stderr "flow: $off"
+    exit 1
+}
+
 foreach check {setup hold recovery removal} {
     puts "flow: $check slack [dict get $slacks $check slow] ns slow, [dict get $slacks $check fast] ns fast"
 }
@@ -83,3 +94,4 @@ puts "removal_slack_ns = [worst_slack $slacks removal]"
 puts "slack_ns = $worst"
 puts "violations = [expr {$routed + $deck + $ports}]"
 puts "density_violations = $density"
+puts [format "off_ua = %.3f" [expr {$off * 1e6}]]

@@ -131,6 +131,8 @@ runs both.
 | TEST | input | high routes the detector to ATD and ATR |
 | ATD, ATR | analog out | detector hold node and replica |
 | OUTP, OUTN | output | CML clock into the divider's input stage |
+| EN | input | high runs the macro, low powers it down (CMOS level) |
+| BOOST | input | high adds the DAC's boost group to the tail, while EN is high; driven by the start-up controller once it joins the macro, held low until then |
 
 The reading is 2 (ATR - ATD) volts and equals the peak differential amplitude.
 The hold node is below the replica, because the PMOS followers track the
