@@ -379,7 +379,7 @@ Tail DAC layout
 ---------------
 
 The DAC is drawn by a Magic Tcl script from the kit's PCells, and
-``make build/layout/cultrim_dac.gds`` writes it in about 7 s. The 24 units
+``make build/layout/cultrim_dac.gds`` writes it in under a minute. The 24 units
 stand as columns in a common-centroid order, with a dummy column at each end,
 a dummy row above and below and a substrate ring, all on VSS. Each column
 holds one unit (nine 32 um fingers of 2 um), its own cascode (eighteen 16 um
@@ -397,29 +397,40 @@ array, and the base group and the single group-1 column lie within half a
 column of it. The reference, the bias taps, the code buffers, the resistors and
 the MIM capacitors lie below a channel of Metal3 tracks.
 
+The boost group's 16 units form a second array of the same columns to the
+right, with a switch of three 4 um fingers a column, between the code array's
+right dummy and a dummy column of its own. Its sink gates sit on a rail of
+their own (GATEB), which reaches GATE only through XRGB below the channel, and
+it shares the CASB line, the TAIL band and the VSS band. Its switch line ONB
+leaves past the right end of the ring. The EN and BOOST gates and the pull
+devices of VBP and VBN stand below the channel beside the code buffers, and
+the base group's switch line is ENI.
+
 ===================================  ======  ============================
 Port                                 Layer   Place
 ===================================  ======  ============================
 VSS                                  Metal5  left end of the VSS band
 TAIL                                 Metal5  middle of the TAIL band
 VDD, IREF, VBN, VBP, CODE0 to CODE3  Metal3  left end of each track
+EN, BOOST                            Metal3  left end of each track
 IBC                                  Metal3  drain line of the IBC mirror
 ===================================  ======  ============================
 
 The saturation voltage on the extracted layout agrees with the schematic (dac
 bench, ``signoff run`` of the DAC configuration, which passes). The code-15
-current is the bench's at 0.6 V on TAIL.
+current is the bench's at 0.6 V on TAIL. The bench holds EN high and BOOST
+low, so the boost array carries no current there.
 
 =========  =================  =================  ===================
 Corner     vsat_mv schematic  vsat_mv extracted  Code 15, extracted
 =========  =================  =================  ===================
-tt         124.7              124.70             2.370 mA
-ss_cold    110.1              110.10             2.326 mA
-ff_hot     145.6              145.54             2.509 mA
+tt         124.7              124.74             2.370 mA
+ss_cold    110.1              110.14             2.326 mA
+ff_hot     145.8              145.73             2.509 mA
 =========  =================  =================  ===================
 
-The extracted netlist holds 1471 MOS devices, one for each finger, of which
-542 are dummies with every terminal on VSS. Time the whole circuit's runs
+The extracted netlist holds 2316 MOS devices, one for each finger, of which
+885 are dummies with every terminal on VSS. Time the whole circuit's runs
 again once the DAC's layout is used there.
 
 Resistors missing from LVS
@@ -454,9 +465,9 @@ Strap resistance
    Both bands are Metal3, Metal4, Metal5 and TopMetal1 in parallel, joined by
    via arrays along their whole length, which gives 11.2 mohm/sq. The VSS band
    is 6.4 um wide and is fed from its port at the left end, 25 um before the
-   first column and 577 um before the last. The TAIL band is 7.6 um wide and is
-   fed in the middle, 12 um before the nearest column and 276 um before each
-   end column. The columns draw equal currents spread along a band, so the
+   first column and 577 um before the last code column. The TAIL band is
+   7.6 um wide and is fed over the middle of the code array, 12 um before the
+   nearest column and 276 um before each end column. The columns draw equal currents spread along a band, so the
    mean column sees the lead plus a third of the loaded length, and the
    farthest column the lead plus half. Each column also has 9.7 ohm of its own
    in series, 8.8 ohm of it in its 40 Via2 cuts and the rest in Metal2 stubs,
@@ -480,7 +491,7 @@ Strap resistance
    Sum                                                 1.82 (2.24)    2.11 (2.60)
    ======================  ==============  ==========  =============  =============
 
-   The saturation row leaves 150 - 145.54 = 4.46 mV at ff_hot (dac bench,
+   The saturation row leaves 150 - 145.73 = 4.27 mV at ff_hot (dac bench,
    extracted). At the ff_hot current the sum is 2.11 mV for the mean column and
    2.60 mV for the farthest, and with the high-resistance values 3.44 and
    4.00 mV. Every case holds within the margin even when the whole drop is
@@ -495,6 +506,25 @@ Strap resistance
    common-centroid order gives every group nearly the same mean drop, so the
    code steps keep their ratio. Feed VSS at both ends of the band at the level
    above if you need more margin.
+
+   Both bands run on along the boost array, which is fed from the VSS port
+   past the whole code array and from the TAIL port past its right half. With
+   BOOST high the drops grow as below, in mV at ff_hot and typical values. A
+   boost column's own vias and stubs are 15.4 ohm, because its switch has
+   three fingers.
+
+   ======================  =============  =============
+   Path, BOOST high        Code columns   Boost columns
+   ======================  =============  =============
+   VSS band                1.78 (3.01)    3.49 (3.68)
+   TAIL band               0.36 (0.95)    1.35 (1.51)
+   Column vias and stubs   1.02           1.61
+   Sum                     3.16 (4.98)    6.45 (6.80)
+   ======================  =============  =============
+
+   The saturation row is measured with BOOST low and does not see these. With
+   VSS fed at both ends of the band, the VSS drop falls to 0.69 (0.94) mV at
+   the code columns and 0.57 (0.88) mV at the boost columns.
 
 Buffer layout
 -------------

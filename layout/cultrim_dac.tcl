@@ -45,8 +45,9 @@ proc place_at {cell name x y args} {
 }
 
 # Channel tracks below the array, one Metal3 line a net
-set trackNets {GATE CASB IREF VDD VSS ON0 ON1 ON2 ON3 CODE0B CODE1B CODE2B CODE3B
-    CODE0 CODE1 CODE2 CODE3 VBN VBP REFSRC REFMID TAPSRC TAPMID}
+set trackNets {GATE GATEB CASB IREF VDD VSS ENI ON0 ON1 ON2 ON3 ONB CODE0B CODE1B CODE2B CODE3B
+    BOOSTB CODE0 CODE1 CODE2 CODE3 BOOST EN ENB NAND0M NAND1M NAND2M NAND3M NANDBM
+    VBN VBP REFSRC REFMID TAPSRC TAPMID}
 set trackTop -5.0
 set trackPitch 1.0
 array set trackSpan {}
@@ -132,7 +133,7 @@ proc mos {name type w l nf x top drain gate source} {
 
 # Resistor below the channel, R1 on top, body ring on VSS
 proc resistor {cell name w l x top net1 net2} {
-    set height [expr {$cell eq "rppd" ? 74.06 : 17.06}]
+    set height [expr {$l + 2.06}]
     set xc [expr {$cell eq "rppd" ? 1.06 : 0.81}]
     set right [expr {$cell eq "rppd" ? 2.2 : 1.7}]
     set y [expr {$top - $height}]
@@ -206,7 +207,7 @@ if {[catch {
     # Array geometry
     set pitch 24.0
     set unitWidth 21.72
-    set slots 26
+    set slots 43
     set arrayRight [expr {($slots - 1) * $pitch + $unitWidth}]
     set yDummyLow 0.0
     set ySwitch 3.6
@@ -218,34 +219,47 @@ if {[catch {
 
     # Common-centroid order of the 24 units, slot 0 and 25 are dummies
     set order {8 B 4 8 B 2 B 8 4 B 8 B 1 8 B 4 8 B 2 B 8 4 B 8}
-    array set groupSrc {B SRCB 1 SRC1 2 SRC2 4 SRC4 8 SRC8}
-    array set groupMid {B MIDB 1 MID1 2 MID2 4 MID4 8 MID8}
-    array set groupLine {B 0 1 1 2 2 4 3 8 4}
-    array set groupOn {B VDD 1 ON0 2 ON1 4 ON2 8 ON3}
-    array set groupName {B BASE 1 G1 2 G2 4 G4 8 G8}
-    set onNets {VDD ON0 ON1 ON2 ON3}
+    array set groupSrc {B SRCB 1 SRC1 2 SRC2 4 SRC4 8 SRC8 S SRCBST}
+    array set groupMid {B MIDB 1 MID1 2 MID2 4 MID4 8 MID8 S MIDBST}
+    array set groupLine {B 0 1 1 2 2 4 3 8 4 S 0}
+    array set groupOn {B ENI 1 ON0 2 ON1 4 ON2 8 ON3 S ONB}
+    array set groupName {B BASE 1 G1 2 G2 4 G4 8 G8 S BST}
+    array set groupSwitch {B 10 1 10 2 10 4 10 8 10 S 3}
+    set onNets {ENI ON0 ON1 ON2 ON3}
+
+    # List the columns, the boost array in slots 26 to 41 between dummies 25 and 42
+    set boostFirst 26
+    set boostLast 41
+    set columns {}
+    for {set slot 1} {$slot <= 24} {incr slot} {
+        lappend columns $slot [lindex $order [expr {$slot - 1}]]
+    }
+    for {set slot $boostFirst} {$slot <= $boostLast} {incr slot} {
+        lappend columns $slot S
+    }
 
     # Place the sink columns
-    array set count {B 0 1 0 2 0 4 0 8 0}
-    for {set slot 1} {$slot <= 24} {incr slot} {
-        set group [lindex $order [expr {$slot - 1}]]
+    array set count {B 0 1 0 2 0 4 0 8 0 S 0}
+    foreach {slot group} $columns {
         incr count($group)
         set tag "$groupName($group)_$count($group)"
         set cx [expr {$slot * $pitch}]
         set xCas [expr {$cx + 4.59}]
         set xSw [expr {$cx + 8.16}]
+        set switchFingers $groupSwitch($group)
         place_at sg13_lv_nmos X${tag}U $cx $yUnit w 32 l 2 nf 9 guard 0 conn_gates 1 viagate 0
         place_at sg13_lv_nmos X${tag}T $xCas $yCascode w 16 l 0.3 nf 18 guard 0 conn_gates 1 viagate 0
-        place_at sg13_lv_nmos X${tag}S $xSw $ySwitch w 4 l 0.13 nf 10 guard 0 conn_gates 1 viagate 0
+        place_at sg13_lv_nmos X${tag}S $xSw $ySwitch w 4 l 0.13 nf $switchFingers guard 0 conn_gates 1 viagate 0
 
         # Switch sources into the VSS band, drains up to the source pad
-        fingers $xSw 0.51 10 {7.7 14.75 14.5} {{} {} 4.4}
+        fingers $xSw 0.51 $switchFingers {7.7 14.75 14.5} {{} {} 4.4}
 
         # Switch gate to its code line
         rect metal1 [expr {$cx + 1.75}] 8.11 [expr {$xSw + 0.4}] 8.27
         rect metal1 [expr {$cx + 1.8}] 7.99 [expr {$cx + 2.2}] 8.39
         cut via1 [expr {$cx + 2.0}] 8.19
-        set line [lsearch -exact $onNets $groupOn($group)]
+        # The boost array's ONB line takes ENI's height
+        set line [expr {max(0, [lsearch -exact $onNets $groupOn($group)])}]
         set yLine [expr {9.0 + $line * 1.0}]
         rect metal2 [expr {$cx + 1.85}] 7.94 [expr {$cx + 2.15}] [expr {$yLine + 0.5}]
         cut via2 [expr {$cx + 2.0}] [expr {$yLine + 0.25}]
@@ -271,6 +285,10 @@ if {[catch {
         rect metal4 $lineLeft [expr {15.0 + $line * 1.2}] $lineRight [expr {15.6 + $line * 1.2}]
         rect metal4 $lineLeft [expr {56.1 + $line * 1.2}] $lineRight [expr {56.7 + $line * 1.2}]
     }
+    set boostLeft [expr {$boostFirst * $pitch - 0.1}]
+    set boostRight [expr {$boostLast * $pitch + $unitWidth + 0.1}]
+    rect metal4 $boostLeft 15.0 $boostRight 15.6
+    rect metal4 $boostLeft 56.1 $boostRight 56.7
 
     # Code lines, out to the left and down to the channel
     for {set line 0} {$line < 5} {incr line} {
@@ -280,6 +298,12 @@ if {[catch {
         cut via3 $xDrop [expr {$yLine + 0.25}]
         drop_down [lindex $onNets $line] $xDrop [expr {$yLine + 0.3}]
     }
+
+    # Run the boost switch line out past the right ring and down to the channel
+    set xDrop [expr {$arrayRight + 6.0}]
+    rect metal3 [expr {$boostFirst * $pitch + 1.75}] 9.0 [expr {$xDrop + 0.25}] 9.5
+    cut via3 $xDrop 9.25
+    drop_down ONB $xDrop 9.3
 
     # Sink gate and cascode gate lines on the gate rails
     set lastUnit [expr {24 * $pitch}]
@@ -293,8 +317,23 @@ if {[catch {
     cut via1 $xCasb $casTop
     stub_down CASB $xCasb [expr {$casTop + 0.25}]
 
+    # Join the boost sink gates on their own rail GATEB, its cascode gates on CASB
+    set xGateBoost [expr {($boostFirst - 1) * $pitch + $xGate}]
+    set xCasbBoost [expr {($boostFirst - 1) * $pitch + $xCasb}]
+    set lastBoost [expr {$boostLast * $pitch}]
+    rect metal1 [expr {$xGateBoost - 0.3}] 54.51 [expr {$lastBoost + $unitWidth - 0.15}] 54.67
+    rect metal1 [expr {$xGateBoost - 0.2}] 54.39 [expr {$xGateBoost + 0.2}] 54.79
+    cut via1 $xGateBoost 54.59
+    stub_down GATEB $xGateBoost 54.84
+    rect metal1 [expr {$xCasbBoost - 0.3}] [expr {$casTop - 0.08}] [expr {$lastBoost + 4.59 + 12.54 - 0.15}] [expr {$casTop + 0.08}]
+    rect metal1 [expr {$xCasbBoost - 0.2}] [expr {$casTop - 0.2}] [expr {$xCasbBoost + 0.2}] [expr {$casTop + 0.2}]
+    cut via1 $xCasbBoost $casTop
+    stub_down CASB $xCasbBoost [expr {$casTop + 0.25}]
+
     # Dummy columns with every terminal on VSS
-    foreach slot {0 25} {
+    # The dummy between the arrays is strapped to the substrate tie on its left.
+    set xTieBetween [expr {($boostFirst - 2) * $pitch + $unitWidth + ($pitch - $unitWidth) / 2.0}]
+    foreach slot [list 0 [expr {$boostFirst - 1}] [expr {$boostLast + 1}]] {
         set cx [expr {$slot * $pitch}]
         place_at sg13_lv_nmos XDUMU$slot $cx $yUnit w 32 l 2 nf 9 guard 0 conn_gates 1 viagate 0
         place_at sg13_lv_nmos XDUMT$slot [expr {$cx + 4.59}] $yCascode w 16 l 0.3 nf 18 guard 0 conn_gates 1 viagate 0
@@ -308,6 +347,8 @@ if {[catch {
         foreach {left right yMid} $devices {
             if {$slot == 0} {
                 rect metal1 -3.6 [expr {$yMid - 0.3}] $left [expr {$yMid + 0.3}]
+            } elseif {$slot == $boostFirst - 1} {
+                rect metal1 $xTieBetween [expr {$yMid - 0.3}] $left [expr {$yMid + 0.3}]
             } else {
                 rect metal1 $right [expr {$yMid - 0.3}] [expr {$arrayRight + 3.6}] [expr {$yMid + 0.3}]
             }
@@ -342,9 +383,9 @@ if {[catch {
     }
 
     # Tie the substrate in every column gap
-    # The tie's Metal1 stops short of the GATE and CASB rails, and Metal2
-    # bridges join its pieces, except in the first gap, which the GATE and
-    # CASB stubs cross on Metal2.
+    # The tie's Metal1 stops short of the gate and CASB rails, and Metal2
+    # bridges join its pieces, except in the first gap of each array, which
+    # the gate and CASB stubs cross on Metal2.
     for {set gap 0} {$gap < $slots - 1} {incr gap} {
         set xt [expr {$gap * $pitch + $unitWidth + ($pitch - $unitWidth) / 2.0}]
         rect psd [expr {$xt - 0.3}] $ringLow [expr {$xt + 0.3}] $ringHigh
@@ -352,7 +393,7 @@ if {[catch {
             rect metal1 [expr {$xt - 0.3}] $low [expr {$xt + 0.3}] $high
             rect psc [expr {$xt - 0.1}] [expr {$low + 0.2}] [expr {$xt + 0.1}] [expr {$high - 0.2}]
         }
-        if {$gap > 0} {
+        if {$gap != 0 && $gap != $boostFirst - 1} {
             foreach {low high} {53.9 55.3 78.9 80.3} {
                 cut via1 $xt $low
                 cut via1 $xt $high
@@ -387,21 +428,29 @@ if {[catch {
     rect via3 -0.3 79.2 [expr {$arrayRight + 0.3}] 85.8
     rect via4 -0.3 79.2 [expr {$arrayRight + 0.3}] 85.8
     rect via5 0.5 79.4 [expr {$arrayRight - 0.5}] 85.0
-    pin TAIL metal5 [expr {$arrayRight / 2.0 - 10.0}] 80.0 [expr {$arrayRight / 2.0 + 10.0}] 85.0
+    # Put the TAIL port over the middle of the code array, because the code
+    # steps need equal band drops more than the boost group does
+    set xTail [expr {(($boostFirst - 1) * $pitch + $unitWidth) / 2.0}]
+    pin TAIL metal5 [expr {$xTail - 10.0}] 80.0 [expr {$xTail + 10.0}] 85.0
 
     # Periphery below the channel
-    set top -29.8
+    set top [expr {[track_y [lindex $trackNets end]] - 2.8}]
     set x 30.0
     set x [mos XREFSW nmos 4.4 0.13 1 $x $top REFSRC VDD VSS]
     set x [mos XREFBOT nmos 32 2 1 $x $top REFMID GATE REFSRC]
     set x [mos XREFTOP nmos 16 0.3 2 $x $top GATE IREF REFMID]
-    set x [mos XTAPSW nmos 4.4 0.13 1 $x $top TAPSRC VDD VSS]
+    set x [mos XTAPSW nmos 4.4 0.13 1 $x $top TAPSRC ENI VSS]
     set x [mos XTAPBOT nmos 32 2 1 $x $top TAPMID GATE TAPSRC]
     set x [mos XTAPTOP nmos 16 0.3 2 $x $top VBP IREF TAPMID]
     set x [mos XVBNDIODE nmos 4 1 1 $x $top VBN VBN VSS]
-    foreach bit {0 1 2 3} {
-        set x [mos XINV${bit}N nmos 0.5 0.13 1 $x $top CODE${bit}B CODE$bit VSS]
-        set x [mos XBUF${bit}N nmos 2 0.13 1 $x $top ON$bit CODE${bit}B VSS]
+    set x [mos XVBNOFF nmos 0.5 0.13 1 $x $top VBN ENB VSS]
+    set x [mos XENINVN nmos 0.5 0.13 1 $x $top ENB EN VSS]
+    set x [mos XENBUFN nmos 2 0.13 1 $x $top ENI ENB VSS]
+    foreach bit {0 1 2 3 B} {
+        set in [expr {$bit eq "B" ? "BOOST" : "CODE$bit"}]
+        set x [mos XNAND${bit}NA nmos 1 0.13 1 $x $top ${in}B $in NAND${bit}M]
+        set x [mos XNAND${bit}NB nmos 1 0.13 1 $x $top NAND${bit}M EN VSS]
+        set x [mos XBUF${bit}N nmos 2 0.13 1 $x $top ON$bit ${in}B VSS]
     }
 
     # Tie the substrate above and below the NMOS, within 20 um of every device (LU.b)
@@ -424,9 +473,14 @@ if {[catch {
     set x [mos XVBNFEED pmos 8 1 1 $x $top VBN VBP VDD]
     set x [mos XIBC pmos 8 1 10 $x $top IBC VBP VDD]
     set xIbc [expr {$x - 5.0}]
-    foreach bit {0 1 2 3} {
-        set x [mos XINV${bit}P pmos 1 0.13 1 $x $top CODE${bit}B CODE$bit VDD]
-        set x [mos XBUF${bit}P pmos 2 0.13 2 $x $top ON$bit CODE${bit}B VDD]
+    set x [mos XVBPOFF pmos 1 0.13 1 $x $top VBP ENI VDD]
+    set x [mos XENINVP pmos 1 0.13 1 $x $top ENB EN VDD]
+    set x [mos XENBUFP pmos 2 0.13 2 $x $top ENI ENB VDD]
+    foreach bit {0 1 2 3 B} {
+        set in [expr {$bit eq "B" ? "BOOST" : "CODE$bit"}]
+        set x [mos XNAND${bit}PA pmos 1 0.13 1 $x $top ${in}B $in VDD]
+        set x [mos XNAND${bit}PB pmos 1 0.13 1 $x $top ${in}B EN VDD]
+        set x [mos XBUF${bit}P pmos 2 0.13 2 $x $top ON$bit ${in}B VDD]
     }
     set wellRight [expr {$x - 2.0}]
     set yTap [expr {$top - 8.0 - 3.0}]
@@ -441,6 +495,7 @@ if {[catch {
     set x [expr {$x + 2.0}]
     set x [resistor rppd XRSHIFT 1 72 $x $top IREF GATE]
     set x [resistor rhigh XRCAS 0.5 15 $x $top IREF CASB]
+    set x [resistor rppd XRGB 1 10 $x $top GATE GATEB]
     set x [mim XCCAS 30 $x $top IREF VSS]
     set x [mim XCCASB 30 $x $top CASB VSS]
     set x [mim XCVBN 20 $x $top VBN VSS]
@@ -454,7 +509,7 @@ if {[catch {
     }
 
     # Ports on the tracks and straps
-    foreach net {VDD IREF VBN VBP CODE0 CODE1 CODE2 CODE3} {
+    foreach net {VDD IREF EN BOOST VBN VBP CODE0 CODE1 CODE2 CODE3} {
         lassign $trackSpan($net) low high
         set yt [track_y $net]
         pin $net metal3 [expr {$low - 0.4}] $yt [expr {$low + 0.6}] [expr {$yt + 0.5}]
