@@ -15,9 +15,10 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/cultrim_core.gds build/layout/cultrim_dac.gds build/layout/cultrim_buf.gds \
-	build/layout/cultrim_det.gds
+	build/layout/cultrim_det.gds build/layout/cultrim_cmp.gds
 MERGED := build/extracted/cultrim_core.merged.spice build/extracted/cultrim_dac.merged.spice \
-	build/extracted/cultrim_buf.merged.spice build/extracted/cultrim_det.merged.spice
+	build/extracted/cultrim_buf.merged.spice build/extracted/cultrim_det.merged.spice \
+	build/extracted/cultrim_cmp.merged.spice
 
 .PHONY: all setup model layout extracted pictures plots startup-record untrimmed tt test dead-trim weak-clock long crossings det-crossings simple-mirrors check signoff pending clean
 
@@ -44,7 +45,7 @@ build/model/cultrim.osdi: model/cultrim.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Draw the core, the DAC, the buffer and the detector from their Magic scripts
+# Draw the core, the DAC, the buffer, the detector and the comparator from their Magic scripts
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/markers.tcl layout/draw.tcl
@@ -73,9 +74,13 @@ build/extracted/cultrim_det.merged.spice: build/layout/cultrim_det.gds cells/cul
 	signoff extract layout/extract.toml cultrim_det
 	tclsh layout/merge_fingers.tcl build/extracted/cultrim_det.spice $@ cells/cultrim_det.spice
 
+build/extracted/cultrim_cmp.merged.spice: build/layout/cultrim_cmp.gds cells/cultrim_cmp.spice layout/merge_fingers.tcl
+	signoff extract layout/extract.toml cultrim_cmp
+	tclsh layout/merge_fingers.tcl build/extracted/cultrim_cmp.spice $@ cells/cultrim_cmp.spice
+
 # Draw the layout pictures of the datasheet under a virtual display
 PICTURES := doc/cultrim_core_layout.png doc/cultrim_dac_layout.png doc/cultrim_buf_layout.png \
-	doc/cultrim_det_layout.png
+	doc/cultrim_det_layout.png doc/cultrim_cmp_layout.png
 PICTURE_WIDTH := 600
 pictures: $(PICTURES)
 

@@ -858,6 +858,132 @@ Tank load and reading under mismatch, second drawing
    ===============================================  =====================  =====================  =====================
 
 
+Comparator layout
+-----------------
+
+The comparator is drawn by a Magic Tcl script from the kit's PCells, and
+``make build/layout/cultrim_cmp.gds`` writes it in about 2 s. As in the
+detector, every MOS device stands in a guard ring of its own, tied to its
+body, so every device has its substrate or well tie within about 1 um. The
+pair's wells are on TAIL, as the schematic asks. The devices stand in five
+rows, each with a channel of Metal3 tracks below it. Diffusions drop on
+Metal4 into the channel below their row and gates rise into the channel
+above. Unlike the detector, the track order of each channel and the place of
+each trunk are written out in the script, and the script stops if two
+Metal4 stubs of different nets would meet. From the bottom, the rows are:
+
+=====  ==============================================================================
+Row    Devices, left to right
+=====  ==============================================================================
+1      XMOUTN, XMOUTP, XMHYST
+2      XMLOADR, XMLOADH, XMGAIN, the two gain loads as one device of two fingers
+3      XMTAIL1 to XMTAIL4, dummy, XMPAIRR, XMPAIRH, XMPAIRH, XMPAIRR, dummy
+4      sinks and followers of both sides: SR SH FR SH SR FH FH SR SH FR SH SR
+5      XRSHIFT and XRHYST, each lying on its side
+=====  ==============================================================================
+
+The row order follows the signal, because each stage's gates rise into the
+channel that the stage before drops its drains into. DRAINH, the first
+stage's output, then lies on one short track between the pair and the gain
+stage, and STAGE on one track between the gain stage and the inverter. Each
+pair device and each follower is drawn as two halves. The pair is common
+centroid, with its H halves in the middle so that DRAINH stays short, and a
+dummy PMOS with every terminal on VDD at each end. In row 4 the sinks and
+followers of both sides all have their centroid on the middle of the row.
+The block is 72.4 um wide and 69.0 um high, and signoff gives it an area of
+4967 um2. LVS and the finger merge join the halves and the parallel sinks,
+tails and gain loads into the schematic's devices, so the schematic is
+unchanged.
+
+===================================  ======  ==============================================
+Port                                 Layer   Place
+===================================  ======  ==============================================
+VDD, VSS, HOLDOUT, REPOUT, VBN, VBP  Metal4  lower end of each one's trunk, left of the rows
+OUT                                  Metal4  foot of the riser right of XMOUTP, bottom right
+===================================  ======  ==============================================
+
+The table gives the cmp bench on the schematic (``signoff sim`` with
+``--schematic``) and on the joined extracted netlist (``signoff run`` of
+the comparator's configuration) at each corner. The margin is the least of
+the four supply and temperature points, and the spread is the sigma of the
+rising threshold over the 10 fixed mismatch samples at tt.
+
+========================  ===========  ======  =======  ======
+Figure                    Netlist      tt      ss_cold  ff_hot
+========================  ===========  ======  =======  ======
+threshold_mv, mV          schematic    281.95  308.11   256.62
+threshold_mv, mV          extracted    282.03  308.17   256.71
+hysteresis_mv, mV         schematic    20.39   14.08    20.96
+hysteresis_mv, mV         extracted    20.55   14.20    21.16
+delay_ns, ns              schematic    4.41    4.37     4.50
+delay_ns, ns              extracted    4.81    4.80     4.84
+margin_mv, mV             schematic    67.23   46.58    101.02
+margin_mv, mV             extracted    67.17   46.53    100.96
+idc_na, nA                schematic    0.016   0.007    0.032
+idc_na, nA                extracted    0.016   0.007    0.037
+Threshold sigma, mV       schematic    7.54
+Threshold sigma, mV       extracted    10.20
+========================  ===========  ======  =======  ======
+
+The drawn comparator is about 0.4 ns slower at every corner, because DRAINH
+carries 6.6 fF of wiring and STAGE 7.6 fF. With the wiring of both taken
+out of the extracted netlist of an earlier drawing, the delay at tt was
+4.05 ns, under the schematic's, because the kit's post-layout device model
+has less overlap capacitance.
+
+Delay of 6.1 ns once drawn
+   The first drawing put the pair, the loads and the output stage in rows
+   that did not follow the signal. DRAINH then carried 12.9 fF of wiring and
+   STAGE 19.8 fF, and the delay at tt was 6.14 ns. On the schematic, 10 fF
+   added to DRAINH took the delay from 4.41 to 5.35 ns and 10 fF on STAGE to
+   4.63 ns, while 10 fF on OUT, DRAINR, TAIL, LOWH, LOWR or SHIFTR moved it
+   by 0.06 ns or less. Each step below was measured with the bench's deck at
+   tt on the new extraction: rows in the order of the signal, with the pair's
+   H halves in the middle (5.53 ns), a pad on each diffusion strip of the
+   pair in place of Metal3 bands over the whole device (5.31 ns), the gain
+   loads as one device round a shared drain and XMHYST beside the inverter
+   (5.10 ns), pads at the end of each strip that faces its channel and the
+   loads' drains rising straight into the pair's channel (4.86 ns), and each
+   row aligned to the edge that faces DRAINH or STAGE (4.81 ns). Of the
+   6.6 fF left on DRAINH, about 4.5 fF lie in and on the PCells of the pair,
+   XMLOADH and XMGAIN, as extractions of the lone devices show.
+
+Gate contact over a diffusion strip
+   The kit's DRC deck found M1.b and M2.b at the gates of the four pair
+   halves. A device of two fingers has its drain strip under its centre, and
+   the gate's Metal1 and Metal2 pads stood 0.15 um above it. The gate contact
+   of a device with an even number of fingers now lies over the finger right
+   of the centre.
+
+Metal2 gate bar at 0.5 um length
+   The same run found M2.b inside XMGAIN, whose PCell Metal2 gate bar lies
+   0.15 um from its diffusion strips at 0.5 um length, as at 1 um. Devices of
+   0.5 um and longer now keep their gates on Metal1 (``viagate 0``). Under
+   1 um the strips stand closer to the gate, so the script narrows the
+   Metal1 and Metal2 pads to 0.32 um, and the next run's M1.b between the
+   Metal1 pad and the guard ring was cleared by ending the pad 0.33 um above
+   the diffusion.
+
+Threshold spread over its limit
+   The only row that fails on the extracted comparator is
+   ``cmp_threshold_mismatch``, at 10.20 mV against 10 mV. The drawn
+   comparator has the schematic's devices, and the finger merge joins the
+   four sinks of a side into one device of four times the area, whose
+   spread is that of the four together. The 10 fixed samples fall on the
+   devices in the extracted netlist's order, so they draw other values than
+   on the schematic (6.11 mV on the first drawing). Over 40 samples at tt
+   (``signoff sim signoff/cmp.toml cmp --samples 40``), the schematic gives
+   9.99 mV and the extracted comparator 10.76 mV, so the schematic's spread
+   itself stands at the limit, and the 7.54 mV of its 10 samples was a
+   favourable draw. No drawing changes the spread. The threshold needs
+   larger matched devices in the schematic, where the sinks are the largest
+   term (section Comparator), until its sigma over 40 samples is clearly
+   under 10 mV.
+
+The resistor bodies of XRSHIFT and XRHYST extract as two floating nets with
+6.4 and 0.9 fF to VSS, as the resistors of the core do. They carry no
+current and the benches ignore them.
+
 Benches
 -------
 
