@@ -2,7 +2,9 @@
 #
 # The whole circuit starts from its operating point with EN low and the
 # resonator at rest, as a radio powers it up. EN rises after half a microsecond of
-# power-down. The supply current is averaged over the second half of the
+# power-down. The resonator is its static capacitance alone, so that the
+# carrier does not start and the run can take long steps; the start-up from
+# EN is a run of its own. The supply current is averaged over the second half of the
 # power-down, from the transient, because an operating point that fails
 # would silently become a transient one. The tail current is read through a
 # 0 V source that the bench's copy of the top puts between the core and the
@@ -43,7 +45,7 @@ proc enable::run {vdd temp} {
         "meas tran ion avg i(vdd) from=[expr {$stop - $span}] to=$stop" \
         "echo \"ioff = \$&ioff\"" \
         "echo \"ion = \$&ion\""] \n]
-    set text [steady::simulate [steady::deck enable $code $vdd $temp $body full 0]]
+    set text [steady::simulate [steady::deck enable $code $vdd $temp $body static]]
     set ioff [expr {-[steady::value $text ioff]}]
     set ion [expr {-[steady::value $text ion]}]
 
@@ -58,7 +60,7 @@ proc enable::run {vdd temp} {
 if {[info exists ::argv0] && [file tail $::argv0] eq "enable.tcl"} {
     set vdd $env(SIGNOFF_VDD)
     set temp $env(SIGNOFF_TEMP)
-    puts "enable at $env(SIGNOFF_CORNER): code $enable::code, $vdd V, $temp C, EN rises at 0.5 us, resonator at rest"
+    puts "enable at $env(SIGNOFF_CORNER): code $enable::code, $vdd V, $temp C, EN rises at 0.5 us, resonator's static capacitance only"
     set result [enable::run $vdd $temp]
     puts [format "tail current %.2f uA in power-down, %.1f uA once ready" \
         [expr {[dict get $result before] * 1e6}] [expr {[dict get $result tail] * 1e6}]]
