@@ -1554,6 +1554,18 @@ Flow steps raced under make check
    tree. The flow script now drops the calling make's flags and runs the
    stock flow with -j1, and the same command passes.
 
+Clock gate that still switches with EN low
+   The flow bench runs the routed netlist on the kit's transistor-level
+   cells with EN low and CLK at 64 MHz, at ff, 1.26 V and 85 C. It draws
+   1.50 uA against the 0.3 uA that the analog blocks' 0.67 uA leave of the
+   macro's 1 uA. At the operating point, with CLK low, the cells leak
+   0.64 uA, and the rest is the clock-gate cell's own inverters on CLK,
+   which switch whatever EN holds on its enable. A gate that EN closes
+   cannot remove either. When the controller joins the top it must sit on
+   a supply that EN switches off (a PMOS header), with its outputs held by
+   the DAC's NAND gates, which already ignore DCODE and BOOST while EN is
+   low. The row ``ctl_off`` stays open until then.
+
 Comparator
 ----------
 

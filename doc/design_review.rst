@@ -323,9 +323,15 @@ README unless the entry names another run.
    * - 24
      - Start-up from EN cannot reach 0.5 us if EN discharges GATE.
      - serious
-     - Not built. The enable must open the source switches, taps and feeds
-       while GATE and CASB stay biased from IREF.
-     - None yet (open items ``enable_powerdown``, ``startup_from_en``).
+     - EN low opens every group's source switch (the base's too), the tap
+       and the buffer's feed, pulls VBP to VDD and VBN to VSS, and leaves
+       GATE and CASB on IREF. GATE is not discharged, but the tail still
+       takes about 3 us to settle within 1% after EN rises, because TAIL and
+       the group nodes climb from their power-down level and the cascodes'
+       channel charge lifts CASB, IREF and GATE (three recorded attempts,
+       design notes, Tail DAC).
+     - Own rows ``enable_off`` and ``enable_ready`` (enable bench); open
+       items ``enable_ready`` and ``startup_from_en``.
    * - 25
      - The handover over-drives the resonator.
      - serious
@@ -333,10 +339,12 @@ README unless the entry names another run.
        reset pin of its register, with no CLK edge in the path. In the logic
        testbench's envelope the amplitude still peaks at 118% of 400 mV at a
        70% threshold, so the threshold or the boost rate must change. The
-       boost group with its own sink gate line is not built.
+       boost group (16 units of 90 uA, on its own sink gate line GATEB that
+       takes GATE's level through 2.6 kohm) is built and drawn; its Rneg
+       lies above code 15's at every corner.
      - Logic testbench (``signoff/ctl.toml``, row ``ctl_logic``) with its
-       planted fault, a handover that waits for a CLK edge; open items
-       ``handover_carrier``, ``boost_group``.
+       planted fault, a handover that waits for a CLK edge; own row
+       ``boost_rneg`` (steps bench); open item ``handover_carrier``.
    * - 26
      - A 90% threshold sits above good parts.
      - serious
@@ -346,17 +354,23 @@ README unless the entry names another run.
    * - 27
      - Power-down misses 1 uA.
      - serious
-     - CLK enters the controller through the kit's clock-gate cell, which EN
-       closes. The enable of the analog blocks is not built.
-     - Logic testbench (CLK stopped and gated); open item
-       ``enable_powerdown``.
+     - EN switches the buffer's feed and holds its gates at VSS, and the
+       analog blocks draw 0.67 uA at ff_hot with EN low. CLK enters the
+       controller through the kit's clock-gate cell, which EN closes, but the
+       routed controller still draws 1.50 uA at ff, 1.26 V and 85 C on the
+       kit's cells: 0.64 uA of leakage and the clock-gate cell's own clock
+       inverters. The controller must be power-gated by EN when it joins the
+       top.
+     - Own rows ``enable_off`` (enable bench) and ``ctl_off`` (flow bench,
+       ``tests/ctl/test_offcurrent.tcl``); open item ``ctl_off``.
    * - 28
      - The comparator's threshold tap moves the tester's reading.
      - moderate
      - The comparator's own input stage draws no DC from the buffered hold
        and replica nodes.
-     - Comparator bench; det_in_circuit with the comparator connected is not
-       run yet.
+     - Comparator bench (row ``cmp_idc``); own row ``cmp_in_circuit``, the
+       detector's error at the trim point with and without the comparator
+       on HOLDOUT and REPOUT (cmpload bench, ``tests/test_enable.tcl``).
    * - 29
      - CI time grows past its aim.
      - moderate
