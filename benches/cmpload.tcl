@@ -28,12 +28,15 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "cmpload.tcl"} {
     puts "cmpload at $env(SIGNOFF_CORNER): code $code, $vdd V, $temp C, with and without the comparator on HOLDOUT and REPOUT"
 
     # Run the top as it is
-    set plain [steady::run $code $vdd $temp [steady::guess $code]]
+    # Both runs start from one preset, because the fits of a run preset
+    # elsewhere settle a few tenths of a percent apart.
+    set preset [steady::guess $code]
+    set plain [steady::run $code $vdd $temp $preset]
     set error_plain [cmpload::error_pct $plain "without the comparator"]
 
     # Run it again with the comparator on the buffered hold and replica
     steady::variant cultrim_loaded {} {"Xcmp VDD VSS HOLDOUT REPOUT VBN VBP CMPOUT cultrim_cmp"}
-    set loaded [steady::run $code $vdd $temp [dict get $plain amplitude]]
+    set loaded [steady::run $code $vdd $temp $preset]
     set error_loaded [cmpload::error_pct $loaded "with the comparator"]
 
     puts [format "error_plain_pct = %.3f" $error_plain]

@@ -1084,6 +1084,15 @@ Clock row on a dying resonator
    200 mV or more. On that resonator the asymptote is 99 mV at tt, and the
    row fails (``make weak-clock``).
 
+
+Comparator load read through two presets
+   The first comparator-load bench started its run with the comparator at
+   the amplitude that the run without it had fitted, and the two detector
+   errors came out 0.57% apart at tt (whole circuit and comparator
+   extracted), against the 0.5% row. The two runs then relax from different
+   presets, and their fitted asymptotes differ by a few tenths of a percent
+   whatever is connected. Both runs now start from the same preset, and the
+   shift is 0.25%.
 Undecided runs at ff_hot
    With the source-switched DAC the trim bench at ff_hot stopped at code 5,
    where both the amplitude and the reading drifted by about 1.2% over the
