@@ -1482,13 +1482,34 @@ Planted fault for the model
                                 1.41 us (model_agree 1.81%)
    ===========================  ====================================================
 
+   A slip that the describing function cannot see was tried last: Rb of
+   30 um in place of 1.5 um, which stretches the Mb gate bias from 7 to about
+   130 ns (as in the first core, see Slow boost gate bias). Its 60 ns
+   describing-function run and the 300-cycle transistor run then see the
+   bias at different points of its relaxation. It was set in the schematic
+   and in the extracted core's netlist alike, not drawn, and run on the
+   model bench with the other blocks extracted (2026-12-24):
+
+   ==========  ===============================================================
+   Corner      Model bench with Rb of 30 um
+   ==========  ===============================================================
+   tt          trims to code 10 (7 without the slip), start-up 0.64 us,
+               model_agree 8.72%
+   ss_cold     code 15 reads 394.4 mV, the trim stops above code 15
+   ff_hot      trims to code 6 (4), start-up 0.75 us, model_agree 2.59%
+   ==========  ===============================================================
+
+   Other lengths were not run. A shorter Rb should move model_agree less,
+   and a longer one should leave ss_cold further out of codes, so no length
+   of this slip is expected to fail a row while every corner trims.
+
    Code 0 stays at least 1.5 times the start threshold at every corner (design
    review, case 3), so even the lowest code starts within 2 us at ff_hot, and
    a reading that pushed tt or ss_cold down to code 0 would leave ff_hot below
    code 0. Every slip tried so far either leaves the start-up under 2 us or
-   leaves the trim without a code at some corner, and a bench that stops is
-   no catch. The planted model fault stays open in ``signoff/pending``
-   (``fault_circuit_model``).
+   leaves the trim without a code at some corner, or moves model_agree too
+   little, and a bench that stops is no catch. The planted model fault stays
+   open in ``signoff/pending`` (``fault_circuit_model``).
 
 Controller
 ----------

@@ -384,6 +384,8 @@ README unless the entry names another run.
      - Not found. Thirteen slips were drawn and run (Cb, C2, Ra, Mb, Rs and
        the detector's replica buffer). Those that slow the start-up leave a
        corner without a code, and code 0, the slowest, still starts in
-       1.41 us at ff_hot (design notes, Model). Open item
+       1.41 us at ff_hot. A fourteenth, an Rb twenty times too long that
+       the describing function cannot see, moved model_agree to 8.72% at tt
+       while ss_cold ran out of codes (design notes, Model). Open item
        ``fault_circuit_model``.
      - Model bench on each slip.
