@@ -2,34 +2,13 @@
 
 source [file join [file dirname [file normalize [info script]]] markers.tcl]
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 # Every length below is in microns. The devices stand in rows, each with a
 # channel of Metal3 tracks below it. Diffusion and body terminals drop on
 # Metal4 into the channel below their row, gates and upper resistor ends rise
 # into the channel above, and nets that reach more than one channel, or leave
 # the block, join on a Metal4 trunk left of the rows.
-
-# Square cut of 0.2 um, which Magic writes as one via
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Stack vias from metal lo to metal hi on a square centred at x, y
-proc stack {x y lo hi} {
-    for {set level $lo} {$level < $hi} {incr level} {
-        set upper [expr {$level + 1}]
-        rect metal$level [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        rect metal$upper [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        cut via$level $x $y
-    }
-}
-
-# Place a kit device with the centre of its outline at x, y
-proc place {kind name x y args} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$kind $name {*}$args
-    centre $name $x $y
-}
 
 # Turn a placed device by 90 degrees about its centre
 proc turn {name x y} {
