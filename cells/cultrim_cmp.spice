@@ -6,27 +6,40 @@
 * NMOS followers on both buffered nodes, so the detector sees only gates.
 * The replica side drops a further I R, and the pair below trips where the
 * hold side falls under it.
-* 16 by 1 um for a threshold sigma near 1 mV at 40 uA
-XMFOLLOWR VDD REPOUT SHIFTR VSS sg13_lv_nmos w=16u l=1u ng=2
-XMFOLLOWH VDD HOLDOUT LOWH VSS sg13_lv_nmos w=16u l=1u ng=2
-* Each sink finger's mismatch moves the replica side's I R, which made the
-* sinks the largest term of the threshold's spread. Four fingers a side halve
-* it against one.
-XMSINKR1 LOWR VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMSINKR2 LOWR VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMSINKR3 LOWR VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMSINKR4 LOWR VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMSINKH1 LOWH VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMSINKH2 LOWH VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMSINKH3 LOWH VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMSINKH4 LOWH VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+* 32 by 1 um, wide for a low gate-source voltage and area for matching; at
+* 2 um long the delay grew
+XMFOLLOWR VDD REPOUT SHIFTR VSS sg13_lv_nmos w=32u l=1u ng=4
+XMFOLLOWH VDD HOLDOUT LOWH VSS sg13_lv_nmos w=32u l=1u ng=4
+
+* Sink bias
+* The I R shift takes its current from VBP, not VBN, because the VBN
+* diode's own mismatch moved every sink together and was the largest term
+* of the threshold's spread. VBN is left unconnected.
+* two 10 uA fingers at the VBP diode's own 8 by 1 um, so that they copy it
+* over the corners
+XMREF1 SINKGATE VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMREF2 SINKGATE VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+* 4 um long for matching, in fingers of the sinks' own size, so that the
+* ratio holds over the corners
+XMDIODE1 SINKGATE SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMDIODE2 SINKGATE SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMDIODE3 SINKGATE SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+* four 6.7 uA copies of a diode finger a side, 4 um long for matching
+XMSINKR1 LOWR SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMSINKR2 LOWR SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMSINKR3 LOWR SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMSINKR4 LOWR SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMSINKH1 LOWH SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMSINKH2 LOWH SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMSINKH3 LOWH SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMSINKH4 LOWH SINKGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 
 * Threshold and hysteresis
 * rppd for its low temperature coefficient; 2 um wide so that the kit's
 * width error stays near 0.5%. The threshold rises with rppd at wcs.
-XRSHIFT SHIFTR SHIFTMID VSS rppd w=2e-6 l=20.5e-6 m=1 b=0
-* OUT high shorts this part, which lowers the threshold by about 20 mV
-XRHYST SHIFTMID LOWR VSS rppd w=2e-6 l=3e-6 m=1 b=0
+XRSHIFT SHIFTR SHIFTMID VSS rppd w=2e-6 l=29.1e-6 m=1 b=0
+* OUT high shorts this part, which lowers the threshold by about 25 mV
+XRHYST SHIFTMID LOWR VSS rppd w=2e-6 l=4.5e-6 m=1 b=0
 * wide, so that its on resistance stays well under the part it shorts
 XMHYST SHIFTMID OUT LOWR VSS sg13_lv_nmos w=4u l=0.13u ng=1
 

@@ -956,9 +956,10 @@ body, so every device has its substrate or well tie within about 1 um. The
 pair's wells are on TAIL, as the schematic asks. The devices stand in five
 rows, each with a channel of Metal3 tracks below it. Diffusions drop on
 Metal4 into the channel below their row and gates rise into the channel
-above. Unlike the detector, the track order of each channel and the place of
-each trunk are written out in the script, and the script stops if two
-Metal4 stubs of different nets would meet. From the bottom, the rows are:
+above, which for the top row is a sixth channel of its own. Unlike the
+detector, the track order of each channel and the place of each trunk are
+written out in the script, and the script stops if two Metal4 stubs of
+different nets would meet. From the bottom, the rows are:
 
 =====  ==============================================================================
 Row    Devices, left to right
@@ -966,52 +967,59 @@ Row    Devices, left to right
 1      XMOUTN, XMOUTP, XMHYST
 2      XMLOADR, XMLOADH, XMGAIN, the two gain loads as one device of two fingers
 3      XMTAIL1 to XMTAIL4, dummy, XMPAIRR, XMPAIRH, XMPAIRH, XMPAIRR, dummy
-4      sinks and followers of both sides: SR SH FR SH SR FH FH SR SH FR SH SR
-5      XRSHIFT and XRHYST, each lying on its side
+4      sinks and followers of both sides: SR SH FR FH FH FR SH SR
+5      XRHYST, XMREF, XMDIODE, XRSHIFT, each resistor lying on its side
 =====  ==============================================================================
 
 The row order follows the signal, because each stage's gates rise into the
 channel that the stage before drops its drains into. DRAINH, the first
 stage's output, then lies on one short track between the pair and the gain
 stage, and STAGE on one track between the gain stage and the inverter. Each
-pair device and each follower is drawn as two halves. The pair is common
-centroid, with its H halves in the middle so that DRAINH stays short, and a
-dummy PMOS with every terminal on VDD at each end. In row 4 the sinks and
-followers of both sides all have their centroid on the middle of the row.
-The block is 72.4 um wide and 69.0 um high, and signoff gives it an area of
-4967 um2. LVS and the finger merge join the halves and the parallel sinks,
-tails and gain loads into the schematic's devices, so the schematic is
-unchanged.
+pair device, each follower and the four sinks of each side are drawn as two
+halves of two fingers. The pair is common centroid, with its H halves in
+the middle so that DRAINH stays short, and a dummy PMOS with every terminal
+on VDD at each end. In row 4 the sinks and followers of both sides all have
+their centroid on the middle of the row. The two reference fingers are one
+device (XMREF), and the three fingers of the sinks' diode are one device
+(XMDIODE) over the middle of row 4. The block is 86.3 um wide and 78.7 um
+high, and signoff gives it an area of 6921 um2. LVS and the finger merge
+join the halves and the parallel sinks, diode fingers, reference fingers,
+tails and gain loads into the schematic's devices.
 
-===================================  ======  ==============================================
-Port                                 Layer   Place
-===================================  ======  ==============================================
-VDD, VSS, HOLDOUT, REPOUT, VBN, VBP  Metal4  lower end of each one's trunk, left of the rows
-OUT                                  Metal4  foot of the riser right of XMOUTP, bottom right
-===================================  ======  ==============================================
+==============================  ======  ====================================================
+Port                            Layer   Place
+==============================  ======  ====================================================
+VDD, VSS, HOLDOUT, REPOUT, VBP  Metal4  lower end of each one's trunk, left of the rows
+VBN                             Metal4  pad left of the rows at the height of row 1, open
+OUT                             Metal4  foot of the riser right of XMOUTP, bottom right
+==============================  ======  ====================================================
 
 The table gives the cmp bench on the schematic (``signoff sim`` with
 ``--schematic``) and on the joined extracted netlist (``signoff run`` of
 the comparator's configuration) at each corner. The margin is the least of
-the four supply and temperature points, and the spread is the sigma of the
-rising threshold over the 10 fixed mismatch samples at tt.
+the four supply and temperature points. The spread is the sigma of the
+rising threshold at tt over the 10 fixed mismatch samples, and over 40
+samples (``signoff sim signoff/cmp.toml cmp --corner tt --samples 40``, with
+``--schematic`` for the schematic).
 
-========================  ===========  ======  =======  ======
-Figure                    Netlist      tt      ss_cold  ff_hot
-========================  ===========  ======  =======  ======
-threshold_mv, mV          schematic    281.95  308.11   256.62
-threshold_mv, mV          extracted    282.03  308.17   256.71
-hysteresis_mv, mV         schematic    20.39   14.08    20.96
-hysteresis_mv, mV         extracted    20.55   14.20    21.16
-delay_ns, ns              schematic    4.41    4.37     4.50
-delay_ns, ns              extracted    4.81    4.80     4.84
-margin_mv, mV             schematic    67.23   46.58    101.02
-margin_mv, mV             extracted    67.17   46.53    100.96
-idc_na, nA                schematic    0.016   0.007    0.032
-idc_na, nA                extracted    0.016   0.007    0.037
-Threshold sigma, mV       schematic    7.54
-Threshold sigma, mV       extracted    10.20
-========================  ===========  ======  =======  ======
+===============================  ===========  ======  =======  ======
+Figure                           Netlist      tt      ss_cold  ff_hot
+===============================  ===========  ======  =======  ======
+threshold_mv, mV                 schematic    282.60  308.37   257.54
+threshold_mv, mV                 extracted    282.36  308.07   257.38
+hysteresis_mv, mV                schematic    25.69   17.42    26.34
+hysteresis_mv, mV                extracted    25.22   16.78    26.10
+delay_ns, ns                     schematic    4.25    4.22     4.41
+delay_ns, ns                     extracted    4.65    4.66     4.75
+margin_mv, mV                    schematic    66.96   44.50    101.99
+margin_mv, mV                    extracted    67.15   44.73    102.26
+idc_na, nA                       schematic    0.010   0.005    0.011
+idc_na, nA                       extracted    0.011   0.005    0.009
+Threshold sigma, 10 samples, mV  schematic    7.43
+Threshold sigma, 10 samples, mV  extracted    5.31
+Threshold sigma, 40 samples, mV  schematic    5.96
+Threshold sigma, 40 samples, mV  extracted    5.88
+===============================  ===========  ======  =======  ======
 
 The drawn comparator is about 0.4 ns slower at every corner, because DRAINH
 carries 6.6 fF of wiring and STAGE 7.6 fF. With the wiring of both taken
@@ -1053,20 +1061,86 @@ Metal2 gate bar at 0.5 um length
    the diffusion.
 
 Threshold spread over its limit
-   The only row that fails on the extracted comparator is
-   ``cmp_threshold_mismatch``, at 10.20 mV against 10 mV. The drawn
-   comparator has the schematic's devices, and the finger merge joins the
-   four sinks of a side into one device of four times the area, whose
-   spread is that of the four together. The 10 fixed samples fall on the
-   devices in the extracted netlist's order, so they draw other values than
-   on the schematic (6.11 mV on the first drawing). Over 40 samples at tt
-   (``signoff sim signoff/cmp.toml cmp --samples 40``), the schematic gives
-   9.99 mV and the extracted comparator 10.76 mV, so the schematic's spread
-   itself stands at the limit, and the 7.54 mV of its 10 samples was a
-   favourable draw. No drawing changes the spread. The threshold needs
-   larger matched devices in the schematic, where the sinks are the largest
-   term (section Comparator), until its sigma over 40 samples is clearly
-   under 10 mV.
+   On the first drawing, ``cmp_threshold_mismatch`` failed at 10.20 mV
+   against 10 mV, and over 40 samples at tt the schematic gave 9.99 mV and
+   the drawn comparator 10.76 mV. The 10 fixed samples fall on the devices
+   in the netlist's order, so the schematic and the extracted netlist draw
+   different values from the same seeds. Each device's share was found on
+   the schematic at tt, with a 3 mV source in series with its gate in a copy
+   of the bench's deck. The threshold's shift per mV was multiplied by the
+   kit's sigma of the device's threshold voltage (3.9 mV um for sg13_lv_nmos
+   and 2.2 mV um for sg13_lv_pmos, over the root of the gate area).
+
+   =================================  ======  =====
+   Devices                            Before  After
+   =================================  ======  =====
+   VBN diode (XMBN in the bench)      6.2     0.1
+   replica sinks                      5.3     1.6
+   hold sinks                         2.0     0.4
+   mirror loads                       3.4     3.4
+   followers                          2.7     1.9
+   input pair                         1.8     1.8
+   VBP diode (XMBP in the bench)      0.1     2.1
+   reference fingers                          1.4
+   sinks' diode                               1.3
+   root sum of squares                9.6     5.4
+   =================================  ======  =====
+
+   The largest share was the VBN diode's, which no sink size can reduce. In
+   the macro it is the DAC's 4 by 1 um diode. Its threshold error moves every
+   sink by the same fraction, about 2.6% at one sigma, and the replica side's
+   I R by that fraction of its 140 mV (280 mV as a reading). Sinks at the
+   diode's 1 um length also run at its current density, so their own spread
+   for a given current cannot fall either.
+
+   The sinks now mirror a diode of their own (XMDIODE1 to XMDIODE3), which
+   two PMOS fingers from VBP (XMREF1 and XMREF2) feed with 20 uA. The VBP
+   diode is 8 by 1 um of PMOS, with a threshold sigma of 0.78 mV against
+   1.95 mV for the VBN diode, and a gm/Id of 10.3 against 13.3 per volt. The
+   reference fingers have the VBP diode's size, so they copy it over the
+   corners, and the diode and the sinks are all fingers of 8 by 4 um, so
+   their ratio holds at that length. With four sinks a side at 6.7 uA, RSHIFT
+   of 29.1 um and RHYST of 4.5 um, the threshold lies within 1 mV of the
+   first drawing's at every corner. The followers grew to 32 by 1 um. The
+   comparator draws 133 uA (26.7 uA in each follower, 20 uA in the
+   reference, 40 uA in the tail and 20 uA in the gain loads) against 140 uA
+   before. VBN stays a port, joined to nothing inside. The spread is now
+   5.31 mV over the row's 10 samples on the drawn comparator, and 5.88 mV
+   over 40.
+
+   The attempts below did not work. Except for the first, their figures are
+   from the bench's deck at one corner on the schematic. Where a sigma over
+   40 samples is given,
+   the deck was cut after the threshold sweep and run with signoff's seeds 1
+   to 40, which reproduces signoff's figures (9.99 mV for the first
+   drawing's schematic).
+
+   - Sinks of 8 by 2 um (and 5 by 2 um), the first try, moved the threshold
+     from 282 to 249 mV at tt and out of the bench's sweep at ff_hot, because
+     a 2 um sink does not copy the 1 um diode's current over the corners.
+   - Eight sinks a side of 4 by 1 um, with RSHIFT and RHYST halved and
+     220 uA in all, gave 280.7 mV at tt and a sigma of 10.14 mV over 40
+     samples, no better, because the VBN diode's share stays.
+   - Raising the hold side by a VBP current through the resistor, in place
+     of lowering the replica side, lifted the pair's gates by about 130 mV.
+     The threshold was 296.2, 323.5 and 271.1 mV at tt, ss_cold and ff_hot,
+     and the hysteresis -0.1 mV at ss_cold, where XMHYST at the higher level
+     no longer shorted its part. With the hysteresis back on the replica
+     side, the threshold was 316.3, 345.9 and 289.2 mV, the hysteresis
+     9.7 mV at ss_cold, and the tail there stood at 0.04 V, out of
+     saturation.
+   - Followers of 16 by 2 um and 12 by 2 um gave a delay of 4.57 and 4.64 ns
+     at ff_hot, against 4.40 ns at 16 by 1 um, so the followers stay 1 um
+     long and grew in width.
+   - Mirror loads of 4 by 3 um and 6 by 2 um gave 4.99 and 4.82 ns at
+     ff_hot, against 4.56 ns at 4 by 2 um, which the drawn comparator's
+     wiring would take to or past 5 ns. The loads are unchanged and are now
+     the largest share.
+   - Sinks of 12 by 4 um on diode fingers of 8 by 4 um carried about 10%
+     more than their width ratio (310.8 mV at tt against about 282 mV), so
+     every sink and diode finger is 8 by 4 um.
+   - Sinks of 4 by 4 um stood at 0.30 V at ff_hot against a saturation
+     voltage of 0.27 V, so they are 8 um wide.
 
 The resistor bodies of XRSHIFT and XRHYST extract as two floating nets with
 6.4 and 0.9 fF to VSS, as the resistors of the core do. They carry no

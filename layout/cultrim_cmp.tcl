@@ -35,13 +35,15 @@ proc place {kind name x y args} {
 # MOS: name kind w l nf even odd gate body, the even diffusions counted from
 # the left, w per finger, and a diffusion net marked ^ rising into the
 # channel above. Resistors lie on their sides: name rppd w l left
-# right. Each follower and each pair device is split into two, so that the
-# matched sets interleave. The pair's dummies have every terminal on VDD,
-# which LVS drops as shorted devices. The two gain loads are drawn as one
-# device of two fingers round a shared drain, to halve the drain on STAGE.
-# Each stage's gates rise into the channel that the stage before drops its
-# drains into, so the output inverter stands lowest, then the gain stage and
-# the loads, the pair with its tail, and the followers with their sinks.
+# right. Each follower, each side's sinks and each pair device is split into
+# two, so that the matched sets interleave. The pair's dummies have every
+# terminal on VDD, which LVS drops as shorted devices. The two gain loads are
+# drawn as one device of two fingers round a shared drain, to halve the
+# drain on STAGE. Each stage's gates rise into the channel that the stage
+# before drops its drains into, so the output inverter stands lowest, then
+# the gain stage and the loads, the pair with its tail, the followers with
+# their sinks, and the sinks' diode with the resistors on top. The diode's
+# three fingers stand over the middle of the sinks.
 set rows {
     {
         {XMOUTN nmos 1 0.13 1 OUT VSS STAGE VSS}
@@ -67,28 +69,26 @@ set rows {
         {XMDUMR pmos 4 1 1 VDD VDD VDD VDD}
     }
     {
-        {XMSINKR1 nmos 4 1 1 LOWR VSS VBN VSS}
-        {XMSINKH1 nmos 4 1 1 LOWH VSS VBN VSS}
-        {XMFOLLOWR_1 nmos 8 1 1 VDD SHIFTR REPOUT VSS}
-        {XMSINKH2 nmos 4 1 1 LOWH VSS VBN VSS}
-        {XMSINKR2 nmos 4 1 1 LOWR VSS VBN VSS}
-        {XMFOLLOWH_1 nmos 8 1 1 VDD LOWH HOLDOUT VSS}
-        {XMFOLLOWH_2 nmos 8 1 1 VDD LOWH HOLDOUT VSS}
-        {XMSINKR3 nmos 4 1 1 LOWR VSS VBN VSS}
-        {XMSINKH3 nmos 4 1 1 LOWH VSS VBN VSS}
-        {XMFOLLOWR_2 nmos 8 1 1 VDD SHIFTR REPOUT VSS}
-        {XMSINKH4 nmos 4 1 1 LOWH VSS VBN VSS}
-        {XMSINKR4 nmos 4 1 1 LOWR VSS VBN VSS}
+        {XMSINKR_1 nmos 8 4 2 VSS LOWR SINKGATE VSS}
+        {XMSINKH_1 nmos 8 4 2 VSS LOWH SINKGATE VSS}
+        {XMFOLLOWR_1 nmos 8 1 2 VDD SHIFTR REPOUT VSS}
+        {XMFOLLOWH_1 nmos 8 1 2 VDD LOWH HOLDOUT VSS}
+        {XMFOLLOWH_2 nmos 8 1 2 VDD LOWH HOLDOUT VSS}
+        {XMFOLLOWR_2 nmos 8 1 2 VDD SHIFTR REPOUT VSS}
+        {XMSINKH_2 nmos 8 4 2 VSS LOWH SINKGATE VSS}
+        {XMSINKR_2 nmos 8 4 2 VSS LOWR SINKGATE VSS}
     }
     {
-        {XRSHIFT rppd 2 20.5 SHIFTR SHIFTMID}
-        {XRHYST rppd 2 3 SHIFTMID LOWR}
+        {XRHYST rppd 2 4.5 SHIFTMID LOWR}
+        {XMREF pmos 8 1 2 VDD SINKGATE VBP VDD}
+        {XMDIODE nmos 8 4 3 VSS SINKGATE SINKGATE VSS}
+        {XRSHIFT rppd 2 29.1 SHIFTR SHIFTMID}
     }
 }
 
 # Shift of each row from the centre line, and the edge that its devices
 # align to, the one that faces STAGE or DRAINH
-set shifts {19.5 11 0 0 0}
+set shifts {19.5 11 0 0 8}
 set aligns {top top bottom centre centre}
 
 # Tracks of each channel from the bottom up, a number being extra space
@@ -101,14 +101,16 @@ set channels {
     {OUT STAGE VSS VDD}
     {VBP DRAINR 1.2 DRAINH 1.2 TAIL VDD}
     {VBP LOWH LOWR VDD SHIFTR VSS}
-    {REPOUT HOLDOUT VBN SHIFTR SHIFTMID LOWR}
+    {REPOUT HOLDOUT SINKGATE SHIFTR SHIFTMID LOWR VSS VDD}
+    {SINKGATE VBP}
 }
 
 # Metal4 trunks: net and place, left of the rows by their order, or in the
 # gap right of a device
-# OUT rises through the gap beside the inverter.
+# OUT rises through the gap beside the inverter. VBN has no device, so its
+# trunk is only a pad for the port.
 set trunks {
-    {LOWR left} {SHIFTR left} {SHIFTMID left} {VBP left}
+    {LOWR left} {SHIFTR left} {SHIFTMID left} {VBP left} {SINKGATE left}
     {VDD left} {VSS left} {VBN left} {HOLDOUT left} {REPOUT left}
     {OUT {gap XMOUTP}}
 }
@@ -278,11 +280,12 @@ if {[catch {
     }
     set centre [expr {$widest / 2.0 + 1.0}]
 
-    # Channels and rows from the bottom up
+    # Channels and rows from the bottom up, and the channel above the top
+    # row for that row's gates
     set count [llength $rows]
     set base 0.0
     set row_y {}
-    for {set index 0} {$index < $count} {incr index} {
+    for {set index 0} {$index < [llength $channels]} {incr index} {
         set level [expr {$base + 0.6}]
         foreach net [lindex $channels $index] {
             if {[string is double -strict $net]} {
@@ -293,6 +296,9 @@ if {[catch {
             set level [expr {$level + $pitch}]
         }
         set base [expr {$level - $pitch + 1.2}]
+        if {$index == $count} {
+            break
+        }
         set half_height [lindex $sizes $index 1]
         lappend row_y [expr {$base + $half_height}]
         set base [expr {$base + 2 * $half_height}]
@@ -393,6 +399,9 @@ if {[catch {
         }
     }
     foreach net [array names trunk] {
+        if {![info exists trunk_y($net)]} {
+            set trunk_y($net) [lindex $row_y 0]
+        }
         set ys [lsort -real $trunk_y($net)]
         set low [expr {[lindex $ys 0] - 0.45}]
         set high [expr {[lindex $ys end] + 0.45}]
