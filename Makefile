@@ -48,7 +48,7 @@ build/model/cultrim.osdi: model/cultrim.va
 # Draw the core, the DAC, the buffer, the detector and the comparator from their Magic scripts
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/markers.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/markers.tcl layout/draw.tcl layout/rows.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || \

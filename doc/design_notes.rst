@@ -340,6 +340,7 @@ Slow bias after EN rises
    with its own current while EN has just risen, or TAIL held at its
    operating level by a keeper that does not feed the switches' leakage.
    The row stays open in ``signoff/pending`` (``enable_ready``).
+
 Core layout
 -----------
 
@@ -1677,7 +1678,7 @@ The start-up comparator (``cultrim_cmp``) reads the detector's buffered hold
 and replica nodes through the gates of two NMOS followers. The replica side
 drops a further I R across an rppd resistor, and a PMOS pair trips where the
 hold side falls under it, so the rising threshold is a reading near 280 mV.
-OUT high shorts part of the resistor, which gives about 20 mV of hysteresis.
+OUT high shorts part of the resistor, which gives 17 to 26 mV of hysteresis.
 A gain stage and an inverter drive OUT. The ``cmp`` bench (``signoff/cmp.toml``)
 drives both nodes through the buffers' output impedance and judges the
 threshold against the lowest trimmed reading of each corner.
@@ -1703,7 +1704,8 @@ Threshold spread from the sinks
    The mirror gave 3.3 mV, and each follower and pair device about 1.8 mV.
    Each side now has four sink fingers, the resistor carries a quarter of
    the first resistance, the pair is 1 um long and the mirror 2 um, and the
-   sigma is 7.7 mV.
+   sigma is 7.7 mV. Drawn, it grew to 10.2 mV, and the sinks then moved to
+   a reference of their own on VBP (Comparator layout).
 
 Mirror too slow at 4 um
    A 4 by 4 um mirror took the delay to 5.4 ns at tt. At 4 by 2 um it is
