@@ -210,20 +210,7 @@ proc draw {device x y} {
     cut via2 $gx $bar
     rect metal3 [expr {$gx - 0.3}] $edge [expr {$gx + 0.3}] [expr {$edge + 0.41}]
 
-    # Widen the PCell's Metal2 gate bars to the least area (M2.d)
-    if {$viagate} {
-        set foot [expr {$y - $width / 2.0}]
-        rect metal2 [expr {$x - $span}] [expr {$edge + 0.12}] [expr {$x + $span}] [expr {$edge + 0.45}]
-        rect metal2 [expr {$x - $span}] [expr {$foot - 0.45}] [expr {$x + $span}] [expr {$foot - 0.12}]
-    }
-
-    # Body ring up to Metal4 on its right side
-    stack [expr {$x + $span + 0.7}] $y 1 4
-
-    # Diffusions and gate onto their Metal4 stubs
-    foreach stub [lrange [stubs $device $x $y] 0 end-1] {
-        cut via3 [lindex $stub 1] [lindex $stub 2]
-    }
+    finish_mos $device $x $y $span $viagate
 }
 
 # Record a vertical Metal4 piece for the crossing check
@@ -243,20 +230,7 @@ if {[catch {
     snap internal
 
     # Row widths and heights
-    set widest 0.0
-    set sizes {}
-    foreach row $rows {
-        set width 0.0
-        set height 0.0
-        foreach device $row {
-            lassign [outline $device] half_width half_height
-            set width [expr {$width + 2 * $half_width + $gap}]
-            set height [expr {max($height, $half_height)}]
-        }
-        set width [expr {$width - $gap}]
-        set widest [expr {max($widest, $width)}]
-        lappend sizes [list $width $height]
-    }
+    lassign [row_sizes $rows $gap] widest sizes
     set centre [expr {$widest / 2.0 + 1.0}]
 
     # Channels and rows from the bottom up, and the channel above the top
@@ -316,28 +290,7 @@ if {[catch {
                 }
                 piece $net $sx $sy $ty
 
-                # Stubs of one net that meet on a track share one via,
-                # bridged on Metal4, because two vias would stand closer
-                # than V3.b allows
-                set near ""
-                if {[info exists vias($key)]} {
-                    foreach vx $vias($key) {
-                        if {abs($vx - $sx) < 0.45} {set near $vx}
-                    }
-                }
-                if {$near eq ""} {
-                    cut via3 $sx $ty
-                    lappend vias($key) $sx
-                } else {
-                    rect metal4 [expr {min($near, $sx) - 0.1}] [expr {$ty - 0.15}] \
-                        [expr {max($near, $sx) + 0.1}] [expr {$ty + 0.15}]
-                }
-                if {[info exists span($key)]} {
-                    lassign $span($key) low high
-                    set span($key) [list [expr {min($low, $sx)}] [expr {max($high, $sx)}]]
-                } else {
-                    set span($key) [list $sx $sx]
-                }
+                land vias span $key $sx $ty
             }
             set x [expr {$x + $half_width + $gap}]
         }
