@@ -1669,7 +1669,21 @@ Clock gate that still switches with EN low
    cannot remove either. When the controller joins the top it must sit on
    a supply that EN switches off (a PMOS header), with its outputs held by
    the DAC's NAND gates, which already ignore DCODE and BOOST while EN is
-   low. The row ``ctl_off`` stays open until then.
+   low. The row ``ctl_off`` stays open until then. Runs at ff, 1.26 V and
+   85 C (flow bench and a development copy of its deck, 2026-12-24):
+
+   ===============================================  =======  ==============
+   Controller                                       uA       Slack
+   ===============================================  =======  ==============
+   as built, the kit's clock-gate cell              1.50     0.104 ns
+   an AND gate in place of the clock-gate cell      0.91     -0.426 ns hold
+   as built, behind a 20 um PMOS header held off    0.063    not timed
+   ===============================================  =======  ==============
+
+   The AND gate stops the clock-gate cell's inverters from switching, but
+   the flow does not time it as a clock gate and leaves a hold violation at
+   the fast corner, and the cells' leakage alone is twice the share. The
+   header cuts both.
 
 Comparator
 ----------
