@@ -39,6 +39,8 @@ CODE0..CODE3  input       trim word, CMOS levels, static, CODE0 is the LSB
 TEST          input       high routes the detector to ATD and ATR
 ATD, ATR      analog out  detector hold node and replica, for a tester's 10 Mohm and 5 pF
 OUTP, OUTN    output      CML clock into the divider's input stage
+EN            input       high runs the macro, low powers it down
+BOOST         input       high adds the DAC's boost group while EN is high; hold it low until the controller drives it
 ============  ==========  =============================================================
 
 The reading is 2 (ATR - ATD) volts and equals the peak differential
@@ -48,11 +50,22 @@ Start-up control, in progress
 -----------------------------
 
 A start-up control will start the oscillator at a boost current and hand
-over to CODE once the detector sees the amplitude rise. Its controller is
-built and signed off on its own, but the enable, the boost group and the
-comparator are not in the macro yet, so you cannot use the mode today, and
-none of its figures below comes from the whole circuit. The controller adds
-these pins:
+over to CODE once the detector sees the amplitude rise. The enable and the
+boost group are in the macro, and the comparator and the controller are
+built and drawn or routed on their own, but neither is in the macro yet, so
+you cannot use the mode today. Hold EN high and BOOST low to run the macro
+as a trimmed oscillator.
+
+With EN low the macro draws 0.67 uA at ff_hot (9 nA at tt) from VDD, apart
+from IREF, which the chip supplies. Every source switch of the DAC, the
+taps and the buffer's feed are open, and GATE and CASB stay biased from
+IREF. After EN rises the tail current needs 1.5 to 3.3 us to settle within
+1% (target 100 ns, open item ``enable_ready``), so wait at least 4 us
+before you read the detector after power-up. BOOST high with EN adds 16
+units of 90 uA on a sink gate line of their own, which raise the
+small-signal Rneg about 1.3 times above code 15's.
+
+The controller adds these pins when it joins the macro:
 
 ============  ==========  =============================================================
 Pin           Direction   Description
@@ -68,10 +81,12 @@ path, or after 256 CLK cycles on a part that never crosses. In RUN the DAC
 follows CODE with no clock, so you trim with FAST low as described below.
 The mode's budgets are a start-up from EN in at most 0.5 us at every corner
 with FAST high, the carrier after the handover within 110% and 80% of its
-final value, and at most 1 uA with EN low. In the controller's logic
-testbench (a behavioural envelope, not a circuit) the handover lets the
-amplitude peak at 118% of 400 mV, so the comparator's threshold or the boost
-rate must still change before the mode meets its carrier budget.
+final value, and at most 1 uA with EN low. The routed controller alone
+draws 1.50 uA with EN low and CLK at 64 MHz at ff and 85 C, so it will sit
+behind a PMOS header that EN turns off. In the controller's logic testbench
+(a behavioural envelope, not a circuit) the handover lets the amplitude peak
+at 118% of 400 mV, so the comparator's threshold or the boost rate must
+still change before the mode meets its carrier budget.
 
 Operating conditions
 --------------------
@@ -124,9 +139,10 @@ Performance
 
 The table holds every row of the specification and the project's own rows at
 the three corners. The figures come from the ``signoff run`` of one
-``.ci/run`` on a clean clone of commit d6f13be (CI run below), whose
-verdicts were SIGNOFF PASS for all five configurations, the whole circuit's
-with 20 of 20 rows met and the stretch row printed.
+``.ci/run`` on a clean clone of commit f44bcc9 (CI run below), whose
+verdicts were SIGNOFF PASS for the core, DAC, buffer, detector and
+comparator, and SIGNOFF OPEN for the whole circuit (23 of 24 rows met, the
+bias-ready time open) and the controller (its power-down current open).
 
 .. list-table::
    :header-rows: 1
@@ -149,14 +165,14 @@ with 20 of 20 rows met and the stretch row printed.
      - largest step between adjacent codes, mV (steps)
      - at most 60
      - extracted
-     - 35.1
-     - 27.5
-     - 46.3
+     - 35.7
+     - 27.8
+     - 47.0
    * - amp_step_mismatch
      - step across codes 7 and 8, 8 samples, mV (carry)
      - at most 60
      - extracted
-     - 33.5 (worst)
+     - 36.6 (worst)
      - \-
      - \-
    * - detector
@@ -177,21 +193,21 @@ with 20 of 20 rows met and the stretch row printed.
      - worst of the four supply and temperature points after trim, % (trim)
      - at most 30
      - extracted
-     - 10.79
-     - 8.66
-     - 7.05
+     - 10.37
+     - 10.06
+     - 7.94
    * - amp_trim_typical
      - at the trim point after trim, % (trim)
      - at most 20
      - extracted
-     - 1.90
+     - 0.55
      - \-
      - \-
    * - power
      - supply power at the trimmed code, mW (trim)
      - at most 4.5
      - extracted
-     - 2.94
+     - 2.95
      - \-
      - \-
    * - dac_vsat
@@ -200,7 +216,7 @@ with 20 of 20 rows met and the stretch row printed.
      - extracted DAC
      - 124.7
      - 110.1
-     - 145.5
+     - 145.7
    * - clock
      - divider period over carrier period (top)
      - 1.99 to 2.01
@@ -214,21 +230,21 @@ with 20 of 20 rows met and the stretch row printed.
      - model
      - 0.72
      - 0.64
-     - 0.85
+     - 0.92
    * - model_agree
      - model against one transistor run, steady amplitude, % (model)
      - at most 10
      - model and extracted
-     - 0.97
-     - 0.20
-     - 3.97
+     - 1.61
+     - 0.37
+     - 0.61
    * - phase_noise (stretch)
      - Leeson estimate at 1 MHz offset, core's noise weighted over the steady cycle, dBc/Hz (pn)
      - at most -140
      - estimate from .noise, extracted
-     - -136.2
+     - -136.3
+     - -136.0
      - -135.9
-     - -136.5
    * - kick_mode (own)
      - slowest mode after a kick, GHz (kick)
      - 2.3 to 2.5
@@ -240,37 +256,37 @@ with 20 of 20 rows met and the stretch row printed.
      - reading against the fitted amplitude, trim runs, % (trim)
      - at most 10
      - extracted
-     - 2.68
-     - 2.77
-     - 3.45
+     - 2.80
+     - 2.88
+     - 3.56
    * - det_range (own)
      - reading against the fitted amplitude, codes in 280 to 520 mV, % (steps)
      - at most 10
      - extracted
-     - 1.34
-     - 1.68
-     - 3.36
+     - 1.51
+     - 1.65
+     - 3.55
    * - boost_compression (own)
      - log slope of the core's Gm at 400 mV (trim)
      - at most -0.7
      - extracted
-     - -1.48
-     - -1.68
-     - -1.25
+     - -1.44
+     - -1.64
+     - -1.23
    * - codestep_settle (own)
      - reading within 1% after a step across the major carry, ns (codestep)
      - at most 1000
      - extracted
-     - 712
-     - 612
-     - 823
+     - 830.0
+     - 653.3
+     - 958.3
    * - codestep_dip (own)
      - fall of the carrier at the step, % (codestep)
      - at most 20
      - extracted
-     - 0.77
-     - 0.08
-     - 0.65
+     - 0.70
+     - 0.00
+     - 0.58
    * - det_loop_gain (own)
      - loop gain of the detector's steering pair (det)
      - at most 0.5
@@ -296,9 +312,9 @@ with 20 of 20 rows met and the stretch row printed.
      - swing of OUTP into the divider, mV peak to peak (buf)
      - at least 160
      - extracted buffer and DAC
-     - 320.1
-     - 345.7
-     - 297.2
+     - 320.0
+     - 345.6
+     - 297.1
    * - det_err (own, detector sign-off)
      - reading against the true amplitude, worst of 280, 400, 520 mV, % (det)
      - at most 10
@@ -489,6 +505,15 @@ The core, the tail DAC, the buffer and the detector as drawn (``make pictures``)
 What was not run, and open items
 --------------------------------
 
+The sections Amplitude before and after trim, Oscillation frequency,
+Start-up, Model and Phase noise, the start-up record and the plots still
+quote the CI run of commit d6f13be, before the enable and the boost group
+were added. With EN high and BOOST low, the run of commit f44bcc9 (Performance)
+moved the amplitude row by up to 1.4 percentage points (10.06% at ss_cold),
+model_agree by up to 3.4 points (0.61% at ff_hot, was 3.97%) and the
+start-up by up to 0.07 us (0.92 us at ff_hot). The trimmed codes stayed at
+7, 10 and 4, and the model's trim moved from 4 to 3 at ff_hot.
+
 These were not run for this datasheet: ``make long`` on the present
 circuit, ``make crossings`` since the detector's repair (``make
 det-crossings`` was run on the detector's second drawing,
@@ -498,10 +523,19 @@ mismatch run of the model. These items stay open in ``signoff/pending``:
 
 - ``fault_circuit_model``: no planted circuit slip has yet been found that
   moves a model figure past its limit while the model's trim still finds a
-  code at every corner (thirteen slips are recorded in the design notes).
+  code at every corner (fourteen slips are recorded in the design notes).
 - ``phase_noise_stretch``: the Leeson estimate at the steady cycle reads
-  -135.8 to -136.2 dBc/Hz against the stretch -140 dBc/Hz.
+  -135.9 to -136.3 dBc/Hz against the stretch -140 dBc/Hz.
 - ``dac_simple_mirrors``: each DAC unit is cascoded, because no simple mirror
   of the kit reaches 150 mV.
 - ``dac_vsat_margin``, ``rneg_margin`` and ``boost_compression_min``: margins
   that the drawn blocks leave short of the targets set before drawing.
+- ``enable_ready``: the tail settles 1.5 to 3.3 us after EN rises, against
+  100 ns.
+- ``ctl_off``: the controller alone draws 1.50 uA with EN low at ff and
+  85 C until it sits behind its header.
+- ``startup_from_en``, ``handover_carrier``, ``ready_rule`` and
+  ``model_controller``: the mode's whole-circuit rows, not built yet.
+- ``ctl_density``: chip-level density rules that the controller block
+  cannot judge alone.
+- ``ci_time``: CI takes about an hour against its 30-minute aim.

@@ -16,7 +16,7 @@ and a CML buffer drives the radio's divide-by-2.
 ```
             bond wire + pad             +-------------------- cultrim --------------------+
   BAW  ====[Lbw]====+------ XP ---------+--> core: M1 followers, C1/C2, Darlington pair  |
- (BVD) ====[Lbw]====+------ XN ---------+        on one TAIL <----- dac (4-bit sink) <---+-- IREF, CODE[3:0]
+ (BVD) ====[Lbw]====+------ XN ---------+        on one TAIL <----- dac (4-bit sink) <---+-- IREF, CODE[3:0], EN, BOOST
                    Cpad                 +--> det: followers - replica --TEST--> ATD, ATR |
                                         +--> buf: CML ------------------> OUTP, OUTN ----+--> divider input
 ```
@@ -29,61 +29,68 @@ phase-noise estimate.
 ## Results
 
 The figures below come from the `signoff run` of one `.ci/run` on a clean
-clone of commit d6f13be on 2026-12-24, with an empty HOME and a PATH of the
+clone of commit f44bcc9 on 2026-12-24, with an empty HOME and a PATH of the
 system's own folders (ngspice 45, IHP SG13G2 models, OpenVAF). In every
 bench of the whole circuit all four blocks (core, DAC, detector and buffer)
-are their extracted layouts (capacitance only, fingers joined), and
-estimated wire loads stand in for the undrawn top level, so signoff marks
-every row "met", none "met on the schematic". All five configurations
-(core, DAC, buffer, detector, whole circuit) ended in SIGNOFF PASS, the
-whole circuit's with 20 of 20 rows met and the stretch phase-noise row
-printed. The rows marked own are the project's, added by the design
-reviews. A dash is a row that this corner does not judge.
+are their extracted layouts (capacitance only, fingers joined), as is the
+comparator in the comparator-load bench, and estimated wire loads stand in
+for the undrawn top level, so signoff marks every row "met", none "met on
+the schematic". The core, DAC, buffer, detector and comparator
+configurations ended in SIGNOFF PASS. The whole circuit's ended in SIGNOFF
+OPEN, with 23 of 24 rows met and the own row enable_ready open in
+`signoff/pending`, and the controller's in SIGNOFF OPEN on its own row
+ctl_off (Start-up control). The rows marked own are the project's, added by
+the design reviews. A dash is a row that this corner does not judge.
 
 | Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | rneg | trim.rneg_ratio (x Rm) | at least 3 | all four blocks extracted | 3.94 | 4.77 | 3.31 |
-| amp_step | steps.step_max_mv | at most 60 | all four blocks extracted | 35.1 | 27.5 | 46.3 |
-| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | all four blocks extracted | 33.5 (worst) | - | - |
+| amp_step | steps.step_max_mv | at most 60 | all four blocks extracted | 35.7 | 27.8 | 47.0 |
+| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | all four blocks extracted | 36.6 (worst) | - | - |
 | detector | det.err_pct | at most 10 | detector extracted | 2.00 | 1.16 | 4.63 |
 | detector_mismatch | det.err_pct, 10 samples | at most 10 | detector extracted | 5.08 (worst) | 4.28 (worst) | 8.77 (worst) |
-| amplitude | trim.amp_err_pct (worst of four) | at most 30 | all four blocks extracted | 10.79 | 8.66 | 7.05 |
-| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | all four blocks extracted | 1.90 | - | - |
-| power | trim.power_mw | at most 4.5 | all four blocks extracted | 2.94 | - | - |
-| dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
+| amplitude | trim.amp_err_pct (worst of four) | at most 30 | all four blocks extracted | 10.37 | 10.06 | 7.94 |
+| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | all four blocks extracted | 0.55 | - | - |
+| power | trim.power_mw | at most 4.5 | all four blocks extracted | 2.95 | - | - |
+| dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.7 |
 | clock | top.div_ratio | 1.99 to 2.01 | all four blocks extracted | 2.000 | 2.000 | 2.000 |
-| startup | model.startup_us | at most 2 | model | 0.72 | 0.64 | 0.85 |
-| model_agree | model.amp_err_pct | at most 10 | model, all four blocks extracted | 0.97 | 0.20 | 3.97 |
-| phase_noise (stretch) | pn.l_1mhz_dbc, estimate at the steady cycle | at most -140 | all four blocks extracted | -136.2 | -135.9 | -136.5 |
+| startup | model.startup_us | at most 2 | model | 0.72 | 0.64 | 0.92 |
+| model_agree | model.amp_err_pct | at most 10 | model, all four blocks extracted | 1.61 | 0.37 | 0.61 |
+| phase_noise (stretch) | pn.l_1mhz_dbc, estimate at the steady cycle | at most -140 | all four blocks extracted | -136.3 | -136.0 | -135.9 |
 | kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | all four blocks extracted | 2.44 | 2.44 | 2.44 |
-| det_in_circuit (own) | trim.det_err_pct | at most 10 | all four blocks extracted | 2.68 | 2.77 | 3.45 |
-| det_range (own) | steps.det_err_pct, worst code | at most 10 | all four blocks extracted | 1.34 | 1.68 | 3.36 |
-| boost_compression (own) | trim.log_slope_400 | at most -0.7 | all four blocks extracted | -1.48 | -1.68 | -1.25 |
-| codestep_settle (own) | codestep.settle_ns | at most 1000 | all four blocks extracted | 711.7 | 611.7 | 823.3 |
-| codestep_dip (own) | codestep.dip_pct | at most 20 | all four blocks extracted | 0.77 | 0.08 | 0.65 |
+| det_in_circuit (own) | trim.det_err_pct | at most 10 | all four blocks extracted | 2.80 | 2.88 | 3.56 |
+| det_range (own) | steps.det_err_pct, worst code | at most 10 | all four blocks extracted | 1.51 | 1.65 | 3.55 |
+| boost_compression (own) | trim.log_slope_400 | at most -0.7 | all four blocks extracted | -1.44 | -1.64 | -1.23 |
+| codestep_settle (own) | codestep.settle_ns | at most 1000 | all four blocks extracted | 830.0 | 653.3 | 958.3 |
+| codestep_dip (own) | codestep.dip_pct | at most 20 | all four blocks extracted | 0.70 | 0.00 | 0.58 |
 | det_loop_gain (own) | det.loop_gain | at most 0.5 | detector extracted | 0.229 | 0.232 | 0.244 |
 | det_loop_gain_mismatch (own) | det.loop_gain, 10 samples | at most 0.5 | detector extracted | 0.232 (worst) | 0.236 (worst) | 0.247 (worst) |
+| boost_rneg (own) | steps.boost_rneg_gain, Rneg of the boost state over code 15's | at least 1 | all four blocks extracted | 1.332 | 1.304 | 1.309 |
+| enable_off (own) | enable.idd_off_ua, EN low, without the controller | at most 1 | all four blocks extracted | 0.009 | 0.0002 | 0.666 |
+| enable_ready (own, open) | enable.ready_ns, EN rising to the tail within 1%, code 8 | at most 100 | all four blocks extracted | 3327 | 1523 | 2682 |
+| cmp_in_circuit (own) | cmpload.shift_pct, detector error with and without the comparator | at most 0.5 | all four blocks and the comparator extracted | 0.20 | - | - |
 | core_rneg (own, core sign-off) | core.rneg_ratio (x Rm) | at least 3 | core extracted | 4.33 | 5.28 | 3.62 |
-| dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.5 |
-| buf_swing (own, buffer sign-off) | buf.swing_mv | at least 160 | buffer and DAC extracted | 320.1 | 345.7 | 297.2 |
+| dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.7 |
+| buf_swing (own, buffer sign-off) | buf.swing_mv | at least 160 | buffer and DAC extracted | 320.0 | 345.6 | 297.1 |
 | det_err (own, detector sign-off) | det.err_pct | at most 10 | detector extracted | 2.00 | 1.16 | 4.63 |
 | det_tank_load (own, detector sign-off) | det.tank_load_ff | at most 15.6 | detector extracted | 14.77 | 14.78 | 14.80 |
 
 The trim search chose code 7 at tt, 10 at ss_cold and 4 at ff_hot (at 27 C
 and 1.2 V for each process), and the same search on the model chose 7, 9 and
-4. The trim bench's other figures are taken at that code and the corner's own
+3. The trim bench's other figures are taken at that code and the corner's own
 supply and temperature, in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Reading against the fitted amplitude at the trim point, % | -1.35 | -1.83 | -1.02 |
-| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.07, 3.25, 5.08 | 2.46, 4.08, 6.94 | 1.72, 2.51, 3.66 |
+| Reading against the fitted amplitude at the trim point, % | -1.51 | -2.00 | -1.20 |
+| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.05, 3.19, 4.90 | 2.44, 4.01, 6.76 | 1.71, 2.48, 3.57 |
 | Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.305 | 0.296 | 0.309 |
 | Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 8.05 | 7.89 | 7.97 |
-| Least drain-source voltage of the pair while oscillating, mV | 275 | 169 | 381 |
+| Least drain-source voltage of the pair while oscillating, mV | 272 | 168 | 378 |
 | Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct, extracted), % | 8.0, 6.5, 5.1 | 7.6, 6.8, 4.6 | 9.7, 5.8, 3.5 |
 | Detector hold time constant (det hold_ns, extracted), ns | 15.1 | 14.6 | 15.0 |
-| Phase-noise estimate at rest, the upper bound (pn l_1mhz_rest_dbc), dBc/Hz | -136.0 | -135.6 | -136.4 |
+| Small-signal Rneg ratio of code 15 and of the boost state (steps), x Rm | 5.60, 7.45 | 5.69, 7.42 | 5.60, 7.33 |
+| Phase-noise estimate at rest, the upper bound (pn l_1mhz_rest_dbc), dBc/Hz | -136.1 | -135.7 | -135.7 |
 
 The boost factor takes C1 and C2 from the drawn capacitors, and the drawn C2
 is only 41 fF, because the layout adds about 95 fF of wiring on SP. Counted
@@ -92,29 +99,27 @@ with that wiring, C1/C2 is about 5.8 and the factor about 3.4 at tt.
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
 
-That `.ci/run` took 36.9 minutes on 8 cores, with two other jobs sharing
-the machine, against the 30 minutes that CI aims at (open item `ci_time`).
-Each bench at one corner took, in the same run, with every corner and bench
-sharing the cores:
+That `.ci/run` took 59.7 minutes on 8 cores (350 CPU-minutes), with no
+other job on the machine, against the 30 minutes that CI aims at (open item
+`ci_time`): about 16 minutes for the tests, the layouts and the six block
+configurations, and 46 minutes for the whole circuit's rows. Each bench at
+one corner took, in the same run, with every corner and bench sharing the
+cores (read from its run folder's first and last files):
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| trim | Python command, search, four points, AC and describing function | 12.8 to 13.5 |
-| steps | Tcl command, 16 codes with AC | 13.3 to 14.0 |
-| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | 10.0 to 12.2 |
-| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 9.6 to 10.5 |
-| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 6.2 to 10.0 |
-| carry | Tcl command, codes 7 and 8, one sample | 1.3 to 2.7 |
-| top | deck, with the whole divider | 0.8 to 0.9 |
-| kick | deck | 0.6 to 0.7 |
-| det | deck, one staircase transient and an AC run | 0.4 to 0.6 |
+| trim | Python command, search, four points, AC and describing function | 18.8 to 20.3 |
+| steps | Tcl command, 16 codes with AC, and the boost state's AC | 19.2 to 19.8 |
+| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | 12.3 to 15.4 |
+| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 12.3 to 13.3 |
+| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 12.2 to 13.1 |
+| carry | Tcl command, codes 7 and 8, one sample | 1.9 to 4.2 |
+| cmpload | Tcl command, two steady runs at code 8, tt only | 2.6 |
+| top | deck, with the whole divider | 1.0 to 1.3 |
+| enable | Tcl command, one 6 us transient from power-down | 0.8 to 1.0 |
+| kick | deck | 0.9 to 1.0 |
+| det | deck, one staircase transient and an AC run | 0.4 to 0.7 |
 | dac | deck, DC | under 0.1 |
-
-The controller's and the comparator's configurations were added after that
-run. In the later clean-clone run of commit fe0039b, `signoff run` gave
-SIGNOFF PASS for the controller and SIGNOFF OPEN for the comparator (its
-rows met on its schematic, open until it is drawn), and the whole circuit
-failed only on that commit's parallel trim bench (above).
 
 The df and buf benches carry no row, so the signoff run leaves them out. The
 trim bench runs the df deck itself at its trimmed code, and `make crossings`
@@ -143,13 +148,28 @@ negative peaks.
 The start-up control starts the oscillator at a boost current and hands
 over to CODE as soon as the detector sees the amplitude rise, so that a part
 starts in at most 0.5 us, tells the radio when its clock is ready, and
-powers down to at most 1 uA. Of its parts, the controller's logic
-(`signoff/ctl.toml`, SIGNOFF PASS) and the comparator's schematic
-(`signoff/cmp.toml`, SIGNOFF OPEN until it is drawn) are built and judged
-on their own. The enable and the boost group are not built, and neither
-the comparator nor the controller is in the macro yet, so the macro's pins
-above are those of today's circuit, and none of the mode's whole-circuit
-rows has run. Each missing part and row stands in `signoff/pending`.
+powers down to at most 1 uA. Its parts are built and judged on their own:
+the enable and the boost group in the DAC and the buffer (rows of the whole
+circuit), the comparator (`signoff/cmp.toml`, SIGNOFF PASS) and the
+controller's logic (`signoff/ctl.toml`, SIGNOFF OPEN on its power-down
+current). The comparator and the controller are not in the macro yet, so
+BOOST is a pin until the controller drives it, and the mode's whole-circuit
+rows (start-up from EN, the carrier after the handover, READY) have not
+run. Each missing part and row stands in `signoff/pending`.
+
+EN low opens every source switch of the DAC, the base group's too, and the
+tap that feeds VBP, pulls VBP to VDD and VBN to VSS, and opens the buffer's
+bias feed while an NMOS holds its gates at VSS. GATE and CASB stay on IREF,
+whose current is the chip's. BOOST high, with EN, adds 16 cascoded units of
+90 uA to TAIL on a sink gate line of their own (GATEB), which takes GATE's
+level through 2.6 kohm so that switching the group does not kick GATE; its
+Rneg lies about 1.3 times above code 15's (rows above). With EN low the
+analog blocks draw 0.67 uA at ff_hot. The tail then takes 1.5 to 3.3 us
+after EN rises to settle within 1%, against the 100 ns target, because TAIL
+and the group nodes climb from their power-down level and the cascodes'
+channel charge lifts CASB, IREF and GATE, which the 10 uA reference restores
+only slowly (design notes, Tail DAC). The comparator, with its inputs on
+HOLDOUT and REPOUT, moves the detector's error at the trim point by 0.20%.
 
 The controller (`rtl/cultrim_ctl.sv`) adds these pins to the macro:
 
@@ -170,32 +190,41 @@ In RUN the DAC follows CODE without CLK, so a tester trims the part as
 before, with FAST low. The logic testbench (`tclsh tests/ctl/run.tcl`)
 checks the states around a behavioural envelope at 16 and 64 MHz and with
 CLK stopped, and fails on any unknown output after reset. The stock
-OpenROAD flow (`tclsh flow/run.tcl`) routes the controller at 64 MHz, and
-`signoff run signoff/ctl.toml` gave, in the clean-clone run of commit fe0039b:
+OpenROAD flow (`tclsh flow/run.tcl`) routes the controller at 64 MHz and
+runs the routed netlist on the kit's transistor-level cells in ngspice with
+EN low, and `signoff run signoff/ctl.toml` gave, in the clean-clone run of
+commit f44bcc9:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
 | ctl_logic (own) | ctl.failures | at most 0 | 0 |
 | ctl_slack (own) | flow.slack_ns, worst setup, hold, recovery and removal at the slow and fast corners, 5% derate | at least 0 | 0.104 (hold, fast corner) |
 | ctl_violations (own) | flow.violations, routing, the kit's deck without its chip-level density rules, and ports | at most 0 | 0 |
+| ctl_off (own, open) | flow.off_ua, EN low, CLK at 64 MHz, ff, 1.26 V, 85 C | at most 0.3 | 1.504 |
 | planted fault | a handover that waits for a CLK edge (`tests/faults/ctl_clocked_handover.patch`) | must fail ctl_logic | caught, 8 failures |
 
-The comparator (`cells/cultrim_cmp.spice`) reads the detector's buffered
-hold and replica nodes on the gates of two NMOS followers, so it draws no DC
-from them, and trips where the reading rises through about 280 mV, 70% of
-the 400 mV target. An rppd resistor sets the threshold, and OUT high shorts
-part of it for the hysteresis. Its `cmp` bench drives both nodes through the
-detector buffers' output impedance. On the schematic, in the same `signoff
-run` as the controller's:
+The controller's cells leak 0.64 uA at that corner and the clock-gate
+cell's own inverters switch with CLK, so the controller must sit behind a
+PMOS header that EN turns off when it joins the top (0.063 uA in a
+development deck).
+
+The comparator (`cells/cultrim_cmp.spice`, drawn by
+`layout/cultrim_cmp.tcl`) reads the detector's buffered hold and replica
+nodes on the gates of two NMOS followers, so it draws no DC from them, and
+trips where the reading rises through about 280 mV, 70% of the 400 mV
+target. An rppd resistor carries a current from the comparator's own
+reference on VBP, which sets the threshold, and OUT high shorts part of it
+for the hysteresis. Its `cmp` bench drives both nodes through the detector
+buffers' output impedance. On the extracted comparator, in the same run:
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cmp.threshold_mv, as a reading | 250 to 320 | 282.0 | 308.1 | 256.6 |
-| cmp.hysteresis_mv | 10 to 40 | 20.4 | 14.1 | 21.0 |
-| cmp.delay_ns, at 20 mV of overdrive | at most 5 | 4.41 | 4.37 | 4.50 |
-| cmp.idc_na, from HOLDOUT and REPOUT | at most 2 | 0.016 | 0.007 | 0.032 |
-| cmp.margin_mv, lowest trimmed reading less the threshold, four points | at least 0 | 67.2 | 46.6 | 101.0 |
-| threshold sigma, 10 samples | at most 10 | 7.5 | - | - |
+| cmp.threshold_mv, as a reading | 250 to 320 | 282.4 | 308.1 | 257.4 |
+| cmp.hysteresis_mv | 10 to 40 | 25.2 | 16.8 | 26.1 |
+| cmp.delay_ns, at 20 mV of overdrive | at most 5 | 4.65 | 4.66 | 4.75 |
+| cmp.idc_na, from HOLDOUT and REPOUT | at most 2 | 0.011 | 0.005 | 0.009 |
+| cmp.margin_mv, lowest trimmed reading less the threshold, four points | at least 0 | 67.2 | 44.7 | 102.3 |
+| threshold sigma, 10 samples | at most 10 | 5.31 | - | - |
 
 The lowest trimmed readings (351.4, 356.4 and 360.9 mV) come from the trim
 bench's four supply and temperature points in the CI run of commit d6f13be.
