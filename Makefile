@@ -48,12 +48,15 @@ build/model/cultrim.osdi: model/cultrim.va
 # Draw the core, the DAC, the buffer, the detector and the comparator from their Magic scripts
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/markers.tcl layout/draw.tcl layout/rows.tcl
+build/layout/%.gds: layout/%.tcl layout/markers.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || \
 		{ tail -20 $(CURDIR)/build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
+
+# The detector and the comparator draw their rows with shared helpers
+build/layout/cultrim_det.gds build/layout/cultrim_cmp.gds: layout/rows.tcl
 
 # Extract each drawn block and join its fingers for the whole-circuit runs
 extracted: $(MERGED)
