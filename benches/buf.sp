@@ -7,7 +7,6 @@ VDIV vdddiv 0 {vdd}
 * Bias VBN from the tail DAC at code 0, TAIL held
 VDDB vddb 0 {vdd}
 IIREF vddb iref 10u
-RIREF vddb iref 1Meg
 CIREF vddb iref 50f
 RCODE0 0 code0 1k
 RCODE1 0 code1 1k

@@ -7,10 +7,10 @@ set vdd $env(SIGNOFF_VDD)
 set temp $env(SIGNOFF_TEMP)
 set low 7
 set high 8
-# Each segment holds a settling of up to 1 us, the row's limit, and the
-# fitted span after it. A longer segment can be given on the command line
-# for a slow design.
-set segment [expr {[llength $argv] ? [lindex $argv 0] * 1e-9 : 1200e-9}]
+# Each segment holds a settling of up to 1.2 us, a fifth past the row's
+# limit so that a miss is measured, and the fitted span after it. A longer
+# segment can be given on the command line for a slower design.
+set segment [expr {[llength $argv] ? [lindex $argv 0] * 1e-9 : 1400e-9}]
 set span 200e-9
 set lead 80e-9
 set window [expr {4 * $steady::period}]

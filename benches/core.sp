@@ -18,7 +18,6 @@ Ctail tail 0 4.2p
 
 * Push IBC into VBA
 Ibc vddb vba 100u
-Rbc vddb vba 1meg
 
 * core on the static branch and the package, AC current across the resonator pins
 Xcore xp xn tail vba vdd 0 cultrim_core

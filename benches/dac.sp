@@ -6,7 +6,6 @@ VDDB vddb 0 {vdd}
 
 * Push the reference into IREF
 IIREF vddb iref 10u
-RIREF vddb iref 1Meg
 CIREF vddb iref 50f
 
 * Drive the code word, bit k of the rounded select level

@@ -9,7 +9,6 @@ Cultrim core describing function
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 Iref vddb iref 10u
-Rref vddb iref 1meg
 Cref vddb iref 50f
 Vcode0 drv0 0 {vdd * (code - 2 * floor(code / 2))}
 Vcode1 drv1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}

@@ -8,7 +8,6 @@ Cultrim start from a kick without preset, code 15
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 Iref vddb iref 10u
-Rref vddb iref 1meg
 Cref vddb iref 50f
 Vcode0 drv0 0 {vdd}
 Vcode1 drv1 0 {vdd}

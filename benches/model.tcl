@@ -54,7 +54,7 @@ proc model::core {code vdd temp level} {
     foreach part {cells/cultrim.spice bench/divider.spice} {
         lappend lines ".include [file join $steady::root $part]"
     }
-    lappend lines "VDD vdd 0 $vdd" "VDDB vddb 0 $vdd" "Iref vddb iref 10u" "Rref vddb iref 1meg" "Cref vddb iref 50f"
+    lappend lines "VDD vdd 0 $vdd" "VDDB vddb 0 $vdd" "Iref vddb iref 10u" "Cref vddb iref 50f"
     foreach bit {0 1 2 3} level_bit [steady::bits $code $vdd] {
         lappend lines "Vcode$bit drv$bit 0 $level_bit" "Rcode$bit drv$bit code$bit 1k"
     }

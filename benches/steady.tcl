@@ -22,7 +22,7 @@ namespace eval steady {
     # over 2% of its error at the end of the record, which costs a repeated
     # run.
     variable base_units 9
-    variable first_drive {tt {0.0303 3.3} ss {0.0251 3.0} ff {0.0395 2.9}}
+    variable first_drive {tt {0.0270 4.6} ss {0.0228 4.5} ff {0.0348 3.8}}
     variable count 0
     # Name stem of the transient decks, so that runs side by side in one
     # folder keep apart
@@ -109,7 +109,6 @@ proc steady::deck {name code vdd temp body {resonator full} {preset 0} {schedule
     puts $f "VDD vdd 0 $vdd"
     puts $f "VDDB vddb 0 $vdd"
     puts $f "Iref vddb iref 10u"
-    puts $f "Rref vddb iref 1meg"
     puts $f "Cref vddb iref 50f"
     foreach bit {0 1 2 3} level $bits {
         puts $f "Vcode$bit drv$bit 0 $level"

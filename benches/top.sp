@@ -8,7 +8,6 @@ Cultrim whole circuit clocking the divider, code 8
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 Iref vddb iref 10u
-Rref vddb iref 1meg
 Cref vddb iref 50f
 Vcode0 drv0 0 0
 Vcode1 drv1 0 0

@@ -101,9 +101,14 @@ def main():
     # Compare the detector with the amplitude in the same runs
     print(f"det_err_pct = {max(detector_errors):.2f}")
 
-    # Small-signal margin at the run's own conditions
+    # Small-signal margin at the run's own conditions, and at the supply and
+    # temperature ends of the same process, each judged on its own
     ratio = steady("rneg", code, corner_vdd, corner_temp)["rneg_ratio"]
     print(f"rneg_ratio = {ratio:.3f}")
+    for vdd, temp in POINTS:
+        end_ratio = steady("rneg", code, vdd, temp)["rneg_ratio"]
+        print(f"at {vdd} V and {temp} C: Rneg {end_ratio:.3f} Rm")
+        print(f"rneg_end_ratio = {end_ratio:.3f}")
 
     # Headroom of the pair at the run's own conditions
     own = point_runs.get((corner_vdd, corner_temp))

@@ -9,7 +9,7 @@ XRgn XN VDD VSS rhigh w=0.5e-6 l=40e-6 m=1 b=0
 * drain-source headroom, which is least at ss and -20 C.
 XM1p VDD XP SP VSS sg13_lv_nmos w=80u l=0.13u ng=40
 XM1n VDD XN SN VSS sg13_lv_nmos w=80u l=0.13u ng=40
-* C1 = 0.79 pF and C2 = 41 fF. The drawn pair and boost devices add about
+* C1 = 0.79 pF and C2 = 27 fF. The drawn pair and boost devices add about
 * 95 fF from SP to TAIL, VDD, VSS and SN, so the drawn C2 is only what the
 * extracted core needs on top. A large C1/C2 takes more tail current for the
 * same amplitude, and the Rneg ratio at the trim point rises with it.
@@ -17,8 +17,8 @@ XC1p XP SP cap_cmim w=23e-6 l=23e-6 m=1
 XC1n XN SN cap_cmim w=23e-6 l=23e-6 m=1
 * C2 is drawn with VSS on its top plate, so that its bottom plate and C1's
 * are one piece of Metal5 on SP
-XC2p VSS SP cap_cmim w=5.2e-6 l=5.2e-6 m=1
-XC2n VSS SN cap_cmim w=5.2e-6 l=5.2e-6 m=1
+XC2p VSS SP cap_cmim w=4.2e-6 l=4.2e-6 m=1
+XC2n VSS SN cap_cmim w=4.2e-6 l=4.2e-6 m=1
 
 * boost cells, each driven from the opposite node
 Xbp XN SP TAIL VBA VBB VDD VSS cultrim_boost

@@ -262,6 +262,31 @@ Slow sink gate at low codes
    repeated with a 150 ns lead before its record, by which time GATE has
    settled, and the trim bench decides every run at ff_hot (see Benches).
 
+Code-step settling at ff_hot with exactly 10 uA
+   With IREF fed exactly 10 uA, the codestep bench at ff_hot (1.26 V, 85 C)
+   found the reading after the step down from code 8 to 7 still outside 1%
+   of its final value 1.0 us after the step, the end of its 1.2 us record,
+   so it gave no figure. The step up took 830 ns. With the old 10.7 uA the
+   same bench gave 952 ns down (C2 of 4.2 um), and with exactly 10 uA and
+   C2 of 5.2 um it failed the same way, so the reference current, not C2,
+   moved it. Codes 7 and 8 now run at 438 and 474 mV at ff_hot against 512
+   and 552 mV with 10.7 uA, where the core compresses less steeply, and the
+   reading falls towards its new level with about 340 ns from 0.6 to
+   1.2 us after the step (down record, extracted).
+
+   Tried: GATEB on a 27 kohm rhigh in place of the 2.6 kohm rppd, so that
+   the boost group's 42 pF of gate no longer loads GATE on this time scale
+   (extracted DAC netlist changed for the run). The step down was slower
+   still, outside 1% at 1.05 us after the step, so GATEB's load is not what
+   holds it, and the resistor was left as drawn.
+
+   The record is now 1.4 us, so that a settling of up to 1.2 us is measured
+   and judged, and the row stands in the pending list with its figure. The
+   figure is 1011.7 ns at ff_hot (785.0 ns up). The envelope's own time
+   constant at ff_hot follows the core's compression slope at the carrier,
+   -1.30 at the trimmed code, which the -1.3 bound of boost_compression_min
+   keeps from getting steeper.
+
 Saturation voltage margin
    The saturation voltage is 124.7 mV at tt, 110.1 at ss_cold and 145.6 at
    ff_hot (dac bench, schematic), against a target of 140 mV. The knee at
@@ -418,7 +443,43 @@ Core too strong once drawn
    gives more margin. C2 of 5.2 um (41 fF) was kept. It steepens the log slope
    at 400 mV to -1.49 at tt and -1.78 at ss_cold, so the core is more
    headroom-limited there. The rneg row keeps 11% at ff_hot, short of the
-   3.5 targeted for the schematic before drawing.
+   3.5 targeted for the schematic before drawing. C2 was later reduced to
+   4.2 um (next entry).
+
+Rneg at the low supply end at ff and 85 C
+   Every bench fed IREF with 10 uA and a 1 Mohm resistor from the supply
+   beside it, about 10.7 uA at the node, so every DAC current ran 7% high and
+   each process trimmed to a code too low. With exactly 10 uA the trim
+   search at ff chose code 5, and the trim bench's new rows at the four
+   supply and temperature ends of the process (own row rneg_ends) gave
+   3.60, 2.91, 3.82 and 3.15 Rm at 1.14 V and -20 C, 1.14 V and 85 C,
+   1.26 V and -20 C and 1.26 V and 85 C (extracted, C2 of 5.2 um). At a fixed
+   code, Rneg at ff and 85 C falls 7% from 1.26 to 1.14 V: SP follows VDD
+   down by 0.11 V, while TAIL and the tail current stay within 11 mV and 2%
+   (operating point, code 5), so the output devices' drains lose that much
+   headroom. The trim at 27 C and 1.2 V left about 5% of margin at ff_hot
+   and none at the low supply.
+
+   A smaller C2 lowers both the amplitude and the Rneg of a code, the
+   amplitude more, so the trim moves up and the Rneg ratio at the trimmed
+   code rises. At code 6 at ff, 1.14 V and 85 C, C2 of 5.2 um gives 3.15
+   and 4.2 um 3.06. Trim bench on the extracted circuit with exactly 10 uA
+   (C2 changed in the extracted netlist for the search, then drawn):
+
+   ===========  ============  ===================================  =====================
+   C2           Code at ff    rneg_ends at ff (same order)         ss_cold
+   ===========  ============  ===================================  =====================
+   5.2 um       5             3.60, 2.91, 3.82, 3.15               code 11 (not run)
+   4.2 um       6             3.76, 3.06, 3.99, 3.30               code 13, slope -1.72
+   3.2 um       7             3.93, 3.20, 4.17, 3.45               code 14, slope -1.84
+   ===========  ============  ===================================  =====================
+
+   C2 of 3.2 um leaves ss_cold trimmed at code 14, with code 15 reading only
+   414.5 mV at the trim point, so a part at ss whose reference runs a few
+   percent low would find no code. C2 of 4.2 um (27 fF) is kept: it holds
+   every end of each process, trims at code 10 at tt and 13 at ss_cold, and
+   steepens the slope at ss_cold from -1.68 to -1.72, within a tenth of the
+   figure of boost_compression_min.
 
 Tail DAC layout
 ---------------

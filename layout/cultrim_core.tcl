@@ -100,7 +100,7 @@ proc cap {name x y size} {
 set markers {}
 
 # C2 side in um, as in the schematic
-set c2_size 5.2
+set c2_size 4.2
 
 if {[catch {
 
