@@ -10,7 +10,10 @@ the specification. The figures come from that run on commit b906579 (ngspice
 are their extracted layouts (capacitance only, fingers joined) and the
 detector and the buffer their schematics with estimated wire loads. The
 detector in that run is the one before its repair for mismatch, whose
-record at the crossings follows in its own section below.
+record at the crossings follows in its own section below. Every bench of
+that run fed IREF 10 uA with 1 Mohm beside the source, about 10.7 uA at the
+node, so its tail currents run about 7% above those of the present
+benches.
 
 .. list-table::
    :header-rows: 1

@@ -56,10 +56,10 @@ built and drawn or routed on their own, but neither is in the macro yet, so
 you cannot use the mode today. Hold EN high and BOOST low to run the macro
 as a trimmed oscillator.
 
-With EN low the macro draws 0.67 uA at ff_hot (9 nA at tt) from VDD, apart
+With EN low the macro draws 0.67 uA at ff_hot (10 nA at tt) from VDD, apart
 from IREF, which the chip supplies. Every source switch of the DAC, the
 taps and the buffer's feed are open, and GATE and CASB stay biased from
-IREF. After EN rises the tail current needs 1.5 to 3.3 us to settle within
+IREF. After EN rises the tail current needs 1.6 to 3.2 us to settle within
 1% (target 100 ns, open item ``enable_ready``), so wait at least 4 us
 before you read the detector after power-up. BOOST high with EN adds 16
 units of 90 uA on a sink gate line of their own, which raise the
@@ -98,7 +98,7 @@ Condition                          Value
 =================================  =============================================
 Supply                             1.14 to 1.26 V
 Temperature                        -20 to 85 C
-Reference current into IREF        10 uA
+Reference current into IREF        10 uA, from an ideal current source
 Resonator (Butterworth-Van Dyke)   fs 2.400 GHz, Lm 139.2 nH, Cm 31.6 fF, Rm 1.40 ohm, Q 1500, C0 0.60 pF with 0.3 ohm
 Package, each side                 1.0 nH bond wire (Q 40), 80 fF pad (Q 30)
 Clock load                         the radio's CML divide-by-2, transistor level
@@ -110,10 +110,12 @@ Trimming a part
 
 You trim each part once, at 27 C and 1.2 V, on the running oscillator.
 Power the part with 10 uA into IREF and TEST high, and drive CODE0 to CODE3
-from the tester. After every change of CODE, wait 1 us before you read ATD
-and ATR. The codestep bench steps the running circuit across the major carry
-(7 to 8 and back) and finds the reading within 1% of its new value within
-830 ns at every corner, while the carrier dips by at most 0.9% (Performance).
+from the tester. After every change of CODE, wait 1.2 us before you read
+ATD and ATR. The codestep bench steps the running circuit across the major
+carry (7 to 8 and back) and finds the reading within 1% of its new value
+within 817 ns at tt and 703 ns at ss_cold, and within 1012 ns after the step
+down at ff_hot (1.26 V, 85 C), while the carrier dips by at most 1.0%
+(Performance).
 
 Read ATD and ATR at each code, write one line ``CODE ATD ATR`` a code, in
 volts, and run::
@@ -139,10 +141,12 @@ Performance
 
 The table holds every row of the specification and the project's own rows at
 the three corners. The figures come from the ``signoff run`` of one
-``.ci/run`` on a clean clone of commit f44bcc9 (CI run below), whose
+``.ci/run`` on a clean clone of commit dfa6532 (CI run below), whose
 verdicts were SIGNOFF PASS for the core, DAC, buffer, detector and
-comparator, and SIGNOFF OPEN for the whole circuit (23 of 24 rows met, the
-bias-ready time open) and the controller (its power-down current open).
+comparator, and SIGNOFF OPEN for the whole circuit (23 of 25 rows met, the
+bias-ready time and the code-step settling at ff_hot open) and the
+controller (its power-down current open). Every bench feeds IREF exactly
+10 uA.
 
 .. list-table::
    :header-rows: 1
@@ -158,21 +162,28 @@ bias-ready time open) and the controller (its power-down current open).
      - small-signal Rneg over Rm at the trimmed code (trim bench)
      - at least 3
      - extracted
-     - 3.94
-     - 4.77
-     - 3.31
+     - 4.12
+     - 4.94
+     - 3.30
+   * - rneg_ends (own)
+     - the same at the four supply and temperature ends of the process, least of four (trim)
+     - at least 3
+     - extracted
+     - 3.47
+     - 3.99
+     - 3.06
    * - amp_step
      - largest step between adjacent codes, mV (steps)
      - at most 60
      - extracted
-     - 35.7
-     - 27.8
-     - 47.0
+     - 37.3
+     - 28.6
+     - 46.7
    * - amp_step_mismatch
      - step across codes 7 and 8, 8 samples, mV (carry)
      - at most 60
      - extracted
-     - 36.6 (worst)
+     - 31.3 (worst)
      - \-
      - \-
    * - detector
@@ -193,30 +204,30 @@ bias-ready time open) and the controller (its power-down current open).
      - worst of the four supply and temperature points after trim, % (trim)
      - at most 30
      - extracted
-     - 10.37
-     - 10.06
-     - 7.94
+     - 8.55
+     - 8.46
+     - 8.14
    * - amp_trim_typical
      - at the trim point after trim, % (trim)
      - at most 20
      - extracted
-     - 0.55
+     - 0.51
      - \-
      - \-
    * - power
      - supply power at the trimmed code, mW (trim)
      - at most 4.5
      - extracted
-     - 2.95
+     - 3.07
      - \-
      - \-
    * - dac_vsat
      - tail sink saturation voltage, mV (dac)
      - at most 150
      - extracted DAC
-     - 124.7
-     - 110.1
-     - 145.7
+     - 122.8
+     - 106.2
+     - 146.4
    * - clock
      - divider period over carrier period (top)
      - 1.99 to 2.01
@@ -229,22 +240,22 @@ bias-ready time open) and the controller (its power-down current open).
      - at most 2
      - model
      - 0.72
-     - 0.64
-     - 0.92
+     - 0.62
+     - 0.85
    * - model_agree
      - model against one transistor run, steady amplitude, % (model)
      - at most 10
      - model and extracted
-     - 1.61
-     - 0.37
-     - 0.61
+     - 0.89
+     - 0.52
+     - 5.37
    * - phase_noise (stretch)
      - Leeson estimate at 1 MHz offset, core's noise weighted over the steady cycle, dBc/Hz (pn)
      - at most -140
      - estimate from .noise, extracted
-     - -136.3
+     - -135.6
+     - -135.7
      - -136.0
-     - -135.9
    * - kick_mode (own)
      - slowest mode after a kick, GHz (kick)
      - 2.3 to 2.5
@@ -256,37 +267,37 @@ bias-ready time open) and the controller (its power-down current open).
      - reading against the fitted amplitude, trim runs, % (trim)
      - at most 10
      - extracted
-     - 2.80
-     - 2.88
-     - 3.56
+     - 2.10
+     - 2.04
+     - 2.10
    * - det_range (own)
      - reading against the fitted amplitude, codes in 280 to 520 mV, % (steps)
      - at most 10
      - extracted
-     - 1.51
-     - 1.65
-     - 3.55
+     - 1.44
+     - 0.57
+     - 2.16
    * - boost_compression (own)
      - log slope of the core's Gm at 400 mV (trim)
      - at most -0.7
      - extracted
-     - -1.44
-     - -1.64
-     - -1.23
-   * - codestep_settle (own)
+     - -1.48
+     - -1.72
+     - -1.30
+   * - codestep_settle (own, open)
      - reading within 1% after a step across the major carry, ns (codestep)
      - at most 1000
      - extracted
-     - 830.0
-     - 653.3
-     - 958.3
+     - 816.7
+     - 703.3
+     - 1011.7 (missed)
    * - codestep_dip (own)
      - fall of the carrier at the step, % (codestep)
      - at most 20
      - extracted
-     - 0.70
+     - 0.88
      - 0.00
-     - 0.58
+     - 1.04
    * - det_loop_gain (own)
      - loop gain of the detector's steering pair (det)
      - at most 0.5
@@ -301,20 +312,48 @@ bias-ready time open) and the controller (its power-down current open).
      - 0.232 (worst)
      - 0.236 (worst)
      - 0.247 (worst)
+   * - boost_rneg (own)
+     - Rneg of the boost state over code 15's (steps)
+     - at least 1
+     - extracted
+     - 1.372
+     - 1.337
+     - 1.347
+   * - enable_off (own)
+     - supply current with EN low, without the controller, uA (enable)
+     - at most 1
+     - extracted
+     - 0.010
+     - 0.0002
+     - 0.667
+   * - enable_ready (own, open)
+     - EN rising to the tail current within 1%, code 8, ns (enable)
+     - at most 100
+     - extracted
+     - 3213 (missed)
+     - 1572 (missed)
+     - 2617 (missed)
+   * - cmp_in_circuit (own)
+     - change of the detector's error at the trim point with the comparator on it, % (cmpload)
+     - at most 0.5
+     - extracted, with the comparator
+     - 0.47
+     - \-
+     - \-
    * - core_rneg (own, core sign-off)
      - Rneg of the core alone on a bench tail, over Rm (core)
      - at least 3
      - extracted core
-     - 4.33
-     - 5.28
-     - 3.62
+     - 4.61
+     - 5.51
+     - 3.72
    * - buf_swing (own, buffer sign-off)
      - swing of OUTP into the divider, mV peak to peak (buf)
      - at least 160
      - extracted buffer and DAC
-     - 320.0
-     - 345.6
-     - 297.1
+     - 306.2
+     - 332.8
+     - 283.5
    * - det_err (own, detector sign-off)
      - reading against the true amplitude, worst of 280, 400, 520 mV, % (det)
      - at most 10
@@ -323,8 +362,8 @@ bias-ready time open) and the controller (its power-down current open).
      - 1.16
      - 4.63
 
-The transistor trim chose code 7 at tt, 10 at ss_cold and 4 at ff_hot. The
-model's own trim chose 7, 9 and 4.
+The transistor trim chose code 10 at tt, 13 at ss_cold and 6 at ff_hot. The
+model's own trim chose 9, 12 and 6.
 
 Amplitude before and after trim
 -------------------------------
@@ -335,24 +374,24 @@ steady peak differential amplitude at XP and XN, fitted to the envelope of a
 300-cycle transistor run (extracted).
 
 Code 8 comes from ``make untrimmed`` (the record ``build/untrimmed``, run
-once on the tree of commit add629b, extracted, before the detector's repair
-and the buffer's layout, and not run again since), and the trimmed code from
-the trim bench of the CI run of commit d6f13be.
+once on the circuit and benches of commit dfa6532, extracted), and the
+trimmed code from the trim bench of the CI run of commit dfa6532.
 
 ==========  =====  ===========  ==========  =========  ==========  =========
 Corner      Code   1.2 V, 27 C  1.14 V,     1.14 V,    1.26 V,     1.26 V,
                                 -20 C       85 C       -20 C       85 C
 ==========  =====  ===========  ==========  =========  ==========  =========
-tt          8      419.2        401.4       384.3      447.4       428.7
-tt          7      392.4        374.2       356.8      412.2       399.3
-ss_cold     8      360.8        341.1       320.6      384.5       365.5
-ss_cold     10     410.2        384.9       365.4      434.6       416.9
-ff_hot      8      563.7        544.9       524.4      602.1       584.1
-ff_hot      4      403.5        387.1       371.8      426.4       415.9
+tt          8      346.5        339.4       312.8      363.5       347.6
+tt          10     402.0        378.6       365.8      418.1       403.8
+ss_cold     8      300.8        291.2       264.6      321.8       297.3
+ss_cold     13     409.9        379.7       366.2      428.5       411.3
+ff_hot      8      465.1        459.6       432.3      486.9       473.8
+ff_hot      6      396.8        373.9       367.4      415.7       404.0
 ==========  =====  ===========  ==========  =========  ==========  =========
 
-All figures are mV. Before trim the fast process runs 41% above 400 mV at the
-trim point, and after trim every point lies within 10.8% of 400 mV.
+All figures are mV. Before trim the slow process runs 34% below 400 mV at
+1.14 V and 85 C and the fast process 22% above it at 1.26 V and -20 C, and
+after trim every point lies within 8.6% of 400 mV.
 
 Oscillation frequency
 ---------------------
@@ -365,7 +404,7 @@ steady run. These are transient runs with an 8 ps largest step, so the
 absolute frequency carries the integration's own error, which is the same in
 every run of one corner. The pulling figures compare runs of one corner.
 
-From the trim bench of the CI run of commit d6f13be (extracted). Pulling against supply and
+From the trim bench of the CI run of commit dfa6532 (extracted). Pulling against supply and
 temperature is the spread of the four points over the trim point, and
 pulling against code the spread over all 16 codes of the steps bench at the
 corner's own supply and temperature.
@@ -374,13 +413,13 @@ corner's own supply and temperature.
 Corner      Code   Carrier at the trim   Supply and temperature  All 16 codes
                    point (MHz)           (ppm)                   (ppm)
 ==========  =====  ====================  ======================  =================
-tt          7      2441.754              -41 to +32              28
-ss_cold     10     2441.232              -64 to +51              11
-ff_hot      4      2442.438              -31 to +20              47
+tt          10     2441.903              -47 to +34              17
+ss_cold     13     2441.384              -67 to +51              14
+ff_hot      6      2442.583              -31 to +20              40
 ==========  =====  ====================  ======================  =================
 
-The carrier lies 41 to 42 MHz (1.7%) above the resonator's series frequency. The
-small-signal run of the pn bench puts it at 2444.1 MHz at tt.
+The carrier lies 41 to 43 MHz (1.7 to 1.8%) above the resonator's series
+frequency. The small-signal run of the pn bench puts it at 2444.3 MHz at tt.
 
 Start-up
 --------
@@ -390,20 +429,21 @@ judges the model, started from a 1 mV motional preset at the trimmed code and
 the corner's own supply and temperature, from rest to 90% of its final
 amplitude.
 
-From the model bench of the CI run of commit d6f13be. The model's parameters at the
-trimmed code and the corner's own supply and temperature are in the next
-section. One transistor run from rest at tt (``make startup-record``, the
-record ``build/startup``, run once on the tree of commit d6f13be, all four
-blocks extracted, 28.5 minutes on a shared machine) reached 90% in 0.59 us
-at code 7, and settled at 389.5 mV. The model, at 0.72 us, starts about 20%
-slower than the transistors.
+From the model bench of the CI run of commit dfa6532, at the model's own
+trimmed code. The model's parameters at that code and the corner's own
+supply and temperature are in the next section. One transistor run from
+rest at tt (``make startup-record``, the record ``build/startup``, run once
+on the circuit and benches of commit dfa6532, all four blocks extracted)
+reached 90% in 0.58 us at code 9, the model's trimmed code, and settled at
+367.0 mV. The model, at 0.72 us, starts about 23% slower than the
+transistors.
 
 ==========  =====  =============  ====================
 Corner      Code   Start-up (us)  Final amplitude (mV)
 ==========  =====  =============  ====================
-tt          7      0.72           398.3
-ss_cold     9      0.64           364.0
-ff_hot      4      0.85           430.3
+tt          9      0.72           380.5
+ss_cold     12     0.62           371.4
+ff_hot      6      0.85           416.8
 ==========  =====  =============  ====================
 
 .. image:: plot_startup.png
@@ -428,22 +468,21 @@ procedure at 27 C and 1.2 V, starts the model from rest at the trimmed code,
 and compares its steady amplitude with one transistor run at the same code
 and conditions.
 
-From the model bench of the CI run of commit d6f13be, at the trimmed code and the corner's
-own supply and temperature.
+From the model bench of the CI run of commit dfa6532, at the model's trimmed code and the
+corner's own supply and temperature.
 
 ==========  =====  ========  =========  ========  ===========  ===============
 Corner      Code   G0 (mS)   Ilim (uA)  Cin (fF)  Model (mV)   Transistors (mV)
 ==========  =====  ========  =========  ========  ===========  ===============
-tt          7      0.776     78.5       177.7     398.3        394.4
-ss_cold     9      0.907     72.5       189.1     364.0        363.3
-ff_hot      4      0.641     84.0       163.3     430.3        413.8
+tt          9      0.764     74.7       174.8     380.5        377.2
+ss_cold     12     0.940     73.5       185.7     371.4        369.5
+ff_hot      6      0.637     81.0       160.7     416.8        395.5
 ==========  =====  ========  =========  ========  ===========  ===============
 
 The detector fit at the trim point gives nut of 47.6 to 48.7 mV, a gain of
 1.13 to 1.17 and an offset of 113.9 to 124.7 mV, with a hold time constant of
 15.2 to 16.6 ns. The fit leaves at most 2.5 mV of reading. At ff_hot the
-model runs 4.0% above the transistors at code 4, where the drive is larger
-than at code 3, which the previous detector trimmed.
+model runs 5.4% above the transistors at code 6.
 
 Phase noise
 -----------
@@ -459,11 +498,12 @@ other from above. The estimate at the steady cycle, which the stretch row
 judges, weights each core transistor's noise by its mean gm over the cycle
 against its gm at rest, and each boost cell's resistors by the mean of their
 output device's gm squared, from one run at the steady amplitude. Those
-weights come out near 1 (0.84 to 0.88 for the drivers, 0.97 to 1.0 for the
+weights come out near 1 (0.84 to 0.89 for the drivers, 0.98 to 1.0 for the
 followers and output devices), so the two estimates lie within 0.3 dB.
 
-From the pn bench of the CI run of commit d6f13be. The figure misses the
-stretch row by 3.5 to 4.1 dB, which gates nothing.
+From the pn bench of the CI run of commit dfa6532, at the model's trimmed
+code. The figure misses the stretch row by 4.0 to 4.5 dB, which gates
+nothing.
 
 ==========  =====  =============  =============  ========  ========  ==========  ===========
 Corner      Code   F at rest      F over the     Loaded Q  Carrier   L(1 MHz)    L(1 MHz)
@@ -471,9 +511,9 @@ Corner      Code   F at rest      F over the     Loaded Q  Carrier   L(1 MHz)   
                                                            (uW)      (dBc/Hz)    cycle
                                                                                  (dBc/Hz)
 ==========  =====  =============  =============  ========  ========  ==========  ===========
-tt          7      14.31          14.10          1186      18.2      -136.0      -136.2
-ss_cold     9      14.94          14.64          1188      16.3      -135.6      -135.9
-ff_hot      4      13.59          13.43          1183      20.1      -136.4      -136.5
+tt          9      14.48          14.30          1186      16.5      -135.4      -135.6
+ss_cold     12     15.19          14.91          1188      16.7      -135.5      -135.7
+ff_hot      6      13.81          13.70          1183      18.8      -135.8      -136.0
 ==========  =====  =============  =============  ========  ========  ==========  ===========
 
 The bench first checks that rhigh and rppd make their thermal noise in
@@ -483,8 +523,8 @@ Plots
 -----
 
 Every plot is drawn by ``doc/plots.tcl`` with gnuplot (``make plots``) from
-the outputs of the CI run of commit d6f13be and of ``make startup-record``
-on commit d6f13be.
+the outputs of the CI run of commit dfa6532 and of ``make startup-record``
+on the circuit and benches of that commit.
 
 .. image:: plot_amplitude.png
 
@@ -505,37 +545,32 @@ The core, the tail DAC, the buffer and the detector as drawn (``make pictures``)
 What was not run, and open items
 --------------------------------
 
-The sections Amplitude before and after trim, Oscillation frequency,
-Start-up, Model and Phase noise, the start-up record and the plots still
-quote the CI run of commit d6f13be, before the enable and the boost group
-were added. With EN high and BOOST low, the run of commit f44bcc9 (Performance)
-moved the amplitude row by up to 1.4 percentage points (10.06% at ss_cold),
-model_agree by up to 3.4 points (0.61% at ff_hot, was 3.97%) and the
-start-up by up to 0.07 us (0.92 us at ff_hot). The trimmed codes stayed at
-7, 10 and 4, and the model's trim moved from 4 to 3 at ff_hot.
-
 These were not run for this datasheet: ``make long`` on the present
 circuit, ``make crossings`` since the detector's repair (``make
-det-crossings`` was run on the detector's second drawing,
-doc/crossings.rst), ``make untrimmed`` since the detector's repair and the
-buffer's layout, the start-up record at ss_cold and ff_hot, and any
-mismatch run of the model. These items stay open in ``signoff/pending``:
+det-crossings`` was run on the detector's second drawing), the start-up
+record at ss_cold and ff_hot, and any mismatch run of the model. The
+crossings record fed IREF 10 uA with 1 Mohm beside the source, about
+10.7 uA at the node, so its tail currents run about 7% above those of the
+present benches. These items stay open in
+``signoff/pending``:
 
 - ``fault_circuit_model``: no planted circuit slip has yet been found that
   moves a model figure past its limit while the model's trim still finds a
   code at every corner (fourteen slips are recorded in the design notes).
 - ``phase_noise_stretch``: the Leeson estimate at the steady cycle reads
-  -135.9 to -136.3 dBc/Hz against the stretch -140 dBc/Hz.
+  -135.6 to -136.0 dBc/Hz against the stretch -140 dBc/Hz.
 - ``dac_simple_mirrors``: each DAC unit is cascoded, because no simple mirror
   of the kit reaches 150 mV.
 - ``dac_vsat_margin``, ``rneg_margin`` and ``boost_compression_min``: margins
   that the drawn blocks leave short of the targets set before drawing.
-- ``enable_ready``: the tail settles 1.5 to 3.3 us after EN rises, against
+- ``enable_ready``: the tail settles 1.6 to 3.2 us after EN rises, against
   100 ns.
+- ``codestep_settle``: after the step down at ff_hot the reading settles
+  within 1% in 1012 ns, against 1000 ns.
 - ``ctl_off``: the controller alone draws 1.50 uA with EN low at ff and
   85 C until it sits behind its header.
 - ``startup_from_en``, ``handover_carrier``, ``ready_rule`` and
   ``model_controller``: the mode's whole-circuit rows, not built yet.
 - ``ctl_density``: chip-level density rules that the controller block
   cannot judge alone.
-- ``ci_time``: CI takes about an hour against its 30-minute aim.
+- ``ci_time``: CI took 38.9 minutes against its 30-minute aim.

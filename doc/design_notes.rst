@@ -478,8 +478,9 @@ Rneg at the low supply end at ff and 85 C
    414.5 mV at the trim point, so a part at ss whose reference runs a few
    percent low would find no code. C2 of 4.2 um (27 fF) is kept: it holds
    every end of each process, trims at code 10 at tt and 13 at ss_cold, and
-   steepens the slope at ss_cold from -1.68 to -1.72, within a tenth of the
-   figure of boost_compression_min.
+   gives a slope of -1.72 at ss_cold, against the -1.68 that
+   boost_compression_min listed before (10.7 uA, C2 of 5.2 um), within a
+   tenth of it.
 
 Tail DAC layout
 ---------------
@@ -598,7 +599,8 @@ Strap resistance
    ======================  ==============  ==========  =============  =============
 
    The saturation row leaves 150 - 145.73 = 4.27 mV at ff_hot (dac bench,
-   extracted). At the ff_hot current the sum is 2.11 mV for the mean column and
+   extracted, IREF at about 10.7 uA; with exactly 10 uA the row reads
+   146.4 mV and leaves 3.6 mV). At the ff_hot current the sum is 2.11 mV for the mean column and
    2.60 mV for the farthest, and with the high-resistance values 3.44 and
    4.00 mV. Every case holds within the margin even when the whole drop is
    taken as a shift of the knee. That is an upper bound, because CASB holds

@@ -24,13 +24,15 @@ marked open is also a row of ``signoff/pending``.
      - serious
      - Every core current comes from one TAIL, and the amplitude is limited by
        the pair of boost output devices. A large C1/C2 puts the trim point
-       well up the tail range, where the small-signal Rneg is 3.94 Rm at tt,
-       4.77 at ss_cold and 3.30 at ff_hot on the drawn core, DAC and buffer
-       (extracted, README results). The drawn core needed a smaller C2 to
-       keep that margin (design notes, Core layout). The ff_hot figure is
-       under the 3.5 Rm targeted before drawing (open item ``rneg_margin``).
+       well up the tail range, where the small-signal Rneg is 4.12 Rm at tt,
+       4.94 at ss_cold and 3.30 at ff_hot, and at least 3.06 at the supply
+       and temperature ends of each process (all four blocks extracted,
+       README results). The drawn core needed a smaller C2 to keep that
+       margin (design notes, Core layout). The ff_hot figure is under the
+       3.5 Rm targeted before drawing (open item ``rneg_margin``).
      - ``trim`` bench prints gm/Gm(A) at 280, 400 and 520 mV and
-       ``rneg_ratio`` at the trimmed code at every corner.
+       ``rneg_ratio`` at the trimmed code at every corner, and
+       ``rneg_end_ratio`` at the four ends (own row ``rneg_ends``).
    * - 2
      - A boost output device with its own bias expands, so CODE no longer sets
        the amplitude.
@@ -43,10 +45,10 @@ marked open is also a row of ``signoff/pending``.
        whole amplitude.
      - serious
      - The DAC has a base of 9 units that is always on, and the range is 9 to
-       24 units of 90 uA. Code 0 has an Rneg ratio of 1.95 at tt (171 mV),
-       2.07 at ss_cold (149 mV) and 2.12 at ff_hot (243 mV), and the largest
-       step is 46.3 mV at ff_hot (core, DAC and buffer extracted, steps bench
-       of the README's run).
+       24 units of 90 uA. Code 0 has an Rneg ratio of 1.56 at tt (117 mV),
+       1.73 at ss_cold (111 mV) and 1.70 at ff_hot (172 mV), and the largest
+       step is 46.7 mV at ff_hot (all four blocks extracted, steps bench of
+       the README's run).
      - ``steps`` bench prints the AC Rneg ratio of every code and the largest
        step, at every corner.
    * - 4
@@ -123,8 +125,8 @@ marked open is also a row of ``signoff/pending``.
      - Confirmed at 280 mV on a clean source with 16 mV of second harmonic
        added (10 to 12% error). The trim bench compares each fitted reading
        with the fitted amplitude of the same whole-circuit run, which carries
-       the core's own harmonic, and the worst is 1.58 to 2.38% (core, DAC and
-       buffer extracted, README results). Case 13 extends this to every code from 280 to
+       the core's own harmonic, and the worst is 2.04 to 2.10% (all four
+       blocks extracted, README results). Case 13 extends this to every code from 280 to
        520 mV.
      - ``det`` bench ``err_h2_pct``; own row ``det_in_circuit``
        (``trim.det_err_pct`` at most 10, every corner).
@@ -155,9 +157,10 @@ entry names another run.
      - serious
      - Every sink gate stays on GATE and every cascode gate on CASB. A clear
        bit opens its group's source switch instead. The reading now settles
-       in 830 ns at worst, with a carrier dip of 0.9% at most (README
-       results).
-       The tester's wait per read is 1 us (README, Trimming a part).
+       in 817 ns at tt and 703 ns at ss_cold, but in 1012 ns after the step
+       down at ff_hot (open), with a carrier dip of 1.0% at most (README
+       results). The tester's wait per read is 1.2 us (README, Trimming a
+       part).
      - ``codestep`` bench at every corner, own rows ``codestep_settle``
        (at most 1000 ns) and ``codestep_dip`` (at most 20%).
    * - 11
@@ -188,7 +191,7 @@ entry names another run.
        amplitude of the same run at every code from 280 to 520 mV. A
        steering pair between the hold and the replica lifts the reading's
        slope to about 1 (design notes), and the worst error is now
-       2.05% (ff_hot, README results).
+       2.16% (ff_hot, README results).
      - Own row ``det_range`` (``steps.det_err_pct`` at most 10, every
        corner).
    * - 14
@@ -196,11 +199,11 @@ entry names another run.
        slope of Gm at 400 mV of -2.63 at code 8).
      - moderate
      - Followers of 80 um, a lower TAIL and a smaller C2 give the pair
-       169 mV at least (ss_cold, trimmed code, drawn core). The slope at the
-       trimmed code is -1.49, -1.68 and -1.26 at tt, ss_cold and ff_hot on
+       176 mV at least (ss_cold, trimmed code, drawn core). The slope at the
+       trimmed code is -1.48, -1.72 and -1.30 at tt, ss_cold and ff_hot on
        the drawn core (-1.27, -1.41 and -1.19 on the schematic before
        drawing), so tt and ss_cold miss the -1.3 bound after seven recorded
-       attempts on the schematic and eight changes on the drawn core (open
+       attempts on the schematic and ten changes on the drawn core (open
        item ``boost_compression_min``, design notes).
      - The trim bench runs the describing function at its trimmed code and
        the corner's supply and temperature. Own row ``boost_compression``
@@ -210,12 +213,12 @@ entry names another run.
      - The DAC saturation voltage left 4 mV of margin at ff_hot for metal
        that extraction does not see.
      - moderate
-     - Not reached: 145.6 mV at ff_hot against the 140 mV target. The
+     - Not reached: 146.4 mV at ff_hot against the 140 mV target. The
        units that would reach it double the sink gate capacitance and slow
        the code step (design notes). The drawn DAC carries its VSS and TAIL
        bands on Metal3 to TopMetal1. By hand they drop 2.11 mV for the mean
        column and 2.60 mV for the farthest at the ff_hot code-15 current
-       (1.04 ohm at most), within the 4.46 mV that the extracted row leaves.
+       (1.04 ohm at most), within the 3.6 mV that the extracted row leaves.
        Open item ``dac_vsat_margin``.
      - ``dac_vsat`` on the extracted DAC at every corner, in the DAC's own
        sign-off and in the whole circuit; the strap estimate in the design
@@ -225,7 +228,7 @@ entry names another run.
        circuit.
      - moderate
      - The steering pair and a recentred replica put the in-circuit reading
-       within 0.8% of the fitted amplitude at the trim point at every
+       within 0.71% of the fitted amplitude at the trim point at every
        corner, with the detector repaired for mismatch (README results).
      - Own row ``det_in_circuit``; ``amp_trim_typical`` and ``amplitude``.
    * - 17
@@ -240,8 +243,8 @@ entry names another run.
        be met by the Darlington driver.
      - moderate
      - Withdrawn. The margin comes from C1/C2 and the tail at the trim
-       point, and the coupling (0.29 to 0.31) and the boost factor
-       1 + (gm3/gm1)(1 + C1/C2) (7.89 to 8.05 with C2 as drawn, about 3.4
+       point, and the coupling (0.30 to 0.31) and the boost factor
+       1 + (gm3/gm1)(1 + C1/C2) (11.3 to 11.5 with C2 as drawn, about 3.6
        with its wiring) are printed so that the
        technique's share stays visible.
      - The trim bench prints ``coupling`` and ``boost_factor`` at its
@@ -253,8 +256,8 @@ Review of the drawn circuit
 The circuit with the core and the DAC drawn, the model and the datasheet was
 read again as a design, with a few runs (cases 19 to 23). The plan's
 start-up control, which the specification leaves to later work, was then
-reviewed on its own (cases 24 to 29), and case 30 came from the model's
-planted fault. Every figure comes from the ``signoff run`` named in the
+reviewed on its own (cases 24 to 29), case 30 came from the model's
+planted fault, and case 31 from the benches' reference current. Every figure comes from the ``signoff run`` named in the
 README unless the entry names another run.
 
 .. list-table::
@@ -310,8 +313,8 @@ README unless the entry names another run.
      - The pn bench prints an estimate with each core device's noise weighted
        by its conductance over the steady cycle, beside the rest-point figure
        as its upper bound. The devices' mean conductances stay within 16% of
-       their rest values, so the two lie within 0.3 dB (-135.8 to -136.2
-       dBc/Hz, design notes, Benches). The stretch row still misses.
+       their rest values, so the two lie within 0.3 dB (-135.6 to -136.0
+       dBc/Hz at the steady cycle, README results). The stretch row still misses.
      - ``pn`` bench at every corner; ``tests/test_leeson.tcl`` (known
        waveforms and contributions).
    * - 23
@@ -389,3 +392,10 @@ README unless the entry names another run.
        while ss_cold ran out of codes (design notes, Model). Open item
        ``fault_circuit_model``.
      - Model bench on each slip.
+   * - 31
+     - Exactly 10 uA into IREF: Rneg at trimmed code 2.91 Rm at ff,
+       1.14 V, 85 C.
+     - moderate
+     - C2 of 4.2 um: at least 3.06 at every end; code step at ff_hot
+       1012 ns (open).
+     - Own rows ``rneg_ends``, ``codestep_settle``.

@@ -29,96 +29,98 @@ phase-noise estimate.
 ## Results
 
 The figures below come from the `signoff run` of one `.ci/run` on a clean
-clone of commit f44bcc9 on 2026-12-24, with an empty HOME and a PATH of the
-system's own folders (ngspice 45, IHP SG13G2 models, OpenVAF). In every
+clone of commit dfa6532 on 2026-12-24, with an empty HOME and a PATH of the
+system's own folders (ngspice 45, IHP SG13G2 models, OpenVAF). Every bench
+feeds IREF exactly 10 uA from an ideal current source. In every
 bench of the whole circuit all four blocks (core, DAC, detector and buffer)
 are their extracted layouts (capacitance only, fingers joined), as is the
 comparator in the comparator-load bench, and estimated wire loads stand in
-for the undrawn top level, so signoff marks every row "met", none "met on
-the schematic". The core, DAC, buffer, detector and comparator
+for the undrawn top level, so signoff judges no row "on the schematic". The core, DAC, buffer, detector and comparator
 configurations ended in SIGNOFF PASS. The whole circuit's ended in SIGNOFF
-OPEN, with 23 of 24 rows met and the own row enable_ready open in
-`signoff/pending`, and the controller's in SIGNOFF OPEN on its own row
-ctl_off (Start-up control). The rows marked own are the project's, added by
+OPEN, with 23 of 25 rows met and the own rows enable_ready and
+codestep_settle open in `signoff/pending`, and the controller's in SIGNOFF
+OPEN on its own row ctl_off (Start-up control). The rows marked own are the project's, added by
 the design reviews. A dash is a row that this corner does not judge.
 
 | Row | Figure | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| rneg | trim.rneg_ratio (x Rm) | at least 3 | all four blocks extracted | 3.94 | 4.77 | 3.31 |
-| amp_step | steps.step_max_mv | at most 60 | all four blocks extracted | 35.7 | 27.8 | 47.0 |
-| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | all four blocks extracted | 36.6 (worst) | - | - |
+| rneg | trim.rneg_ratio (x Rm) | at least 3 | all four blocks extracted | 4.12 | 4.94 | 3.30 |
+| rneg_ends (own) | trim.rneg_end_ratio, least of the four supply and temperature ends (x Rm) | at least 3 | all four blocks extracted | 3.47 | 3.99 | 3.06 |
+| amp_step | steps.step_max_mv | at most 60 | all four blocks extracted | 37.3 | 28.6 | 46.7 |
+| amp_step_mismatch | carry.step_mv, 8 samples | at most 60 | all four blocks extracted | 31.3 (worst) | - | - |
 | detector | det.err_pct | at most 10 | detector extracted | 2.00 | 1.16 | 4.63 |
 | detector_mismatch | det.err_pct, 10 samples | at most 10 | detector extracted | 5.08 (worst) | 4.28 (worst) | 8.77 (worst) |
-| amplitude | trim.amp_err_pct (worst of four) | at most 30 | all four blocks extracted | 10.37 | 10.06 | 7.94 |
-| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | all four blocks extracted | 0.55 | - | - |
-| power | trim.power_mw | at most 4.5 | all four blocks extracted | 2.95 | - | - |
-| dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.7 |
+| amplitude | trim.amp_err_pct (worst of four) | at most 30 | all four blocks extracted | 8.55 | 8.46 | 8.14 |
+| amp_trim_typical | trim.amp_trim_err_pct | at most 20 | all four blocks extracted | 0.51 | - | - |
+| power | trim.power_mw | at most 4.5 | all four blocks extracted | 3.07 | - | - |
+| dac_vsat | dac.vsat_mv | at most 150 | DAC extracted | 122.8 | 106.2 | 146.4 |
 | clock | top.div_ratio | 1.99 to 2.01 | all four blocks extracted | 2.000 | 2.000 | 2.000 |
-| startup | model.startup_us | at most 2 | model | 0.72 | 0.64 | 0.92 |
-| model_agree | model.amp_err_pct | at most 10 | model, all four blocks extracted | 1.61 | 0.37 | 0.61 |
-| phase_noise (stretch) | pn.l_1mhz_dbc, estimate at the steady cycle | at most -140 | all four blocks extracted | -136.3 | -136.0 | -135.9 |
+| startup | model.startup_us | at most 2 | model | 0.72 | 0.62 | 0.85 |
+| model_agree | model.amp_err_pct | at most 10 | model, all four blocks extracted | 0.89 | 0.52 | 5.37 |
+| phase_noise (stretch) | pn.l_1mhz_dbc, estimate at the steady cycle | at most -140 | all four blocks extracted | -135.6 | -135.7 | -136.0 |
 | kick_mode (own) | kick.peak_ghz | 2.3 to 2.5 | all four blocks extracted | 2.44 | 2.44 | 2.44 |
-| det_in_circuit (own) | trim.det_err_pct | at most 10 | all four blocks extracted | 2.80 | 2.88 | 3.56 |
-| det_range (own) | steps.det_err_pct, worst code | at most 10 | all four blocks extracted | 1.51 | 1.65 | 3.55 |
-| boost_compression (own) | trim.log_slope_400 | at most -0.7 | all four blocks extracted | -1.44 | -1.64 | -1.23 |
-| codestep_settle (own) | codestep.settle_ns | at most 1000 | all four blocks extracted | 830.0 | 653.3 | 958.3 |
-| codestep_dip (own) | codestep.dip_pct | at most 20 | all four blocks extracted | 0.70 | 0.00 | 0.58 |
+| det_in_circuit (own) | trim.det_err_pct | at most 10 | all four blocks extracted | 2.10 | 2.04 | 2.10 |
+| det_range (own) | steps.det_err_pct, worst code | at most 10 | all four blocks extracted | 1.44 | 0.57 | 2.16 |
+| boost_compression (own) | trim.log_slope_400 | at most -0.7 | all four blocks extracted | -1.48 | -1.72 | -1.30 |
+| codestep_settle (own, open) | codestep.settle_ns | at most 1000 | all four blocks extracted | 816.7 | 703.3 | 1011.7, missed |
+| codestep_dip (own) | codestep.dip_pct | at most 20 | all four blocks extracted | 0.88 | 0.00 | 1.04 |
 | det_loop_gain (own) | det.loop_gain | at most 0.5 | detector extracted | 0.229 | 0.232 | 0.244 |
 | det_loop_gain_mismatch (own) | det.loop_gain, 10 samples | at most 0.5 | detector extracted | 0.232 (worst) | 0.236 (worst) | 0.247 (worst) |
-| boost_rneg (own) | steps.boost_rneg_gain, Rneg of the boost state over code 15's | at least 1 | all four blocks extracted | 1.332 | 1.304 | 1.309 |
-| enable_off (own) | enable.idd_off_ua, EN low, without the controller | at most 1 | all four blocks extracted | 0.009 | 0.0002 | 0.666 |
-| enable_ready (own, open) | enable.ready_ns, EN rising to the tail within 1%, code 8 | at most 100 | all four blocks extracted | 3327 | 1523 | 2682 |
-| cmp_in_circuit (own) | cmpload.shift_pct, detector error with and without the comparator | at most 0.5 | all four blocks and the comparator extracted | 0.20 | - | - |
-| core_rneg (own, core sign-off) | core.rneg_ratio (x Rm) | at least 3 | core extracted | 4.33 | 5.28 | 3.62 |
-| dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 124.7 | 110.1 | 145.7 |
-| buf_swing (own, buffer sign-off) | buf.swing_mv | at least 160 | buffer and DAC extracted | 320.0 | 345.6 | 297.1 |
+| boost_rneg (own) | steps.boost_rneg_gain, Rneg of the boost state over code 15's | at least 1 | all four blocks extracted | 1.372 | 1.337 | 1.347 |
+| enable_off (own) | enable.idd_off_ua, EN low, without the controller | at most 1 | all four blocks extracted | 0.010 | 0.0002 | 0.667 |
+| enable_ready (own, open) | enable.ready_ns, EN rising to the tail within 1%, code 8 | at most 100 | all four blocks extracted | 3213 | 1572 | 2617 |
+| cmp_in_circuit (own) | cmpload.shift_pct, detector error with and without the comparator | at most 0.5 | all four blocks and the comparator extracted | 0.47 | - | - |
+| core_rneg (own, core sign-off) | core.rneg_ratio (x Rm) | at least 3 | core extracted | 4.61 | 5.51 | 3.72 |
+| dac_vsat (DAC sign-off) | dac.vsat_mv | at most 150 | DAC extracted | 122.8 | 106.2 | 146.4 |
+| buf_swing (own, buffer sign-off) | buf.swing_mv | at least 160 | buffer and DAC extracted | 306.2 | 332.8 | 283.5 |
 | det_err (own, detector sign-off) | det.err_pct | at most 10 | detector extracted | 2.00 | 1.16 | 4.63 |
 | det_tank_load (own, detector sign-off) | det.tank_load_ff | at most 15.6 | detector extracted | 14.77 | 14.78 | 14.80 |
 
-The trim search chose code 7 at tt, 10 at ss_cold and 4 at ff_hot (at 27 C
-and 1.2 V for each process), and the same search on the model chose 7, 9 and
-3. The trim bench's other figures are taken at that code and the corner's own
+The trim search chose code 10 at tt, 13 at ss_cold and 6 at ff_hot (at 27 C
+and 1.2 V for each process), and the same search on the model chose 9, 12 and
+6. The trim bench's other figures are taken at that code and the corner's own
 supply and temperature, in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Reading against the fitted amplitude at the trim point, % | -1.51 | -2.00 | -1.20 |
-| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.05, 3.19, 4.90 | 2.44, 4.01, 6.76 | 1.71, 2.48, 3.57 |
-| Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.305 | 0.296 | 0.309 |
-| Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 8.05 | 7.89 | 7.97 |
-| Least drain-source voltage of the pair while oscillating, mV | 272 | 168 | 378 |
+| Reading against the fitted amplitude at the trim point, % | -0.20 | -0.71 | +0.45 |
+| gm/Gm(A) of the core at 280, 400, 520 mV (trim, describing function) | 2.08, 3.27, 5.11 | 2.49, 4.17, 7.23 | 1.76, 2.60, 3.84 |
+| Coupling from XP - XN to the output devices' gates at 2.4 GHz | 0.302 | 0.295 | 0.303 |
+| Boost factor 1 + (gm3/gm1)(1 + C1/C2) | 11.46 | 11.29 | 11.29 |
+| Least drain-source voltage of the pair while oscillating, mV | 284 | 176 | 401 |
 | Detector error with a 16 mV second harmonic at 280, 400, 520 mV (det err_h2_pct, extracted), % | 8.0, 6.5, 5.1 | 7.6, 6.8, 4.6 | 9.7, 5.8, 3.5 |
 | Detector hold time constant (det hold_ns, extracted), ns | 15.1 | 14.6 | 15.0 |
-| Small-signal Rneg ratio of code 15 and of the boost state (steps), x Rm | 5.60, 7.45 | 5.69, 7.42 | 5.60, 7.33 |
-| Phase-noise estimate at rest, the upper bound (pn l_1mhz_rest_dbc), dBc/Hz | -136.1 | -135.7 | -135.7 |
+| Small-signal Rneg ratio of code 15 and of the boost state (steps), x Rm | 5.07, 6.95 | 5.29, 7.07 | 5.04, 6.78 |
+| Phase-noise estimate at rest, the upper bound (pn l_1mhz_rest_dbc), dBc/Hz | -135.4 | -135.5 | -135.8 |
 
 The boost factor takes C1 and C2 from the drawn capacitors, and the drawn C2
-is only 41 fF, because the layout adds about 95 fF of wiring on SP. Counted
-with that wiring, C1/C2 is about 5.8 and the factor about 3.4 at tt.
+is only 27 fF, because the layout adds about 95 fF of wiring on SP. Counted
+with that wiring, C1/C2 is about 6.5 and the factor about 3.6 at tt.
 
 The crossings of the ranges are in doc/crossings.rst, and what is still open
 is in `signoff/pending`.
 
-That `.ci/run` took 59.7 minutes on 8 cores (350 CPU-minutes), with no
-other job on the machine, against the 30 minutes that CI aims at (open item
-`ci_time`): about 16 minutes for the tests, the layouts and the six block
-configurations, and 46 minutes for the whole circuit's rows. Each bench at
+That `.ci/run` took 38.9 minutes on 8 cores, against the 30 minutes that CI
+aims at (open item `ci_time`): about 8 minutes for the tests, the layouts
+and the six block configurations, and 30.9 minutes for the whole circuit's
+rows, with the two planted-fault runs of the trim and top benches beside
+them. Each bench at
 one corner took, in the same run, with every corner and bench sharing the
 cores (read from its run folder's first and last files):
 
 | Bench | Kind | Minutes |
 |---|---|---|
-| trim | Python command, search, four points, AC and describing function | 18.8 to 20.3 |
-| steps | Tcl command, 16 codes with AC, and the boost state's AC | 19.2 to 19.8 |
-| codestep | Tcl command, codes 7 and 8, then a 1.28 us record of each step, two at a time | 12.3 to 15.4 |
-| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 12.3 to 13.3 |
-| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 12.2 to 13.1 |
-| carry | Tcl command, codes 7 and 8, one sample | 1.9 to 4.2 |
-| cmpload | Tcl command, two steady runs at code 8, tt only | 2.6 |
-| top | deck, with the whole divider | 1.0 to 1.3 |
-| enable | Tcl command, one 6 us transient from power-down | 0.8 to 1.0 |
-| kick | deck | 0.9 to 1.0 |
-| det | deck, one staircase transient and an AC run | 0.4 to 0.7 |
+| trim | Python command, search, four points, AC at the corner and the four ends, and describing function | 12.8 to 13.1 |
+| steps | Tcl command, 16 codes with AC, and the boost state's AC | 14.0 to 15.5 |
+| codestep | Tcl command, codes 7 and 8, then a 1.48 us record of each step, two at a time | 8.8 to 9.8 |
+| model | Tcl command, detector fit, trim on the model, start-up, one transistor run | 8.6 to 9.0 |
+| pn | Tcl command, trim on the model, steady run, AC, .noise and a 144-cycle conductance run | 6.7 to 8.5 |
+| carry | Tcl command, codes 7 and 8, one sample | 1.6 to 2.8 |
+| cmpload | Tcl command, two steady runs at code 8, tt only | 1.4 |
+| top | deck, with the whole divider | 0.7 to 0.8 |
+| enable | Tcl command, one 6 us transient from power-down | 0.5 |
+| kick | deck | 0.5 to 0.6 |
+| det | deck, one staircase transient and an AC run | 0.3 to 0.4 |
 | dac | deck, DC | under 0.1 |
 
 The df and buf benches carry no row, so the signoff run leaves them out. The
@@ -164,12 +166,12 @@ whose current is the chip's. BOOST high, with EN, adds 16 cascoded units of
 90 uA to TAIL on a sink gate line of their own (GATEB), which takes GATE's
 level through 2.6 kohm so that switching the group does not kick GATE; its
 Rneg lies about 1.3 times above code 15's (rows above). With EN low the
-analog blocks draw 0.67 uA at ff_hot. The tail then takes 1.5 to 3.3 us
+analog blocks draw 0.67 uA at ff_hot. The tail then takes 1.6 to 3.2 us
 after EN rises to settle within 1%, against the 100 ns target, because TAIL
 and the group nodes climb from their power-down level and the cascodes'
 channel charge lifts CASB, IREF and GATE, which the 10 uA reference restores
 only slowly (design notes, Tail DAC). The comparator, with its inputs on
-HOLDOUT and REPOUT, moves the detector's error at the trim point by 0.20%.
+HOLDOUT and REPOUT, moves the detector's error at the trim point by 0.47%.
 
 The controller (`rtl/cultrim_ctl.sv`) adds these pins to the macro:
 
@@ -193,7 +195,7 @@ CLK stopped, and fails on any unknown output after reset. The stock
 OpenROAD flow (`tclsh flow/run.tcl`) routes the controller at 64 MHz and
 runs the routed netlist on the kit's transistor-level cells in ngspice with
 EN low, and `signoff run signoff/ctl.toml` gave, in the clean-clone run of
-commit f44bcc9:
+commit dfa6532:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -223,11 +225,11 @@ buffers' output impedance. On the extracted comparator, in the same run:
 | cmp.hysteresis_mv | 10 to 40 | 25.2 | 16.8 | 26.1 |
 | cmp.delay_ns, at 20 mV of overdrive | at most 5 | 4.65 | 4.66 | 4.75 |
 | cmp.idc_na, from HOLDOUT and REPOUT | at most 2 | 0.011 | 0.005 | 0.009 |
-| cmp.margin_mv, lowest trimmed reading less the threshold, four points | at least 0 | 67.2 | 44.7 | 102.3 |
+| cmp.margin_mv, lowest trimmed reading less the threshold, four points | at least 0 | 73.9 | 47.0 | 101.1 |
 | threshold sigma, 10 samples | at most 10 | 5.31 | - | - |
 
-The lowest trimmed readings (351.4, 356.4 and 360.9 mV) come from the trim
-bench's four supply and temperature points in the CI run of commit d6f13be.
+The lowest trimmed readings (358.1, 358.7 and 359.7 mV) come from the trim
+bench's four supply and temperature points in the CI run of commit dfa6532.
 
 The budgets of the mode, which the whole circuit must meet once its parts
 are in: start-up from EN with FAST high in at most 0.5 us at every corner,
@@ -241,13 +243,13 @@ In the testbench's envelope the handover lets the amplitude peak at 118% of
 
 You trim each part once, at 27 C and 1.2 V, on the running oscillator. Power
 the part with 10 uA into IREF and TEST high, and drive CODE0 to CODE3 from the
-tester. After every change of CODE, wait 1 us before you read ATD and ATR.
-The codestep bench steps the running circuit across the major carry (7 to 8
-and back) and finds the reading within 1% of its new value within 830 ns at
-every corner, while the carrier dips by at most 0.9% (drawn core, DAC and
-buffer, Results). The crossings record, taken before the detector's repair,
-found 750 ns at most (doc/crossings.rst). The own row codestep_settle holds
-that time to 1 us.
+tester. After every change of CODE, wait 1.2 us before you read ATD and
+ATR. The codestep bench steps the running circuit across the major carry (7
+to 8 and back) and finds the reading within 1% of its new value within
+817 ns at tt and 703 ns at ss_cold, but only within 1012 ns after the step
+down at ff_hot (1.26 V, 85 C), while the carrier dips by at most 1.0%
+(Results). The own row codestep_settle holds that time to 1 us and is open
+at ff_hot.
 
 Read ATD and ATR at each code, write one line `CODE ATD ATR` a code, in
 volts, and run
@@ -292,7 +294,7 @@ The DAC's 24 units stand as columns in a common-centroid order between dummy
 columns and rows, with the VSS band below and the TAIL band above. The
 reference, the bias taps, the code buffers and the decoupling capacitors lie
 below. Magic extracts no resistance, so the straps' drop (about 2.1 mV at
-ff_hot against 4.5 mV of margin) is a hand estimate in the design notes.
+ff_hot against 3.6 mV of margin) is a hand estimate in the design notes.
 
 ![Buffer layout](doc/cultrim_buf_layout.png)
 
