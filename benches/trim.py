@@ -101,14 +101,18 @@ def main():
     # Compare the detector with the amplitude in the same runs
     print(f"det_err_pct = {max(detector_errors):.2f}")
 
-    # Small-signal margin at the run's own conditions, and at the supply and
-    # temperature ends of the same process, each judged on its own
-    ratio = steady("rneg", code, corner_vdd, corner_temp)["rneg_ratio"]
-    print(f"rneg_ratio = {ratio:.3f}")
+    # Small-signal margin at the supply and temperature ends of the same
+    # process, each judged on its own, and at the run's own conditions, which
+    # the ends already hold at ss_cold and ff_hot
+    end_ratios = {}
     for vdd, temp in POINTS:
-        end_ratio = steady("rneg", code, vdd, temp)["rneg_ratio"]
-        print(f"at {vdd} V and {temp} C: Rneg {end_ratio:.3f} Rm")
-        print(f"rneg_end_ratio = {end_ratio:.3f}")
+        end_ratios[(vdd, temp)] = steady("rneg", code, vdd, temp)["rneg_ratio"]
+        print(f"at {vdd} V and {temp} C: Rneg {end_ratios[(vdd, temp)]:.3f} Rm")
+        print(f"rneg_end_ratio = {end_ratios[(vdd, temp)]:.3f}")
+    ratio = end_ratios.get((corner_vdd, corner_temp))
+    if ratio is None:
+        ratio = steady("rneg", code, corner_vdd, corner_temp)["rneg_ratio"]
+    print(f"rneg_ratio = {ratio:.3f}")
 
     # Headroom of the pair at the run's own conditions
     own = point_runs.get((corner_vdd, corner_temp))

@@ -60,8 +60,8 @@ marked open is also a row of ``signoff/pending``.
        or whose fit is undecided, is repeated once, preset there.
      - ``tests/test_envelope.tcl`` (presets 30% low and high agree within 2%).
        ``make long`` at tt: the 300-cycle asymptote at code 8 lies 0.11% from
-       the last 20 of 3000 cycles (schematic, README). Not run at the other
-       corners.
+       the last 20 of 3000 cycles (schematic, about 10.7 uA into IREF,
+       README). Not run at the other corners.
    * - 5
      - Two followers into one hold read the single-ended peak, half the
        amplitude.
@@ -293,8 +293,8 @@ README unless the entry names another run.
        detector loaded each tank node with about 23 fF; the second, with
        shorter followers and a smaller coupling capacitor, loads it with at
        most 14.8 fF against 15.6 fF, and its replica is centred on the whole
-       circuit (trim point within 1.9% at every corner). Its bias diodes now
-       have their wells on their sources.
+       circuit (trim point within 0.71% at every corner, README results).
+       Its bias diodes now have their wells on their sources.
      - ``signoff/buf.toml``, ``signoff/det.toml`` (row ``det_tank_load``,
        ``tests/test_tank_load.tcl``); signoff's table status of the
        whole-circuit rows.

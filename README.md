@@ -371,7 +371,8 @@ Longer records that CI does not run:
 
 `make long` was run at tt only, before the changes recorded in the design
 notes for the DAC, the detector and the core (`signoff sim
-tests/long/long.toml long --corner tt`, schematic, 5.8 minutes). At code 8
+tests/long/long.toml long --corner tt`, schematic, 5.8 minutes), with IREF
+fed 10 uA and 1 Mohm beside the source, about 10.7 uA. At code 8
 the 300-cycle asymptote was 423.2 mV and the last 20 of 3000 cycles 423.7 mV,
 0.11% apart. It has not been run at ss_cold or ff_hot, nor on the present
 circuit. `make crossings` and `make simple-mirrors` are records whose results
